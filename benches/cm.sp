@@ -1,0 +1,49 @@
+cm: output common mode, static input, sampling load running
+* ---------------------------------------------------------------------------
+* cm.sp  --  output common-mode error
+* ---------------------------------------------------------------------------
+
+.include $ROOT/cells/driver_core.spice
+.include $ROOT/cells/baikal_drive.spice
+.include $ROOT/benches/adc_load.inc
+
+* ---------------------------------------------------------------------------
+* Sources
+* ---------------------------------------------------------------------------
+
+Vdd     vdd    0  {vdd}
+Vddl    vddl   0  {vdd}
+Vclk    clks   0  pulse(0 {vdd} 20n 100p 100p 39.9n 80n)
+Rclk    clks   clk   50
+Vcmr    vcmr   0  0.9
+Rcm     vcmr   vcm   100
+Vsp     sp     0  0.3
+Vsn     sn     0  0.3
+Rsp     sp     inp   50
+Rsn     sn     inn   50
+Rclamp  clamp  0     1k
+
+* ---------------------------------------------------------------------------
+* Circuit and load
+* ---------------------------------------------------------------------------
+
+Xdut    vdd 0 inp inn outp outn vcm clamp above below baikal_drive
+Xload   vddl 0 clk outp outn topp topn adc_load
+Xabove  above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
+Xbelow  below 0 0 vdd vdd below_buf sky130_fd_sc_hd__buf_1
+
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+tran 100p 1u
+
+* common mode at the end of the last track, as the converter samples it
+let vocm = (v(outp) + v(outn)) / 2
+meas tran vocm_end find vocm at=939.5n
+let err_mv = abs(vocm_end - 0.9) * 1000
+echo "vocm_err_mv = $&err_mv"
+echo "vocm_v = $&vocm_end"
+.endc
+
+.end

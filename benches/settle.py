@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# settle.py  --  step settling time and sampled error
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy
+
+# bench timing, seconds
+STEP = 260e-9          # input step at a track start
+TRACK_END = 300e-9     # top plates open
+NEXT_TRACK = 340e-9
+PERIOD = 80e-9
+READ_DELAY = 5e-9      # sample read after CLK falls
+BAND = 1e-3            # 0.1 % of the 1 V step
+
+
+def value_at(times, values, instant):
+    if instant < times[0] or instant > times[-1]:
+        raise ValueError(f"{instant:.3e} s lies outside the record")
+    return float(numpy.interp(instant, times, values))
+
+
+def last_exit(times, error, start, stop, band=BAND):
+    """Last instant in [start, stop] at which the error falls into the band,
+    interpolated between points, or start when it never leaves it."""
+    window = (times >= start) & (times <= stop)
+    t, e = times[window], error[window]
+    outside = numpy.nonzero(e > band)[0]
+    if len(outside) == 0:
+        return start
+    k = outside[-1]
+    if k == len(t) - 1:
+        raise ValueError("still outside the band at the end of the window")
+    share = (e[k] - band) / (e[k] - e[k + 1])
+    return t[k] + share * (t[k + 1] - t[k])
+
+
+def settle_figures(times, differential, sampled):
+    times = numpy.asarray(times, dtype=float)
+    differential = numpy.asarray(differential, dtype=float)
+    before = value_at(times, differential, STEP - 0.5e-9 - PERIOD / 2)
+    final = value_at(times, differential, TRACK_END + 2 * PERIOD - 0.5e-9)
+    error = numpy.abs(differential - final)
+
+    # after the top plates open the output counts only if it was not settled
+    if value_at(times, error, TRACK_END - 0.5e-9) < BAND:
+        exit_time = last_exit(times, error, STEP, TRACK_END - 0.5e-9)
+    else:
+        exit_time = last_exit(times, error, STEP, NEXT_TRACK - 1e-9)
+
+    sample_before = value_at(times, sampled, STEP - PERIOD / 2 + READ_DELAY)
+    sample_step = value_at(times, sampled, TRACK_END + READ_DELAY)
+    sample_final = value_at(times, sampled, TRACK_END + 2 * PERIOD + READ_DELAY)
+    step = sample_final - sample_before
+    if abs(step) < 0.1:
+        raise ValueError("no step in the samples")
+    return {
+        "t_settle_ns": (exit_time - STEP) * 1e9,
+        "sample_err_pct": abs(sample_step - sample_final) / abs(step) * 100,
+        "vstep_out_v": final - before,
+    }
+
+
+def read_wave(path):
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 4:
+                raise ValueError(f"{path}:{number}: {len(fields)} columns, 4 expected")
+            try:
+                rows.append([float(fields[0]), float(fields[1]), float(fields[3])])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: unreadable line")
+    if len(rows) < 100:
+        raise ValueError(f"{path}: too few points")
+    data = numpy.array(rows)
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = settle_figures(*read_wave(os.path.join(folder, "wave.txt")))
+    except (OSError, ValueError) as error:
+        print(f"settle.py: {error}", file=sys.stderr)
+        return 1
+    print(f"t_settle_ns = {figures['t_settle_ns']:.3f}")
+    print(f"sample_err_pct = {figures['sample_err_pct']:.6f}")
+    print(f"vstep_out_v = {figures['vstep_out_v']:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+settle: 1 V differential step into the sampling load
+* ---------------------------------------------------------------------------
+* settle.sp  --  step settling and sampled error
+* ---------------------------------------------------------------------------
+
+.include $ROOT/cells/driver_core.spice
+.include $ROOT/cells/baikal_drive.spice
+.include $ROOT/benches/adc_load.inc
+
+* ---------------------------------------------------------------------------
+* Sources
+* ---------------------------------------------------------------------------
+
+* CLK rises at 20 ns + k * 80 ns (track) and falls 40 ns later (hold).
+* The step comes at the fourth track start, 260 ns.
+Vdd     vdd    0  {vdd}
+Vddl    vddl   0  {vdd}
+Vclk    clks   0  pulse(0 {vdd} 20n 100p 100p 39.9n 80n)
+Rclk    clks   clk   50
+Vcmr    vcmr   0  0.9
+Rcm     vcmr   vcm   100
+Vsp     sp     0  pwl(0 0.55 260n 0.55 260.1n 0.05)
+Vsn     sn     0  pwl(0 0.05 260n 0.05 260.1n 0.55)
+Rsp     sp     inp   50
+Rsn     sn     inn   50
+Rclamp  clamp  0     1k
+
+* ---------------------------------------------------------------------------
+* Circuit and load
+* ---------------------------------------------------------------------------
+
+Xdut    vdd 0 inp inn outp outn vcm clamp above below baikal_drive
+Xload   vddl 0 clk outp outn topp topn adc_load
+Xabove  above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
+Xbelow  below 0 0 vdd vdd below_buf sky130_fd_sc_hd__buf_1
+
+.option reltol=1e-4
+.save v(outp) v(outn) v(topp) v(topn)
+
+.control
+set num_threads=1
+tran 1n 500n
+
+* Output and top-plate differences go to wave.txt. settle.py reads the
+* samples 5 ns after each CLK fall and the settling from the step.
+let vd   = v(outp) - v(outn)
+let samp = v(topn) - v(topp)
+wrdata wave.txt vd samp
+.endc
+
+.end

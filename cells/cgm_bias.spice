@@ -1,0 +1,82 @@
+* ---------------------------------------------------------------------------
+* cgm_bias.spice  --  constant-gm and threshold-referenced bias
+* ---------------------------------------------------------------------------
+
+.subckt cgm_bias VDD VSS VBP VBN VBP2
+
+* ---------------------------------------------------------------------------
+* Constant-gm core
+* ---------------------------------------------------------------------------
+
+* nmos pair, K = 4
+XMN1  VBN   VBN  VSS    VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ 20 uA, two VBN consumer units
+XMN2A VBP   VBN  DEGEN  VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ four units of XMN1 give K = 4
+XMN2B VBP   VBN  DEGEN  VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2C VBP   VBN  DEGEN  VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2D VBP   VBN  DEGEN  VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* degeneration
+XRCORE DEGEN VSS VSS sky130_fd_pr__res_high_po_0p69 l=8.5                                     $ about 4.5 kohm, sets 20 uA a branch at tt
+
+* pmos mirror
+XMP1  VBN   VBP  VDD    VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ twice the VBP consumer
+XMP2  VBP   VBP  VDD    VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ VBP diode
+
+* ---------------------------------------------------------------------------
+* Start-up
+* ---------------------------------------------------------------------------
+
+* The pull-up is W=0.5 rather than the minimum width because the pfet_01v8
+* bin at W=0.42, L=20 stops ngspice at ss, -40 C (negative Pclm).
+XMS1  START VSS  VDD    VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 pd=1.58 ps=1.58    $ weak pull-up, 0.35 to 1.1 uA
+XMS2  START VBN  VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ sinks 10 uA once the core runs
+XMS3  VBP   START VSS   VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ pulls VBP down while the core is off
+
+* ---------------------------------------------------------------------------
+* Threshold-referenced branch
+* ---------------------------------------------------------------------------
+
+* threshold sense
+XMT1  LOOP  VGS_REF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ held at its Vgs for 5 uA
+XMT2  LOOP  VBP  VDD    VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 5 uA bias for XMT1
+XRTHR VGS_REF VSS VSS sky130_fd_pr__res_high_po_0p69 l=76                                      $ about 36 kohm, Vgs over it gives 20 uA
+
+* The loop has three gain stages. Its dominant pole is placed at LOOP, which
+* keeps more than 60 degrees of margin at every corner.
+XCLOOP LOOP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30                                          $ about 1.8 pF
+
+* feedback to the resistor
+XMT3  MIRROR LOOP VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 10 uA
+XMT4  MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ same density as XMP4
+XMT5A VGS_REF MIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ two units, 20 uA into XRTHR
+XMT5B VGS_REF MIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Loop start-up. TSTART stays low while the loop carries no current, and
+* the pull-up then lifts LOOP. The loop would otherwise wait on the 5 uA of
+* XMT2 into XCLOOP, which took 300 ns past the end of a supply ramp at ss_cold.
+XMS4  TSTART MIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 20 uA once the loop runs
+XMS5  TSTART VBN  VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ sinks 10 uA from the core
+XMS6  LOOP  TSTART VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ pull-up while TSTART is low
+
+* VBP2 output
+* The output diode sits outside the loop, so the large gate load of the
+* stage-2 sources on VBP2 does not add a pole to it.
+XMN4A VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ two units of XMT3, 20 uA
+XMN4B VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP4  VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ twice the VBP2 consumer
+
+* ---------------------------------------------------------------------------
+* Wire estimates
+* ---------------------------------------------------------------------------
+
+CW1 DEGEN   VSS 2f
+CW2 START   VSS 2f
+CW3 LOOP    VSS 3f
+CW4 VGS_REF VSS 3f
+CW5 MIRROR  VSS 3f
+CW6 VBN     VSS 5f
+CW7 VBP     VSS 5f
+CW8 VBP2    VSS 5f
+CW9 TSTART  VSS 2f
+
+.ends cgm_bias
