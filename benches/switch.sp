@@ -12,9 +12,10 @@ VSUP     vdd      0   {vdd}
 VCLK     clk_src  0   pulse(0 {vdd} 10n 100p 100p 39.9n 80n)
 RCLK     clk_src  clk 50
 
-* Cycles of 80 ns from 10 ns: 0 warm-up, 1 charge and supply current at
-* 0.9 V, 2 sample of 0.5 V differential, 3 to 5 ramps of 50 mV/ns through
-* 0.65, 0.9 and 1.15 V on INP, 6 top switch loaded with 200 uA.
+* Each measurement has its own 80 ns cycle, counted from the first CLK rise.
+* Cycle 1 takes the charge and supply current at 0.9 V, cycle 2 the sample of
+* a 0.5 V differential input, cycles 3 to 5 the on-resistance, and cycle 6 the
+* top switch with 200 uA drawn from TOPP.
 VINP     inp_src  0   pwl(0 0.9  149n 0.9  150n 1.15  229n 1.15  230n 0.45
 +                         263n 0.45  271n 0.85  272n 0.85  273n 0.70  343n 0.70
 +                         351n 1.10  352n 1.10  353n 0.95  423n 0.95
@@ -40,6 +41,7 @@ save v(inp) v(inn) v(inp_src) v(inn_src) v(topp) v(topn) v(vdd) v(clk) i(vsup) i
 tran 100p 540n
 
 * on-resistance at the middle of each ramp
+* A ramp of 50 mV/ns through the level drives a steady 100 uA into the plate.
 let drop = v(inp) - v(xload.botp)
 let isw = (v(inp_src) - v(inp)) / 50
 meas tran drop650  find drop at=267n
@@ -65,7 +67,7 @@ let qtrack = -0.5 * (qp + qn) * 1e12
 * sample against the static differential input
 let vsample = -(v(topp) - v(topn))
 let vinput = v(inp) - v(inn)
-meas tran vheld find vsample at=216.05n
+meas tran vheld find vsample at=215.05n
 meas tran vin   find vinput  at=209.9n
 let gain = vheld / vin
 
@@ -80,7 +82,7 @@ meas tran edge_reset_on    when reset=0.5     rise=1 td=125n
 meas tran edge_top_reset   when topgate=0.5   fall=1 td=125n
 meas tran edge_reset_off   when reset=0.5     fall=1 td=85n
 meas tran edge_bottom_on   when boostgate=0.5 rise=1 td=85n
-meas tran vbottom_read find v(xload.botp) at=136.05n
+meas tran vbottom_read find v(xload.botp) at=135.05n
 let t_top_open    = (edge_top_open - 130.05n) * 1e9
 let t_bottom_open = (edge_bottom_open - 130.05n) * 1e9
 let t_reset_on    = (edge_reset_on - 130.05n) * 1e9
@@ -110,6 +112,8 @@ let stress = stress + (abs(plate - lower) - stress) * (abs(plate - lower) gt str
 meas tran vstress max stress from=5n to=540n
 
 * average supply current over one clock period
+* The top plates draw charge from VDD at reset and return it at track start,
+* so this is the phase logic and the bootstrap recharge.
 meas tran isup avg i(vsup) from=90n to=170n
 let ilogic = -isup * 1e6
 
