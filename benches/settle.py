@@ -14,7 +14,7 @@ TRACK_END = 300e-9     # top plates open
 NEXT_TRACK = 340e-9
 PERIOD = 80e-9
 READ_DELAY = 5e-9      # sample read after CLK falls
-BAND = 1e-3            # 0.1 % of the 1 V step
+BAND = 1e-3            # share of the settled output step
 
 
 def value_at(times, values, instant):
@@ -23,7 +23,7 @@ def value_at(times, values, instant):
     return float(numpy.interp(instant, times, values))
 
 
-def last_exit(times, error, start, stop, band=BAND):
+def last_exit(times, error, start, stop, band):
     """Last instant in [start, stop] at which the error falls into the band,
     interpolated between points, or start when it never leaves it."""
     window = (times >= start) & (times <= stop)
@@ -44,12 +44,13 @@ def settle_figures(times, differential, sampled):
     before = value_at(times, differential, STEP - 0.5e-9 - PERIOD / 2)
     final = value_at(times, differential, TRACK_END + 2 * PERIOD - 0.5e-9)
     error = numpy.abs(differential - final)
+    band = BAND * abs(final - before)
 
     # after the top plates open the output counts only if it was not settled
-    if value_at(times, error, TRACK_END - 0.5e-9) < BAND:
-        exit_time = last_exit(times, error, STEP, TRACK_END - 0.5e-9)
+    if value_at(times, error, TRACK_END - 0.5e-9) < band:
+        exit_time = last_exit(times, error, STEP, TRACK_END - 0.5e-9, band)
     else:
-        exit_time = last_exit(times, error, STEP, NEXT_TRACK - 1e-9)
+        exit_time = last_exit(times, error, STEP, NEXT_TRACK - 1e-9, band)
 
     sample_before = value_at(times, sampled, STEP - PERIOD / 2 + READ_DELAY)
     sample_step = value_at(times, sampled, TRACK_END + READ_DELAY)

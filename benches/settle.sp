@@ -12,15 +12,17 @@ settle: 1 V differential step into the sampling load
 * ---------------------------------------------------------------------------
 
 * CLK rises at 20 ns + k * 80 ns (track) and falls 40 ns later (hold).
-* The step comes at the fourth track start, 260 ns.
+* The step comes at the fourth track start, 260 ns. The input step is 3 %
+* above 0.5 V a side, because the closed-loop gain is 0.97 to 0.99 with the
+* 50 ohm sources, so the outputs step by 1 V within 2 %.
 Vdd     vdd    0  {vdd}
 Vddl    vddl   0  {vdd}
 Vclk    clks   0  pulse(0 {vdd} 20n 100p 100p 39.9n 80n)
 Rclk    clks   clk   50
 Vcmr    vcmr   0  0.9
 Rcm     vcmr   vcm   100
-Vsp     sp     0  pwl(0 0.55 260n 0.55 260.1n 0.05)
-Vsn     sn     0  pwl(0 0.05 260n 0.05 260.1n 0.55)
+Vsp     sp     0  pwl(0 0.5575 260n 0.5575 260.1n 0.0425)
+Vsn     sn     0  pwl(0 0.0425 260n 0.0425 260.1n 0.5575)
 Rsp     sp     inp   50
 Rsn     sn     inn   50
 Rclamp  clamp  0     1k

@@ -11,8 +11,9 @@ thd: 64 coherent samples of a 1 Vpp differential tone
 * Sources
 * ---------------------------------------------------------------------------
 
-* 5 cycles in 64 samples at 12.5 MS/s: 976.5625 kHz. The input is 0.25 V
-* a side, so the outputs carry 1 Vpp differential at a gain of -1.
+* 5 cycles in 64 samples at 12.5 MS/s: 976.5625 kHz. The input is 3 % above
+* 0.25 V a side, because the closed-loop gain is 0.97 to 0.99 with the
+* 50 ohm sources, so the outputs carry 1 Vpp differential within 2 %.
 .param ftone = 976562.5
 Vdd     vdd    0  {vdd}
 Vddl    vddl   0  {vdd}
@@ -20,8 +21,8 @@ Vclk    clks   0  pulse(0 {vdd} 20n 100p 100p 39.9n 80n)
 Rclk    clks   clk   50
 Vcmr    vcmr   0  0.9
 Rcm     vcmr   vcm   100
-Vsp     sp     0  sin(0.3  0.25 {ftone})
-Vsn     sn     0  sin(0.3 -0.25 {ftone})
+Vsp     sp     0  sin(0.3  0.2575 {ftone})
+Vsn     sn     0  sin(0.3 -0.2575 {ftone})
 Rsp     sp     inp   50
 Rsn     sn     inn   50
 Rclamp  clamp  0     1k

@@ -101,3 +101,10 @@ def test_short_record_fails():
     wave = exponential_step(3e-9)[: len(times)]
     with pytest.raises(ValueError):
         settle.settle_figures(times, wave, wave)
+
+
+def test_band_follows_the_step_size():
+    full = exponential_step(3e-9)
+    half = exponential_step(3e-9, before=-0.25, after=0.25)
+    assert settle.settle_figures(TIMES, half, half)["t_settle_ns"] == pytest.approx(
+        settle.settle_figures(TIMES, full, full)["t_settle_ns"], abs=0.01)
