@@ -98,8 +98,8 @@ The findings are listed in the order in which they were raised.
      - CI time near its aim with the mismatch run.
      - medium
      - The cm bench stays at 1 us. The converter load times its top-plate
-       reset with one RC stage in place of a 32-cell delay chain, which
-       took six times the CPU time.
+       reset with one RC stage in place of a 36-cell delay chain, which
+       took six times the CPU time of the whole bench.
      - The CI log gives the time of each check.
    * - S1
      - The converter load kept its charge through hold, so the track-start

@@ -24,4 +24,5 @@ VSS.
 A start-up branch was added: a copy of the loop's mirror current is
 compared with 10 uA from VBN, and while the loop carries nothing the result
 turns on a pull-up on the loop node. The bias now settles before the ramp
-ends, and the recovery after the ramp is 140 ns at ss_cold.
+ends, and the recovery after the ramp is 140 ns at ss_cold (schematic,
+``powerup`` bench).

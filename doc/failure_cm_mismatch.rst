@@ -22,4 +22,4 @@ multiplied by 9/4 at the output.
 
 The divider units are 1.41 um wide (about 0.2 % a unit), the error pair is
 W = 160 and the VCTL diode has four fingers, with the error tail doubled to
-keep the 1:1.5 ratio to a load half. The worst sample is now 11.3 mV.
+keep the 1:1.5 ratio to a load half. The worst sample is now 11.2 mV (schematic, cm bench, 30 samples at tt).

@@ -29,4 +29,4 @@ ratio of PMOS mirrors from one reference. Its inputs are divided to 4/9 of
 the output common mode and of VCM, which leaves its tail in saturation at
 ss_cold. Every VBP and VBP2 mirror uses 8 um fingers, as the references
 do, and the VCTL diode uses the 2 um fingers of the loads. The offset at the
-four corners is now 1 to 4 mV.
+four corners is now 1 to 4 mV (schematic, cm bench).

@@ -19,7 +19,7 @@ The four NMOS loads of the first stage (W = 12, L = 0.5) carried about
 ======
 
 The loads are now L = 1, which halves their gm and doubles their area, and
-the noise fell to 27 nV/rtHz. That is still above the stretch row of
+the noise fell to 27 nV/rtHz (schematic, ``noise`` bench at tt). That is still above the stretch row of
 8 nV/rtHz, whose gap is kept in the results table. A further cut needs
 more gate area on the loads, and the area adds capacitance to VCTL, which
 sets a pole of the CM loop.

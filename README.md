@@ -29,7 +29,30 @@ The sign-off tool `signoff` is required and is not part of this project. Its las
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run of `signoff run signoff/baikal_drive.toml` on the sources of commit 20ac491, all from the schematic (no layout is drawn yet), at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Sampled error after a 1 V step (%) | at most 0.1 | 0.0002 | 0.0059 | 0.0052 | 0.0012 | met |
+| Settling to 0.1 % into the sampling load (ns) | at most 40 | 14.8 | 21.3 | 27.4 | 13.6 | met |
+| DM loop phase margin (deg) | at least 55 | 98.7 | 96.6 | 103.3 | 101.0 | met |
+| CM loop phase margin (deg) | at least 50 | 89.6 | 87.7 | 89.2 | 90.2 | met |
+| Bias start-up, 300 ns after a 1 us ramp (ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | met |
+| Output CM error (mV) | at most 20 | 2.6 | 3.3 | 1.1 | 4.0 | met |
+| Output CM error, worst of 30 mismatch samples at tt (mV) | at most 20 | 11.2 | | | | met |
+| CM recovery after clamp release (ns) | at most 300 | 119 | 159 | 159 | 119 | met |
+| CM recovery after a 1 us supply ramp (ns) | at most 300 | 20 | 100 | 140 | 20 | met |
+| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -73.6 | -66.3 | -80.3 | -73.9 | met |
+| Power (mW) | at most 8, at tt | 6.21 | | | | met |
+| Self-test PASS, sequencer in d_cosim | 1 | 1 | 1 | 1 | 1 | met |
+| Input-referred noise at 1 MHz, from .noise (nV/rtHz) | at most 8, stretch | 27.2 | | | | missed |
+| Model settling against transistors, model SNDR, logic bench, reset test, flow | | | | | | not built |
+
+The self-test counted 5 cycles at tt, ss_cold and ff_cold and 6 at ss_hot, against a passing count of at most 7. The settled output step was 0.997 V (ff_cold) to 1.021 V (ss_cold). Recovery times are read at the clock edges, so they carry a 40 ns grid. Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It is dominated by the flicker noise of the first-stage NMOS loads and misses the stretch row.
+
+The design review's own rows, from the same run, all met at every corner: input pair tail Vsd at least 0.15 V (worst 0.18 V at ss_cold), bias block start-up, window threshold error at most 2 mV (worst 0.94 mV), window delay at most 10 ns (worst 6.8 ns), bottom-plate switch resistance at most 300 ohm (worst 83 ohm) and charge per track start at least 1.6 pC (worst 1.67 pC at ff_cold).
+
+What is not built yet is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
 
 ## Files
 
