@@ -32,7 +32,7 @@ setup: $(SETUP)
 # signoff/pending lists what is not met yet.
 signoff: setup rtl
 	signoff run $(CONFIG) 2>&1 | tee $(LOG)
-	@tail -n 1 $(LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "make: sign-off failed"; exit 1; }
+	@tail -n 1 $(LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: sign-off failed"; exit 1; }
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
