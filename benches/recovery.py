@@ -6,6 +6,8 @@
 import os
 import sys
 
+from records import read_table, report
+
 TARGET = 0.9
 BAND = 0.02
 RECORD_AFTER = 600e-9
@@ -32,36 +34,14 @@ def recovery_time(event, times, levels, target=TARGET, band=BAND):
     return first_good - event
 
 
-def read_columns(path, width, columns):
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != width:
-                raise ValueError(f"{path}:{number}: {len(fields)} columns, {width} expected")
-            try:
-                rows.append([float(fields[k]) for k in columns])
-            except ValueError:
-                raise ValueError(f"{path}:{number}: unreadable line")
-    if not rows:
-        raise ValueError(f"{path}: empty")
-    return rows
-
-
-def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        (event,), = read_columns(os.path.join(folder, "event.txt"), 2, [1])
-        rows = read_columns(os.path.join(folder, "edges.txt"), 4, [1, 3])
-        value = recovery_time(event, [r[0] for r in rows], [r[1] for r in rows])
-    except (OSError, ValueError) as error:
-        print(f"recovery.py: {error}", file=sys.stderr)
-        return 1
-    print(f"t_recover_ns = {value * 1e9:.1f}")
-    return 0
+def figures(folder):
+    event = read_table(os.path.join(folder, "event.txt"), 2, [1])
+    if len(event) != 1:
+        raise ValueError("event.txt must hold one instant")
+    rows = read_table(os.path.join(folder, "edges.txt"), 4, [1, 3])
+    value = recovery_time(event[0][0], [r[0] for r in rows], [r[1] for r in rows])
+    return [("t_recover_ns", f"{value * 1e9:.1f}")]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("recovery.py", figures))

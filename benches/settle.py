@@ -8,6 +8,8 @@ import sys
 
 import numpy
 
+from records import read_table, report
+
 # bench timing, seconds
 STEP = 260e-9          # input step at a track start
 TRACK_END = 300e-9     # top plates open
@@ -66,36 +68,18 @@ def settle_figures(times, differential, sampled):
 
 
 def read_wave(path):
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 4:
-                raise ValueError(f"{path}:{number}: {len(fields)} columns, 4 expected")
-            try:
-                rows.append([float(fields[0]), float(fields[1]), float(fields[3])])
-            except ValueError:
-                raise ValueError(f"{path}:{number}: unreadable line")
-    if len(rows) < 100:
-        raise ValueError(f"{path}: too few points")
-    data = numpy.array(rows)
+    data = numpy.array(read_table(path, 4, [0, 1, 3], 100))
     return data[:, 0], data[:, 1], data[:, 2]
 
 
-def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = settle_figures(*read_wave(os.path.join(folder, "wave.txt")))
-    except (OSError, ValueError) as error:
-        print(f"settle.py: {error}", file=sys.stderr)
-        return 1
-    print(f"t_settle_ns = {figures['t_settle_ns']:.3f}")
-    print(f"sample_err_pct = {figures['sample_err_pct']:.6f}")
-    print(f"vstep_out_v = {figures['vstep_out_v']:.5f}")
-    return 0
+def figures(folder):
+    values = settle_figures(*read_wave(os.path.join(folder, "wave.txt")))
+    return [
+        ("t_settle_ns", f"{values['t_settle_ns']:.3f}"),
+        ("sample_err_pct", f"{values['sample_err_pct']:.6f}"),
+        ("vstep_out_v", f"{values['vstep_out_v']:.5f}"),
+    ]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("settle.py", figures))

@@ -10,6 +10,8 @@ import sys
 
 import numpy
 
+from records import read_table, report
+
 CASES = 4
 
 
@@ -40,21 +42,7 @@ def phase_margin(frequency, loop):
 
 
 def read_probe(path):
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 12:
-                raise ValueError(f"{path}:{number}: {len(fields)} columns, 12 expected")
-            try:
-                rows.append([float(x) for x in fields])
-            except ValueError:
-                raise ValueError(f"{path}:{number}: unreadable line")
-    if len(rows) < 10:
-        raise ValueError(f"{path}: too few points")
-    data = numpy.array(rows)
+    data = numpy.array(read_table(path, 12, range(12), 10))
     frequency = data[:, 0]
     a, b, c, d = (data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(4))
     return frequency, tian(a, b, c, d)
@@ -70,20 +58,16 @@ def worst_case(folder, kind):
     return margin, crossover
 
 
-def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        pm_dm, fc_dm = worst_case(folder, "dm")
-        pm_cm, fc_cm = worst_case(folder, "cm")
-    except (OSError, ValueError) as error:
-        print(f"stab.py: {error}", file=sys.stderr)
-        return 1
-    print(f"pm_dm_deg = {pm_dm:.2f}")
-    print(f"pm_cm_deg = {pm_cm:.2f}")
-    print(f"fc_dm_min_mhz = {fc_dm / 1e6:.2f}")
-    print(f"fc_cm_min_mhz = {fc_cm / 1e6:.2f}")
-    return 0
+def figures(folder):
+    pm_dm, fc_dm = worst_case(folder, "dm")
+    pm_cm, fc_cm = worst_case(folder, "cm")
+    return [
+        ("pm_dm_deg", f"{pm_dm:.2f}"),
+        ("pm_cm_deg", f"{pm_cm:.2f}"),
+        ("fc_dm_min_mhz", f"{fc_dm / 1e6:.2f}"),
+        ("fc_cm_min_mhz", f"{fc_cm / 1e6:.2f}"),
+    ]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("stab.py", figures))

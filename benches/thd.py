@@ -8,6 +8,8 @@ import sys
 
 import numpy
 
+from records import read_table, report
+
 RECORD_LENGTH = 64
 TONE_CYCLES = 5
 
@@ -38,32 +40,16 @@ def thd_dbc(samples, cycles=TONE_CYCLES):
 
 
 def read_record(path):
-    values = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values.append(float(fields[-1]))
-            except ValueError:
-                raise ValueError(f"{path}:{number}: unreadable line {line.strip()!r}")
+    values = [row[0] for row in read_table(path, 2, [1])]
     if len(values) != RECORD_LENGTH:
         raise ValueError(f"{path}: {len(values)} samples, {RECORD_LENGTH} expected")
     return values
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(folder, "samples.txt")
-    try:
-        value = thd_dbc(read_record(path))
-    except (OSError, ValueError) as error:
-        print(f"thd.py: {error}", file=sys.stderr)
-        return 1
-    print(f"thd_dbc = {value:.2f}")
-    return 0
+def figures(folder):
+    record = read_record(os.path.join(folder, "samples.txt"))
+    return [("thd_dbc", f"{thd_dbc(record):.2f}")]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("thd.py", figures))

@@ -10,8 +10,9 @@ circuit was designed. Each finding below was a failing case worked through
 the plan, and each was fixed in the plan before design started. A second
 reading of the plan later added case S1. The table gives the case, its
 severity, the fix and the test or run that covers it. A run named as a CI
-bench is part of ``signoff run signoff/baikal_drive.toml`` at the four
-sign-off corners.
+bench or row is part of ``signoff run signoff/baikal_drive.toml`` at the
+four sign-off corners. The rows named review_* are the project's own rows
+in signoff/baikal_drive.toml.
 
 2. Findings
 ===========
@@ -34,24 +35,24 @@ The findings are listed in the order in which they were raised.
      - RSH from each summing node to VSS. The summing nodes now sit at
        0.40 V (RSH = RF), lower than the 0.44 V of the plan, because the
        L = 0.2 pair needs |Vgs1| of 1.04 V at ss_cold.
-     - CI bench ``op`` (|Vgs1|, tail Vsd, every corner), and the settle and
-       thd rows at ss_cold.
+     - Row review_tail_headroom (``op`` bench, tail Vsd at rest and at the
+       crest, every corner), and the settle and thd rows at ss_cold.
    * - R2
      - Constant-gm current falls to about 0.55 of typical at ss_cold, so the
        stage-2 NMOS cuts off at the +0.25 V crest.
      - high
      - Stage-2 sources from the threshold-referenced branch of cgm_bias,
        which tracks the poly feedback resistors.
-     - CI bench ``stab`` (at rest and at the crest, track and hold loads),
-       thd row at ss_cold, ``op`` bench (stage-2 current at the crest).
+     - Rows pm_dm and pm_cm (``stab`` bench, at rest and at the crest,
+       track and hold loads) and the thd row at ss_cold.
    * - R3
      - A transmission gate passing 0.9 V measures about 78 kohm at
        ss_cold, so the sampling capacitors see an undefined resistance.
      - high
      - PMOS top-plate switches to VDD, bootstrapped NMOS bottom-plate
        switches, bottom plates to VSS in hold.
-     - CI bench ``switch`` (switch resistance at 0.65, 0.9 and 1.15 V at
-       every corner, ss_cold included).
+     - Rows review_switch_650, review_switch_900 and review_switch_1150
+       (``switch`` bench, every corner, ss_cold included).
    * - R4
      - A gain of 0.9375 made the benches test less than the specification.
      - medium
@@ -64,7 +65,8 @@ The findings are listed in the order in which they were raised.
      - medium
      - Each window comparator has preamplifiers and a gain stage after its
        pair, with resistor-ratio thresholds.
-     - CI bench ``window`` (all four crossings, every corner).
+     - Row review_window_threshold (``window`` bench, all four crossings,
+       every corner).
    * - R6
      - With every NMOS load under CM control and no pull-up, a high-rail
        state leaves the first-stage outputs charging at nA.
@@ -86,8 +88,8 @@ The findings are listed in the order in which they were raised.
      - medium
      - Analog recovery budgeted at 220 ns, comparator delay under 10 ns
        at ss_cold.
-     - ``selftest`` prints count beside t_recover_ns, ``window`` prints
-       delay_ns, at every corner.
+     - ``selftest`` prints count beside t_recover_ns at every corner, and
+       row review_window_delay holds the comparator delay.
    * - R9
      - The SNR budget left out the driver's own sampled noise.
      - medium
@@ -108,5 +110,5 @@ The findings are listed in the order in which they were raised.
      - After the held value is read, the top plates are reset to VDD while
        the bottom plates are still at VSS, so every track start draws
        2 pF times the output voltage.
-     - CI bench ``switch`` prints the charge drawn over one track phase
-       with a static input (q_track_pc).
+     - Row review_track_charge (``switch`` bench, charge drawn over one
+       track phase with a static 0.9 V input, at least 1.6 pC).

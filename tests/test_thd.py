@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -64,23 +65,26 @@ def test_folded_harmonics_are_found():
 
 # Bad input
 
+def run_on_case(folder, case=None):
+    if case is not None:
+        shutil.copy(CASES / case, folder / "samples.txt")
+    return subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
+
+
 def test_missing_file_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.txt")],
-                            capture_output=True, text=True)
+    result = run_on_case(tmp_path)
     assert result.returncode != 0
     assert "thd_dbc" not in result.stdout
 
 
-def test_garbled_file_fails():
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "thd_garbled.txt")],
-                            capture_output=True, text=True)
+def test_garbled_file_fails(tmp_path):
+    result = run_on_case(tmp_path, "thd_garbled.txt")
     assert result.returncode != 0
     assert "thd_dbc" not in result.stdout
 
 
-def test_short_record_fails():
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "thd_short.txt")],
-                            capture_output=True, text=True)
+def test_short_record_fails(tmp_path):
+    result = run_on_case(tmp_path, "thd_short.txt")
     assert result.returncode != 0
 
 
@@ -90,10 +94,8 @@ def test_record_without_tone_fails():
 
 
 def test_script_prints_figure(tmp_path):
-    path = tmp_path / "samples.txt"
-    write_record(path, tone(-70, -80))
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path)],
-                            capture_output=True, text=True)
+    write_record(tmp_path / "samples.txt", tone(-70, -80))
+    result = run_on_case(tmp_path)
     assert result.returncode == 0
     name, value = result.stdout.strip().split(" = ")
     assert name == "thd_dbc"
