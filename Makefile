@@ -31,6 +31,8 @@ setup: $(SETUP)
 # The verdict is the last line that signoff prints. OPEN is accepted while
 # signoff/pending lists what is not met yet.
 signoff: setup rtl
+	@echo "Open items, signoff/pending:"
+	@cat signoff/pending
 	signoff run $(CONFIG) 2>&1 | tee $(LOG)
 	@tail -n 1 $(LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: sign-off failed"; exit 1; }
 
