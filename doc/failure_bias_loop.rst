@@ -24,7 +24,9 @@ crossover came close to the poles at MIRROR and VGS_REF.
 The capacitor at LOOP was raised to 1.8 pF (MIM, 30 um by 30 um), and the
 current in XMT1 was halved to 5 uA, which lowers its gm. The loop now
 crosses at 29 to 68 MHz with 63 to 73 degrees of margin. The table below gives
-the margin at each corner.
+the margin at each corner. These figures come from AC runs of the
+schematic with the loop broken as above, made while the block was designed.
+Those runs are not kept in the project.
 
 =========  ==============  ==============
 Corner     Unity gain MHz  Margin degrees

@@ -42,7 +42,8 @@ still near VSS there and is held by 2 pF, so CBN stays within 60 mV of VSS
 while a smaller lifting PMOS (XMTP, 2 um) raises the gate. The gate is then
 discharged through a 1 um NMOS under a 6 um cascode, and the recharge PMOS
 (XMCHP) is 4 um. The switch testbench prints the largest voltage across any
-bootstrap device of one side (v_stress_v). Its value and the supply at each
+bootstrap device of one side (v_stress_v). Its value from the ``switch``
+bench (schematic) and the supply at each
 corner are given below.
 
 =========  ======  ==========

@@ -17,7 +17,7 @@ The pfet_01v8 gives about 3.3 kohm um when fully on at 1.8 V and 27 C, so 40 um 
 
 Each gate is now six 20 um PMOS fingers at L = 0.18 um. The longer channel cuts the off current about 60 times for about 17% more resistance, which the extra width recovers. The first-stage switches were widened from 3 um to 6 um in the same pass, because 3 um left A1P at 82 mV at ss_cold with 0.3 mA.
 
-The figures of the block testbench (DC operating point and a 1 MHz AC probe, outputs at 0.9 V and first-stage nodes at 0.6 V when off) are listed below.
+The figures below come from a block testbench of the schematic that was run while the clamp was designed and is not kept in the project (DC operating point and a 1 MHz AC probe, outputs at 0.9 V and first-stage nodes at 0.6 V when off) are listed below.
 
 =========  ==========  ==============  =======  ============  ========  =======
 Corner     Output Ron  Output drop     A1 Ron   A1 at 0.3 mA  Output C  A1 C

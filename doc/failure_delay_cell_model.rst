@@ -30,7 +30,8 @@ ff_cold and ran at all three.
 
 The delays are built from ``sky130_fd_sc_hd__clkdlybuf4s50_1``, whose rise and
 fall delays are nearly equal. One cell, loaded by the next, delays a falling
-edge by the amounts in the table below.
+edge by the amounts in the table below, from runs of the cells alone on
+the kit's SPICE netlists that are not kept in the project.
 
 ========  ===============
 Corner    Delay per cell
@@ -40,6 +41,9 @@ ss_hot    0.47 ns
 ss_cold   0.50 ns
 ff_cold   0.22 ns
 ========  ===============
+
+The converter load now times its top-plate reset with one RC stage, and
+only seven of these cells remain, in its short delays.
 
 A deck that uses ``dlygate4sd3_1`` must be run at a slow corner before it is
 trusted.

@@ -19,4 +19,4 @@ dependence of Pclm that turns negative at ss and -40 C.
 ------
 
 The pull-up is now W=0.5, L=20, which falls in a bin that runs at every
-corner. It draws 0.35 uA at ss_cold and 1.1 uA at ff_cold once the core runs.
+corner. It draws 0.35 uA at ss_cold and 1.1 uA at ff_cold once the core runs (schematic, ``bias`` bench).

@@ -32,8 +32,8 @@ Each comparator now has two preamplifiers with 60 kohm loads (gain near 7
 each, no high-impedance node), then a pmos pair with a mirror load and the
 output inverter. The stage 2 and stage 3 pairs are W=4, L=0.25, the input
 pair is W=6, L=0.35, the stage 3 tail carries 20 uA, and each reference tap
-has a 0.45 pF MIM capacitor. The table below gives the results of the window
-testbench.
+has a 0.45 pF MIM capacitor. The table below gives the results of the ``window``
+bench (schematic).
 
 =========  ============  ========  =======
 Corner     thr_err_mv    delay_ns  iq_ua

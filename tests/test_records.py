@@ -26,18 +26,12 @@ def test_short_row_fails(tmp_path):
         records.read_table(path, 4, [0])
 
 
-def test_too_few_rows_fail(tmp_path):
+@pytest.mark.parametrize("text, minimum", [("1 2\n", 2), ("", 1)])
+def test_too_few_rows_fail(tmp_path, text, minimum):
     path = tmp_path / "t.txt"
-    path.write_text("1 2\n")
+    path.write_text(text)
     with pytest.raises(ValueError):
-        records.read_table(path, 2, [1], minimum=2)
-
-
-def test_empty_file_fails(tmp_path):
-    path = tmp_path / "t.txt"
-    path.write_text("")
-    with pytest.raises(ValueError):
-        records.read_table(path, 2, [1])
+        records.read_table(path, 2, [1], minimum=minimum)
 
 
 def test_report_fails_on_error(capsys):
