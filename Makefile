@@ -3,11 +3,11 @@
 # ---------------------------------------------------------------------------
 
 PYTHON  ?= python3
-CONFIG  := signoff/baikal_drive.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP   := build/setup.stamp
-LOG     := build/signoff.log
+CPU_LOG := build/cpu_time.txt
 
-.PHONY: all setup signoff test pytest clean
+.PHONY: all setup signoff test pytest clean crossings
 
 all: signoff
 
@@ -28,13 +28,25 @@ setup: $(SETUP)
 # Sign-off and tests
 # ---------------------------------------------------------------------------
 
-# The verdict is the last line that signoff prints. OPEN is accepted while
-# signoff/pending lists what is not met yet.
+# Every configuration in signoff/ is run whole. The verdict is the last line
+# that signoff prints, and OPEN is accepted while signoff/pending lists what
+# is not met yet. CPU time is sampled beside the runs and printed by check.
 signoff: setup rtl
 	@echo "Open items, signoff/pending:"
 	@cat signoff/pending
-	signoff run $(CONFIG) 2>&1 | tee $(LOG)
-	@tail -n 1 $(LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: sign-off failed"; exit 1; }
+	@rm -f $(CPU_LOG)
+	@$(PYTHON) tools/cpu_time.py build/signoff $(CPU_LOG) & echo $$! > build/cpu_time.pid
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    log=build/$$(basename $$config .toml).log; \
+	    signoff run $$config 2>&1 | tee $$log; \
+	    tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make: sign-off of $$config failed"; status=1; }; \
+	done; \
+	kill $$(cat build/cpu_time.pid); \
+	while kill -0 $$(cat build/cpu_time.pid) 2> /dev/null; do sleep 0.2; done; \
+	echo "CPU time of the sign-off runs:"; \
+	cat $(CPU_LOG) || status=1; \
+	exit $$status
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
@@ -43,3 +55,13 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Crossings, outside CI
+# ---------------------------------------------------------------------------
+
+# Every bench at five crossings inside the specification's ranges. The run
+# is recorded in doc/crossings.rst, failures too, so the verdict does not
+# stop make.
+crossings: setup rtl
+	signoff run crossings/crossings.toml 2>&1 | tee build/crossings.log
