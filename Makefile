@@ -12,6 +12,7 @@ LOG     := build/signoff.log
 all: signoff
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -30,7 +31,7 @@ setup: $(SETUP)
 
 # The verdict is the last line that signoff prints. OPEN is accepted while
 # signoff/pending lists what is not met yet.
-signoff: setup rtl
+signoff: setup rtl layout
 	@echo "Open items, signoff/pending:"
 	@cat signoff/pending
 	signoff run $(CONFIG) 2>&1 | tee $(LOG)
