@@ -45,12 +45,13 @@ XM5N  OUTN A1N  VSS  VSS  sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=11.6 as=11
 * Compensation
 * ---------------------------------------------------------------------------
 
-* Rz above 1/gm5 at the crest
-XRZP  A1P  CZP  VSS  sky130_fd_pr__res_high_po_1p41 l=0.5
-XRZN  A1N  CZN  VSS  sky130_fd_pr__res_high_po_1p41 l=0.5
+* Rz above 1/gm5 at the crest. l = 0.51: the generator draws the body 0.16
+* short of l, and 0.35 is the shortest body that DRC allows.
+XRZP  A1P  CZP  VSS  sky130_fd_pr__res_high_po_1p41 l=0.51
+XRZN  A1N  CZN  VSS  sky130_fd_pr__res_high_po_1p41 l=0.51
 * dummies beside them, every terminal on VSS
-XRDZ1 VSS  VSS  VSS  sky130_fd_pr__res_high_po_1p41 l=0.5
-XRDZ2 VSS  VSS  VSS  sky130_fd_pr__res_high_po_1p41 l=0.5
+XRDZ1 VSS  VSS  VSS  sky130_fd_pr__res_high_po_1p41 l=0.51
+XRDZ2 VSS  VSS  VSS  sky130_fd_pr__res_high_po_1p41 l=0.51
 * Cc = 2.7 pF, bottom plate on the output
 XCCP  CZP  OUTP sky130_fd_pr__cap_mim_m3_1 W=36.2 L=36.2
 XCCN  CZN  OUTN sky130_fd_pr__cap_mim_m3_1 W=36.2 L=36.2

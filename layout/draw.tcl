@@ -272,6 +272,7 @@ proc draw::mos_row {top row type w l fingers devs ring side anchor x ytop} {
             lassign [lindex $gates $k] key net
             if {$key eq "d"} {
                 rect li [expr {$xf - 0.085}] $ypad [expr {$xf + 0.085}] [expr {$y0 + $rt}]
+                rect m1 [expr {$xf - 0.145}] [expr {$ypad - 0.115}] [expr {$xf + 0.145}] [expr {$ypad + 0.25}]
             } else {
                 set yr [expr {$y0 + [dict get $gy $net]}]
                 rect m1 [expr {$xf - 0.115}] $ypad [expr {$xf + 0.115}] $yr

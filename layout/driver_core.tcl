@@ -35,7 +35,7 @@ set mos {
 set res {
     RIN    sky130_fd_pr__res_high_po_1p41   2.92
     RF     sky130_fd_pr__res_high_po_1p41   3.14
-    RZ     sky130_fd_pr__res_high_po_1p41   0.5
+    RZ     sky130_fd_pr__res_high_po_1p41   0.51
     RDIV   sky130_fd_pr__res_high_po_1p41  50
     RS     sky130_fd_pr__res_high_po_0p35  24
 }
