@@ -22,3 +22,15 @@ $(LAYOUT_TOP): $(LAYOUT_SOURCES) layout/layout.mk
 
 layout-clean:
 	rm -rf $(LAYOUT_BUILD)
+
+# ---------------------------------------------------------------------------
+# Picture for doc/
+# ---------------------------------------------------------------------------
+
+PYTHON_EXE     ?= python3
+LAYOUT_PICTURE := doc/driver_core_layout.png
+
+.PHONY: layout-picture
+
+layout-picture: $(LAYOUT_TOP)
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_BUILD)/driver_core.gds $(LAYOUT_PICTURE)

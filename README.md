@@ -20,7 +20,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | Installs the Python packages, builds the sequencer for d_cosim and runs the whole sign-off, `signoff run signoff/baikal_drive.toml` |
+| `make signoff` | Installs the Python packages, builds the sequencer for d_cosim, draws the core and runs the whole sign-off, `signoff run signoff/baikal_drive.toml` |
 | `make test` | Runs the project's own tests (pytest) and then the whole sign-off, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
@@ -54,13 +54,31 @@ The design review's own rows, from the same run, all met at every corner: input 
 
 What is not built yet is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
 
+## Layout
+
+The core (driver_core) is drawn by `layout/driver_core.tcl` in Magic from the kit's device generators, and `make layout` writes it to `build/layout/`. Every device size stands in one table at the top of the script, and the rows are stacked from their computed sizes, so a resize is a one-line edit. The amplifier's rows stand west of a channel of m3 trunks and the CMFB's rows east of it. Each row has its own guard ring, dummies at its ends, and m2 rails for its gates above and its sources and drains below. The input pair and the error pair are common-centroid arrays (ABBA over BAAB), the VBP and VBP2 sources, the split loads with the VCTL diodes and the stage-2 devices are interdigitated, and the divider units are placed so that the upper and lower parts of each divider share one centroid. The compensation capacitors stand west of the amplifier and the CMFB capacitors east of the CMFB, each joined to its trunks on m4. The picture is `doc/driver_core_layout.png` (`make layout-picture`).
+
+`signoff/driver_core.toml` signs off the drawn core alone, and `signoff/baikal_drive.toml` simulates its extracted netlist in every bench. The figures below come from the sources of the commit that added this section.
+
+| Figure | Value | Run |
+|---|---|---|
+| Size | 224 um by 172 um, 38,468 um2 | `signoff run signoff/driver_core.toml` |
+| DRC (KLayout deck and Magic's full rules), LVS | clean, matched | `signoff run signoff/driver_core.toml` |
+| Extracted devices | 302 pfet_01v8, 52 nfet_01v8, 52 res_high_po, 6 MIM and 280 wire capacitors; 24 transistors and 10 resistors are dummies | `signoff extract signoff/driver_core.toml driver_core`, 3.3 s |
+| Output CM error, core alone on bench bias (mV) | 3.34 (tt), 0.75 (ss_cold), 4.56 (ff_cold) | core bench, extracted |
+| DM and CM loop phase margin at tt (deg) | 98.0 and 83.2, against 99.0 and 90.2 on the schematic | stab bench, tt, extracted and schematic |
+| CM recovery after clamp release at tt (ns) | 158.9 with PASS in 5 cycles, against 118.9 on the schematic | selftest bench, tt, extracted and schematic |
+
+The extracted core is simulated finger by finger, so its benches take about three times the CPU time of the schematic's: 32 s against 11 s for the stab bench at tt, and 158 s against 52 s for the selftest bench at tt.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `cells/` | SPICE subcircuits, one block a file: cgm_bias, ota, cmfb, driver_core, window_comp, out_clamp and the analog top baikal_drive |
+| `cells/` | SPICE subcircuits, one block a file: cgm_bias, driver_core (with its ota and cmfb), window_comp, out_clamp and the analog top baikal_drive |
+| `layout/` | the Magic script of the drawn core, its drawing procedures, its make rules and the script of its picture |
 | `rtl/` | the self-test sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks of every row, the converter's sampling network, and the scripts that compute figures from the decks' records |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `tests/` | tests of the project's measurement scripts, with their inputs in `tests/cases/` |
-| `doc/` | design review table and design failure notes |
+| `signoff/` | the configurations, the copy of the locked limits and the pending list |
+| `tests/` | tests of the project's measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design review table, design failure notes and the layout picture |
