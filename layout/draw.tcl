@@ -528,9 +528,8 @@ proc draw::strap {net tbox x y wt} {
     lassign $tbox a b c d
     set hw [expr {$wt / 2.0}]
     if {$y - $hw < $b || $y + $hw > $d} {
-        # leave the plate's strip at its top end
-        set ye [expr {$y}]
-        rect m4 $a [expr {min($b, $ye - $hw)}] $c [expr {max($d, $ye + $hw)}]
+        # the bottom plate's strip runs on past the capacitor to its strap
+        rect m4 $a [expr {min($b, $y - $hw)}] $c [expr {max($d, $y + $hw)}]
     }
     if {$x > $c} {
         claim m4 $net $a [expr {$y - $hw}] [expr {$x + 0.3}] [expr {$y + $hw}]

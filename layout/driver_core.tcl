@@ -181,7 +181,6 @@ set fb_groups [list \
     [list $d_z $l_z {d {XRZP A1P CZP} {XRZN A1N CZN} d}]]
 set box [draw::res_row $top fb $fb_groups {} VSS east east 0 [expr {$y - 1.5}]]
 lappend amp_boxes $box
-set amp_bottom [lindex $box 1]
 
 set amp_west 0
 foreach b $amp_boxes { set amp_west [expr {min($amp_west, [lindex $b 0])}] }
