@@ -32,7 +32,7 @@ setup: $(SETUP)
 # Every configuration in signoff/ is run whole. The verdict is the last line
 # that signoff prints, and OPEN is accepted while signoff/pending lists what
 # is not met yet. CPU time is sampled beside the runs and printed by check.
-signoff: setup rtl layout
+signoff: setup rtl extracted
 	@echo "Open items, signoff/pending:"
 	@cat signoff/pending
 	@rm -f $(CPU_LOG)
@@ -64,5 +64,5 @@ clean:
 # Every bench at five crossings inside the specification's ranges. The run
 # is recorded in doc/crossings.rst, failures too, so the verdict does not
 # stop make.
-crossings: setup rtl layout
+crossings: setup rtl extracted
 	signoff run crossings/crossings.toml 2>&1 | tee build/crossings.log

@@ -34,3 +34,17 @@ LAYOUT_PICTURE := doc/driver_core_layout.png
 
 layout-picture: $(LAYOUT_TOP)
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_BUILD)/driver_core.gds $(LAYOUT_PICTURE)
+
+# ---------------------------------------------------------------------------
+# Extracted netlist for the benches
+# ---------------------------------------------------------------------------
+
+EXTRACTED := build/extracted/driver_core_merged.spice
+
+.PHONY: extracted
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT_TOP) tools/merge_fingers.py signoff/driver_core.toml
+	signoff extract signoff/driver_core.toml driver_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/driver_core.spice $@
