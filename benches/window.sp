@@ -167,11 +167,21 @@ else
   let thr_below_fall_mv = below_fall * 1e3
 
   let err = vector(4)
-  let err[0] = abs(thr_above_rise_mv - 920)
-  let err[1] = abs(thr_above_fall_mv - 920)
-  let err[2] = abs(thr_below_rise_mv - 880)
-  let err[3] = abs(thr_below_fall_mv - 880)
+  let err[0] = abs(thr_above_rise_mv - 915)
+  let err[1] = abs(thr_above_fall_mv - 915)
+  let err[2] = abs(thr_below_rise_mv - 885)
+  let err[3] = abs(thr_below_fall_mv - 885)
   let thr_err_mv = vecmax(err)
+
+  * outer edges of the window
+  let upper = vector(2)
+  let upper[0] = thr_above_rise_mv
+  let upper[1] = thr_above_fall_mv
+  let thr_upper_max_mv = vecmax(upper)
+  let lower = vector(2)
+  let lower[0] = thr_below_rise_mv
+  let lower[1] = thr_below_fall_mv
+  let thr_lower_min_mv = vecmin(lower)
 
   let delay = vector(4)
   let delay[0] = t_above_rise - t_cm_above_rise
@@ -188,6 +198,8 @@ else
   echo "thr_below_rise_mv = $&thr_below_rise_mv"
   echo "thr_below_fall_mv = $&thr_below_fall_mv"
   echo "thr_err_mv = $&thr_err_mv"
+  echo "thr_upper_max_mv = $&thr_upper_max_mv"
+  echo "thr_lower_min_mv = $&thr_lower_min_mv"
   echo "delay_ns = $&delay_ns"
   echo "iq_ua = $&iq_ua"
   echo "ivcm_ua = $&ivcm_ua"
