@@ -12,8 +12,8 @@
 * counts and hold at every corner. SENSE is 60/62 of the output common mode,
 * REF_HI is 61/62 of VCM and REF_LO is 59/62, which puts the thresholds at
 * 61/60 and 59/60 of VCM (0.915 V and 0.885 V). The divided levels lie close
-* to their sources, so a unit's mismatch moves them by about a thirtieth of
-* its own error, and the nmos pairs see the offset multiplied by 62/60 only.
+* to their sources, so a unit's mismatch moves them by a twentieth of its
+* own error or less, and the pair offsets reach the outputs times 62/60.
 
 * sense legs, 4 units each
 XRLEGP1    OUTP        LEGP_1      VSS       sky130_fd_pr__res_high_po_1p41 l=11  $ about 2.8 kohm, wide for leg matching
@@ -180,18 +180,18 @@ XMHITAIL1A HI_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W
 XMHITAIL1B HI_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMHITAIL1C HI_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMHITAIL1D HI_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMHIIN1L   HI_PRE1L    SENSE       HI_TAIL1  VSS       sky130_fd_pr__nfet_01v8 W=24 L=1.2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 29 um2 for about 0.9 mV of offset
-XMHIIN1R   HI_PRE1R    REF_HI      HI_TAIL1  VSS       sky130_fd_pr__nfet_01v8 W=24 L=1.2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMHIIN1L   HI_PRE1L    SENSE       HI_TAIL1  VSS       sky130_fd_pr__nfet_01v8 W=30 L=1.4 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 42 um2 for about 0.75 mV of offset
+XMHIIN1R   HI_PRE1R    REF_HI      HI_TAIL1  VSS       sky130_fd_pr__nfet_01v8 W=30 L=1.4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XRHILOAD1L HI_PRE1L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=30  $ 14 kohm, wide for load matching
 XRHILOAD1R HI_PRE1R    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=30
 
 * preamplifier 2
 * The resistor tail sets the current from the level of preamplifier 1, so
 * the load drop tracks the gain stage's input range at every corner.
-XRHITAIL2   HI_TAIL2    VSS         VSS       sky130_fd_pr__res_high_po_0p69 l=30  $ about 40 uA
+XRHITAIL2  HI_TAIL2    VSS         VSS       sky130_fd_pr__res_high_po_0p69 l=30  $ about 40 uA
 XMHIIN2L   HI_PRE2L    HI_PRE1L    HI_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um2, offset divided by the first gain
 XMHIIN2R   HI_PRE2R    HI_PRE1R    HI_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRHILOAD2L HI_PRE2L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=50
+XRHILOAD2L HI_PRE2L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=50  $ 23 kohm, drop of 0.4 to 0.65 V
 XRHILOAD2R HI_PRE2R    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=50
 
 * gain stage
@@ -199,9 +199,9 @@ XMHITAIL3A HI_TAIL3    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W
 XMHITAIL3B HI_TAIL3    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMHITAIL3C HI_TAIL3    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMHITAIL3D HI_TAIL3    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMHIIN3L   HI_GAIN     HI_PRE2L    HI_TAIL3  VSS       sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHIIN3L   HI_GAIN     HI_PRE2L    HI_TAIL3  VSS       sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ narrow, its Vgs keeps the tail in saturation
 XMHIIN3R   HI_MIRROR   HI_PRE2R    HI_TAIL3  VSS       sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHIMIRL   HI_GAIN     HI_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMHIMIRL   HI_GAIN     HI_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so the pair keeps its Vds at ss_cold
 XMHIMIRR   HI_MIRROR   HI_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output inverter
@@ -217,13 +217,13 @@ XMLOTAIL1A LO_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W
 XMLOTAIL1B LO_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMLOTAIL1C LO_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMLOTAIL1D LO_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMLOIN1L   LO_PRE1L    REF_LO      LO_TAIL1  VSS       sky130_fd_pr__nfet_01v8 W=24 L=1.2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMLOIN1R   LO_PRE1R    SENSE       LO_TAIL1  VSS       sky130_fd_pr__nfet_01v8 W=24 L=1.2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMLOIN1L   LO_PRE1L    REF_LO      LO_TAIL1  VSS       sky130_fd_pr__nfet_01v8 W=30 L=1.4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMLOIN1R   LO_PRE1R    SENSE       LO_TAIL1  VSS       sky130_fd_pr__nfet_01v8 W=30 L=1.4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XRLOLOAD1L LO_PRE1L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=30
 XRLOLOAD1R LO_PRE1R    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=30
 
 * preamplifier 2
-XRLOTAIL2   LO_TAIL2    VSS         VSS       sky130_fd_pr__res_high_po_0p69 l=30
+XRLOTAIL2  LO_TAIL2    VSS         VSS       sky130_fd_pr__res_high_po_0p69 l=30
 XMLOIN2L   LO_PRE2L    LO_PRE1L    LO_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLOIN2R   LO_PRE2R    LO_PRE1R    LO_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRLOLOAD2L LO_PRE2L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=50

@@ -28,18 +28,20 @@ taps, which shifted REF_HI by 0.6 mV during the fast ramp.
 3. Fix
 ------
 
-Each comparator now has two preamplifiers with 60 kohm loads (gain near 7
-each, no high-impedance node), then a pmos pair with a mirror load and the
-output inverter. The stage 2 and stage 3 pairs are W=4, L=0.25, the input
-pair is W=6, L=0.35, the stage 3 tail carries 20 uA, and each reference tap
-has a 0.45 pF MIM capacitor. The table below gives the results of the ``window``
-bench (schematic).
+Each comparator now has two preamplifiers with resistor loads (gain near 7
+each, no high-impedance node), then a pair with a mirror load and the output
+inverter, and each reference tap has a 0.45 pF MIM capacitor. The chain was
+first built of pmos pairs with 60 kohm loads to VSS, and later rebuilt with
+nmos pairs and loads to VDD to cut the threshold spread under mismatch
+(failure_window_mismatch.rst). The table below gives the results of the
+``window`` bench (schematic) for the nmos chain, whose thresholds are
+measured from 0.915 and 0.885 V.
 
 =========  ============  ========  =======
 Corner     thr_err_mv    delay_ns  iq_ua
 =========  ============  ========  =======
-tt         0.84          5.14      103.9
-ss_hot     0.94          5.81      99.4
-ss_cold    0.68          6.82      58.3
-ff_cold    0.80          4.52      118.5
+tt         1.13          6.50      252.3
+ss_hot     1.32          7.59      221.7
+ss_cold    1.56          7.99      159.9
+ff_cold    1.04          5.51      301.2
 =========  ============  ========  =======
