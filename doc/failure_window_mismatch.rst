@@ -82,3 +82,10 @@ VCM source. With 30 mismatch samples at tt (``window`` bench, schematic), the
 worst threshold error is 3.54 mV, the highest upper threshold 917.7 mV and the
 lowest lower threshold 882.0 mV, with a standard deviation of 1.1 mV (upper)
 and 1.4 mV (lower).
+
+The window loads the outputs a little more than before. At tt the ``cm``
+bench reads 3.0 mV (2.6 mV before) and 11.6 mV at the worst of its 30
+samples, the ``thd`` bench reads -72.0 dBc and 6.46 mW, and at ss_hot THD is
+-64.8 dBc (-66.3 dBc before), all from the schematic. The ``selftest`` bench
+(schematic) passes at tt, ss_hot, ss_cold and ff_cold with counts of 5, 6, 6
+and 5 and recovery times of 119, 159, 159 and 119 ns.
