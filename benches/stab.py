@@ -41,6 +41,39 @@ def phase_margin(frequency, loop):
     return math.exp(log_f), 180.0 + phase
 
 
+def low_frequency_gain_db(loop):
+    """|loop| at the lowest frequency of the sweep, in dB."""
+    magnitude = abs(loop[0])
+    if not numpy.isfinite(magnitude) or magnitude == 0.0:
+        raise ValueError("no loop gain at the lowest frequency")
+    return 20.0 * math.log10(magnitude)
+
+
+def pole_frequency(frequency, ratio):
+    """-3 dB frequency of a low-pass transfer, relative to its value at the
+    lowest frequency and interpolated on log axes."""
+    magnitude = numpy.abs(ratio)
+    if not numpy.isfinite(magnitude[0]) or magnitude[0] == 0.0:
+        raise ValueError("no transfer at the lowest frequency")
+    edge = magnitude[0] / math.sqrt(2.0)
+    below = numpy.nonzero(magnitude < edge)[0]
+    if len(below) == 0:
+        raise ValueError("transfer never falls by 3 dB")
+    k = below[0]
+    low = math.log(magnitude[k - 1] / edge)
+    high = math.log(magnitude[k] / edge)
+    share = low / (low - high)
+    log_f = math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1]))
+    return math.exp(log_f)
+
+
+def case_paths(folder, pattern, what):
+    paths = sorted(glob.glob(os.path.join(folder, pattern)))
+    if len(paths) != CASES:
+        raise ValueError(f"{len(paths)} {what} files, {CASES} expected")
+    return paths
+
+
 def read_probe(path):
     data = numpy.array(read_table(path, 12, range(12), 10))
     frequency = data[:, 0]
@@ -48,24 +81,39 @@ def read_probe(path):
     return frequency, tian(a, b, c, d)
 
 
+def read_ratio(path):
+    data = numpy.array(read_table(path, 3, range(3), 10))
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
 def worst_case(folder, kind):
-    paths = sorted(glob.glob(os.path.join(folder, f"loop_{kind}_*.txt")))
-    if len(paths) != CASES:
-        raise ValueError(f"{len(paths)} {kind} probe files, {CASES} expected")
-    results = [phase_margin(*read_probe(path)) for path in paths]
+    """Worst margin, lowest crossover and lowest low-frequency gain (dB) of
+    the cases of one loop."""
+    loops = [read_probe(path) for path in case_paths(folder, f"loop_{kind}_*.txt", f"{kind} probe")]
+    results = [phase_margin(frequency, loop) for frequency, loop in loops]
     margin = min(pm for _, pm in results)
     crossover = min(fc for fc, _ in results)
-    return margin, crossover
+    gain = min(low_frequency_gain_db(loop) for _, loop in loops)
+    return margin, crossover, gain
+
+
+def slowest_pole(folder):
+    paths = case_paths(folder, "slow_*.txt", "slow-path")
+    return min(pole_frequency(*read_ratio(path)) for path in paths)
 
 
 def figures(folder):
-    pm_dm, fc_dm = worst_case(folder, "dm")
-    pm_cm, fc_cm = worst_case(folder, "cm")
+    pm_dm, fc_dm, gain_dm = worst_case(folder, "dm")
+    pm_cm, fc_cm, gain_cm = worst_case(folder, "cm")
+    slow = slowest_pole(folder)
     return [
         ("pm_dm_deg", f"{pm_dm:.2f}"),
         ("pm_cm_deg", f"{pm_cm:.2f}"),
         ("fc_dm_min_mhz", f"{fc_dm / 1e6:.2f}"),
         ("fc_cm_min_mhz", f"{fc_cm / 1e6:.2f}"),
+        ("dm_lf_gain_db", f"{gain_dm:.2f}"),
+        ("cm_lf_gain_db", f"{gain_cm:.2f}"),
+        ("slow_pole_mhz", f"{slow / 1e6:.3f}"),
     ]
 
 

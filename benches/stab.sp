@@ -52,8 +52,9 @@ op
 let const.supply = v(vdd)
 
 * Cases: track and hold, at rest and at the +0.25 V crest. Each case writes
-* the four Tian probe responses to loop_KIND_CLKCREST.txt, and stab.py
-* computes the loop gains.
+* the four Tian probe responses to loop_KIND_CLKCREST.txt and the slow-path
+* transfer VCS/VCTL to slow_CLKCREST.txt, and stab.py computes the loop
+* gains and the slow-path pole.
 foreach clkv 1 0
   foreach crest 0 1
     let clk_level = $clkv * const.supply
@@ -86,6 +87,9 @@ foreach clkv 1 0
     alter Vprc acmag = 1
     ac dec 40 10 10g
     set vplot = $curplot
+    let slow = v(xcore.vcs) / v(vctl_in)
+    set slow_file = "slow_{$clkv}{$crest}.txt"
+    wrdata $slow_file slow
     alter Vprc acmag = 0
     alter Iprc acmag = 1
     ac dec 40 10 10g

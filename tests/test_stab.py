@@ -41,6 +41,22 @@ def write_probe(path, loop):
     numpy.savetxt(path, numpy.column_stack(columns))
 
 
+def low_pass(pole, gain=1.0, frequency=FREQUENCY):
+    return gain / (1 + 1j * frequency / pole)
+
+
+def write_ratio(path, ratio):
+    numpy.savetxt(path, numpy.column_stack([FREQUENCY, ratio.real, ratio.imag]))
+
+
+def write_folder(folder, dm_gain=60.0, cm_gain=100.0, slow_pole=2.7e6):
+    for k in range(4):
+        case = f"{k // 2}{k % 2}"
+        write_probe(folder / f"loop_dm_{case}.txt", two_pole(dm_gain, 1e6, 3e8))
+        write_probe(folder / f"loop_cm_{case}.txt", -two_pole(cm_gain, 1e5, 3e8))
+        write_ratio(folder / f"slow_{case}.txt", low_pass(slow_pole, 0.98))
+
+
 def analytic_margin(gain, pole1, pole2):
     # crossover of a two-pole loop, solved on a fine grid
     f = numpy.logspace(1, 10, 200001)
@@ -81,6 +97,34 @@ def test_margin_of_loop_that_starts_at_minus_180():
     assert pm == pytest.approx(pm_plain - 180, abs=0.3)
 
 
+def test_low_frequency_gain():
+    assert stab.low_frequency_gain_db(two_pole(60.0, 1e6, 3e8)) == pytest.approx(35.563, abs=0.01)
+
+
+def test_low_frequency_gain_ignores_the_sign():
+    # a CM loop with a right-half-plane pole starts at -180 degrees
+    assert stab.low_frequency_gain_db(-two_pole(100.0, 1e5, 3e8)) == pytest.approx(40.0, abs=0.01)
+
+
+def test_low_frequency_gain_below_one_is_negative():
+    assert stab.low_frequency_gain_db(two_pole(0.1, 1e6, 3e8)) == pytest.approx(-20.0, abs=0.01)
+
+
+def test_pole_of_low_pass():
+    assert stab.pole_frequency(FREQUENCY, low_pass(2.7e6, 0.98)) == pytest.approx(2.7e6, rel=0.01)
+
+
+def test_pole_of_two_real_poles():
+    # two equal poles fall by 3 dB at 0.644 of the pole frequency
+    ratio = low_pass(2e6) ** 2
+    assert stab.pole_frequency(FREQUENCY, ratio) == pytest.approx(0.6436 * 2e6, rel=0.01)
+
+
+def test_flat_transfer_fails():
+    with pytest.raises(ValueError):
+        stab.pole_frequency(FREQUENCY, numpy.ones(len(FREQUENCY), dtype=complex))
+
+
 # Worst of the cases
 
 @pytest.mark.parametrize("order", [(3e8, 6e7), (6e7, 3e8)])
@@ -89,9 +133,36 @@ def test_worst_case_in_both_orders(tmp_path, order):
     for k, pole2 in enumerate(seconds):
         write_probe(tmp_path / f"loop_dm_{k // 2}{k % 2}.txt", two_pole(60.0, 1e6, pole2))
         write_probe(tmp_path / f"loop_cm_{k // 2}{k % 2}.txt", two_pole(100.0, 1e5, 3e8))
-    margin, _ = stab.worst_case(str(tmp_path), "dm")
+    margin, _, _ = stab.worst_case(str(tmp_path), "dm")
     _, expected = analytic_margin(60.0, 1e6, 6e7)
     assert margin == pytest.approx(expected, abs=0.3)
+
+
+@pytest.mark.parametrize("order", [(60.0, 20.0), (20.0, 60.0)])
+def test_lowest_loop_gain_in_both_orders(tmp_path, order):
+    gains = [order[0], order[1], 60.0, 60.0]
+    for k, gain in enumerate(gains):
+        write_probe(tmp_path / f"loop_cm_{k // 2}{k % 2}.txt", -two_pole(gain, 1e5, 3e8))
+    _, _, lowest = stab.worst_case(str(tmp_path), "cm")
+    assert lowest == pytest.approx(20 * math.log10(20.0), abs=0.01)
+
+
+@pytest.mark.parametrize("order", [(2.7e6, 1.2e6), (1.2e6, 2.7e6)])
+def test_slowest_pole_in_both_orders(tmp_path, order):
+    poles = [order[0], order[1], 2.7e6, 2.7e6]
+    for k, pole in enumerate(poles):
+        write_ratio(tmp_path / f"slow_{k // 2}{k % 2}.txt", low_pass(pole))
+    assert stab.slowest_pole(str(tmp_path)) == pytest.approx(1.2e6, rel=0.01)
+
+
+def test_script_prints_every_figure(tmp_path):
+    write_folder(tmp_path)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["dm_lf_gain_db"]) == pytest.approx(35.56, abs=0.02)
+    assert float(printed["cm_lf_gain_db"]) == pytest.approx(40.0, abs=0.02)
+    assert float(printed["slow_pole_mhz"]) == pytest.approx(2.7, rel=0.01)
 
 
 # Bad input
@@ -112,6 +183,14 @@ def test_garbled_file_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
     assert "pm_cm_deg" not in result.stdout
+
+
+def test_missing_slow_file_fails(tmp_path):
+    write_folder(tmp_path)
+    (tmp_path / "slow_10.txt").unlink()
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "slow_pole_mhz" not in result.stdout
 
 
 def test_loop_below_one_fails():
