@@ -63,15 +63,16 @@ XME2  ED2 REF ETAIL ETAIL sky130_fd_pr__pfet_01v8 W=160 L=0.2 nf=16 ad=46.4 as=4
 * VCTL diode and slow path
 * ---------------------------------------------------------------------------
 
-* four fingers of a load half, 1:1.5 against it
-XMD   VCTL_OUT VCTL_OUT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=2.32 as=2.32 pd=2.32 ps=6.32
+* eight fingers of a load device, 1:1.5 against it
+XMD   VCTL_OUT VCTL_OUT VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=8 ad=9.28 as=9.28 pd=4.64 ps=12.6
 * matching diode on the other side of the pair
-XMD2  ED2 ED2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=2.32 as=2.32 pd=2.32 ps=6.32
-* RC near a tenth of the CM loop bandwidth: 100 kohm, 0.45 pF, 3.5 MHz
-XRS1  VCTL_IN S1   VSS sky130_fd_pr__res_high_po_0p35 l=24
-XRS2  S1    S2     VSS sky130_fd_pr__res_high_po_0p35 l=24
-XRS3  S2    S3     VSS sky130_fd_pr__res_high_po_0p35 l=24
-XRS4  S3    VCS    VSS sky130_fd_pr__res_high_po_0p35 l=24
+XMD2  ED2 ED2 VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=8 ad=9.28 as=9.28 pd=4.64 ps=12.6
+* RC near a tenth of the CM loop bandwidth. The slow-half gates (about
+* 1.1 pF) now outweigh CS, so R is cut to a quarter (25 kohm) for a 3 MHz pole.
+XRS1  VCTL_IN S1   VSS sky130_fd_pr__res_high_po_0p35 l=6
+XRS2  S1    S2     VSS sky130_fd_pr__res_high_po_0p35 l=6
+XRS3  S2    S3     VSS sky130_fd_pr__res_high_po_0p35 l=6
+XRS4  S3    VCS    VSS sky130_fd_pr__res_high_po_0p35 l=6
 XCS   VCS   VSS    sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 
 * ---------------------------------------------------------------------------

@@ -11,19 +11,23 @@
 * tail, 60 units of VBP: 0.6 mA at tt, low Vdsat for 0.15 V headroom at
 * ss_cold. Every VBP and VBP2 mirror uses 8 um fingers, as the reference.
 XMT   TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=480 L=0.5 nf=60 ad=139 as=139 pd=34.8 ps=50.8
-* input pair, L = 0.2: gm/gds near 30 where 0.15 gives 8. Weak inversion
-* keeps |Vgs| near 1 V and the tail out of triode at ss_cold.
-XM1   A1N  GP   TAIL TAIL sky130_fd_pr__pfet_01v8 W=240 L=0.2 nf=15 ad=69.6 as=69.6 pd=24.7 ps=24.7
-XM2   A1P  GN   TAIL TAIL sky130_fd_pr__pfet_01v8 W=240 L=0.2 nf=15 ad=69.6 as=69.6 pd=24.7 ps=24.7
+* input pair, L = 0.22 and W = 360: its gds sets most of the first-stage
+* output conductance. Longer pairs raise |Vgs| past the ss_cold tail
+* headroom (L = 0.25 leaves 0.145 V), and the extra width keeps |Vgs| as at
+* L = 0.2.
+XM1   A1N  GP   TAIL TAIL sky130_fd_pr__pfet_01v8 W=360 L=0.22 nf=15 ad=104 as=104 pd=37.1 ps=37.1
+XM2   A1P  GN   TAIL TAIL sky130_fd_pr__pfet_01v8 W=360 L=0.22 nf=15 ad=104 as=104 pd=37.1 ps=37.1
 * I2 sources, 3 units: lift A1 when the pair is starved at the high rail
 XM3P  A1P  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=3 ad=6.96 as=6.96 pd=9.74 ps=9.74
 XM3N  A1N  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=3 ad=6.96 as=6.96 pd=9.74 ps=9.74
-* split loads, half fast and half slow, none fixed. L = 1 for low flicker
-* noise, 2 um fingers as the VCTL diode.
-XMLFP A1P  VCF  VSS  VSS  sky130_fd_pr__nfet_01v8 W=12 L=1 nf=6 ad=3.48 as=3.48 pd=3.48 ps=7.48
-XMLSP A1P  VCS  VSS  VSS  sky130_fd_pr__nfet_01v8 W=12 L=1 nf=6 ad=3.48 as=3.48 pd=3.48 ps=7.48
-XMLFN A1N  VCF  VSS  VSS  sky130_fd_pr__nfet_01v8 W=12 L=1 nf=6 ad=3.48 as=3.48 pd=3.48 ps=7.48
-XMLSN A1N  VCS  VSS  VSS  sky130_fd_pr__nfet_01v8 W=12 L=1 nf=6 ad=3.48 as=3.48 pd=3.48 ps=7.48
+* split loads, half fast and half slow, none fixed. L = 2 cuts their
+* flicker noise power by four against L = 1. W/L = 24 keeps VCTL near 0.81 V
+* at ff 1.62 V 125 C, so the error pair stays in saturation under ETAIL.
+* 4 um fingers as the VCTL diode.
+XMLFP A1P  VCF  VSS  VSS  sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ad=13.9 as=13.9 pd=6.96 ps=15
+XMLSP A1P  VCS  VSS  VSS  sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ad=13.9 as=13.9 pd=6.96 ps=15
+XMLFN A1N  VCF  VSS  VSS  sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ad=13.9 as=13.9 pd=6.96 ps=15
+XMLSN A1N  VCS  VSS  VSS  sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ad=13.9 as=13.9 pd=6.96 ps=15
 
 * ---------------------------------------------------------------------------
 * Stage 2
