@@ -15,20 +15,23 @@
 * tail, 60 units of VBP: 0.6 mA at tt, low Vdsat for 0.15 V headroom at
 * ss_cold. Every VBP and VBP2 mirror uses 8 um fingers, as the reference.
 XMT   TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=480 L=0.5 nf=60 ad=139 as=139 pd=34.8 ps=50.8
-* input pair, L = 0.2: gm/gds near 30 where 0.15 gives 8. Weak inversion
-* keeps |Vgs| near 1 V and the tail out of triode at ss_cold. 16 fingers of
-* 15 um, an even count for the common-centroid array.
-XM1   A1N  GP   TAIL TAIL sky130_fd_pr__pfet_01v8 W=240 L=0.2 nf=16 ad=69.6 as=69.6 pd=24.7 ps=24.7
-XM2   A1P  GN   TAIL TAIL sky130_fd_pr__pfet_01v8 W=240 L=0.2 nf=16 ad=69.6 as=69.6 pd=24.7 ps=24.7
+* input pair, L = 0.22 and W = 360: its gds sets most of the first-stage
+* output conductance. Longer pairs raise |Vgs| past the ss_cold tail
+* headroom (L = 0.25 leaves 0.145 V), and the extra width keeps |Vgs| as at
+* L = 0.2. 16 fingers of 22.5 um, an even count for the common-centroid array.
+XM1   A1N  GP   TAIL TAIL sky130_fd_pr__pfet_01v8 W=360 L=0.22 nf=16 ad=104 as=104 pd=37.1 ps=37.1
+XM2   A1P  GN   TAIL TAIL sky130_fd_pr__pfet_01v8 W=360 L=0.22 nf=16 ad=104 as=104 pd=37.1 ps=37.1
 * I2 sources, 3 units: lift A1 when the pair is starved at the high rail
 XM3P  A1P  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=3 ad=6.96 as=6.96 pd=9.74 ps=9.74
 XM3N  A1N  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=3 ad=6.96 as=6.96 pd=9.74 ps=9.74
-* split loads, half fast and half slow, none fixed. L = 1 for low flicker
-* noise, 2 um fingers as the VCTL diode.
-XMLFP A1P  VCF  VSS  VSS  sky130_fd_pr__nfet_01v8 W=12 L=1 nf=6 ad=3.48 as=3.48 pd=3.48 ps=7.48
-XMLSP A1P  VCS  VSS  VSS  sky130_fd_pr__nfet_01v8 W=12 L=1 nf=6 ad=3.48 as=3.48 pd=3.48 ps=7.48
-XMLFN A1N  VCF  VSS  VSS  sky130_fd_pr__nfet_01v8 W=12 L=1 nf=6 ad=3.48 as=3.48 pd=3.48 ps=7.48
-XMLSN A1N  VCS  VSS  VSS  sky130_fd_pr__nfet_01v8 W=12 L=1 nf=6 ad=3.48 as=3.48 pd=3.48 ps=7.48
+* split loads, half fast and half slow, none fixed. L = 2 cuts their
+* flicker noise power by four against L = 1. W/L = 24 keeps VCTL near 0.81 V
+* at ff 1.62 V 125 C, so the error pair stays in saturation under ETAIL.
+* 4 um fingers as the VCTL diode.
+XMLFP A1P  VCF  VSS  VSS  sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ad=13.9 as=13.9 pd=6.96 ps=15
+XMLSP A1P  VCS  VSS  VSS  sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ad=13.9 as=13.9 pd=6.96 ps=15
+XMLFN A1N  VCF  VSS  VSS  sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ad=13.9 as=13.9 pd=6.96 ps=15
+XMLSN A1N  VCS  VSS  VSS  sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ad=13.9 as=13.9 pd=6.96 ps=15
 
 * ---------------------------------------------------------------------------
 * Stage 2
@@ -126,17 +129,18 @@ XME2  ED2 REF ETAIL ETAIL sky130_fd_pr__pfet_01v8 W=160 L=0.2 nf=16 ad=46.4 as=4
 * VCTL diode and slow path
 * ---------------------------------------------------------------------------
 
-* four fingers of a load half, 1:1.5 against it
-XMD   VCTL_OUT VCTL_OUT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=2.32 as=2.32 pd=2.32 ps=6.32
+* eight fingers of a load device, 1:1.5 against it
+XMD   VCTL_OUT VCTL_OUT VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=8 ad=9.28 as=9.28 pd=4.64 ps=12.6
 * matching diode on the other side of the pair
-XMD2  ED2 ED2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=2.32 as=2.32 pd=2.32 ps=6.32
-* RC near a tenth of the CM loop bandwidth: 100 kohm, 0.45 pF, 3.5 MHz
-XRS1  VCTL_IN S1   VSS sky130_fd_pr__res_high_po_0p35 l=24
-XRS2  S1    S2     VSS sky130_fd_pr__res_high_po_0p35 l=24
-XRS3  S2    S3     VSS sky130_fd_pr__res_high_po_0p35 l=24
-XRS4  S3    VCS    VSS sky130_fd_pr__res_high_po_0p35 l=24
-XRDS1 VSS   VSS    VSS sky130_fd_pr__res_high_po_0p35 l=24
-XRDS2 VSS   VSS    VSS sky130_fd_pr__res_high_po_0p35 l=24
+XMD2  ED2 ED2 VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=8 ad=9.28 as=9.28 pd=4.64 ps=12.6
+* RC near a tenth of the CM loop bandwidth. The slow-half gates (about
+* 1.1 pF) now outweigh CS, so R is cut to a quarter (25 kohm) for a 3 MHz pole.
+XRS1  VCTL_IN S1   VSS sky130_fd_pr__res_high_po_0p35 l=6
+XRS2  S1    S2     VSS sky130_fd_pr__res_high_po_0p35 l=6
+XRS3  S2    S3     VSS sky130_fd_pr__res_high_po_0p35 l=6
+XRS4  S3    VCS    VSS sky130_fd_pr__res_high_po_0p35 l=6
+XRDS1 VSS   VSS    VSS sky130_fd_pr__res_high_po_0p35 l=6
+XRDS2 VSS   VSS    VSS sky130_fd_pr__res_high_po_0p35 l=6
 XCS   VCS   VSS    sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 
 .ends cmfb

@@ -17,18 +17,18 @@ set mos {
     XMET   pfet   8     0.5    22   ETAIL     VBP       VDD
     XM6P   pfet   8     0.5    65   OUTP      VBP2      VDD
     XM6N   pfet   8     0.5    65   OUTN      VBP2      VDD
-    XM1    pfet  15     0.2    16   A1N       GP        TAIL
-    XM2    pfet  15     0.2    16   A1P       GN        TAIL
+    XM1    pfet  22.5   0.22   16   A1N       GP        TAIL
+    XM2    pfet  22.5   0.22   16   A1P       GN        TAIL
     XME1   pfet  10     0.2    16   VCTL_OUT  SENSE     ETAIL
     XME2   pfet  10     0.2    16   ED2       REF       ETAIL
     XM5P   nfet   5     0.15    8   OUTP      A1P       VSS
     XM5N   nfet   5     0.15    8   OUTN      A1N       VSS
-    XMLFP  nfet   2     1       6   A1P       VCTL_IN   VSS
-    XMLSP  nfet   2     1       6   A1P       VCS       VSS
-    XMLFN  nfet   2     1       6   A1N       VCTL_IN   VSS
-    XMLSN  nfet   2     1       6   A1N       VCS       VSS
-    XMD    nfet   2     1       4   VCTL_OUT  VCTL_OUT  VSS
-    XMD2   nfet   2     1       4   ED2       ED2       VSS
+    XMLFP  nfet   4     2      12   A1P       VCTL_IN   VSS
+    XMLSP  nfet   4     2      12   A1P       VCS       VSS
+    XMLFN  nfet   4     2      12   A1N       VCTL_IN   VSS
+    XMLSN  nfet   4     2      12   A1N       VCS       VSS
+    XMD    nfet   4     2       8   VCTL_OUT  VCTL_OUT  VSS
+    XMD2   nfet   4     2       8   ED2       ED2       VSS
 }
 
 # resistors: device, length (um)
@@ -37,7 +37,7 @@ set res {
     RF     sky130_fd_pr__res_high_po_1p41   3.14
     RZ     sky130_fd_pr__res_high_po_1p41   0.51
     RDIV   sky130_fd_pr__res_high_po_1p41  50
-    RS     sky130_fd_pr__res_high_po_0p35  24
+    RS     sky130_fd_pr__res_high_po_0p35   6
 }
 
 # MIM capacitors: width, length (um), top plate, bottom plate
