@@ -168,7 +168,7 @@ set amp_rows [list \
     vbp  [interleave {XMT XM3P XM3N XMET} 2] VDD \
     pair [centroid XM1 XM2 2] TAIL \
     cs   [interleave {XM5P XM5N} 1] VSS \
-    load [interleave {XMLFP XMLSP XMLFN XMLSN XMD XMD2} 1] VSS]
+    load [interleave {XMLFP XMLSP XMLFN XMLSN XMD XMD2} 2] VSS]
 set draw::column amp
 lassign [stack_mos $amp_rows east east 0 0] y amp_boxes
 
