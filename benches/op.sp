@@ -35,11 +35,13 @@ Xbelow  below 0 0 vdd vdd below_buf sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 
+* The core is simulated from its extraction, where the amplifier's tail
+* net is named xota_tail.
 * at rest
 op
 set rest = $curplot
-let vgs1_rest = v(xdut.xcore.xota.tail) - v(xdut.fbp)
-let vsd_rest = v(vdd) - v(xdut.xcore.xota.tail)
+let vgs1_rest = v(xdut.xcore.xota_tail) - v(xdut.fbp)
+let vsd_rest = v(vdd) - v(xdut.xcore.xota_tail)
 let sum_rest = v(xdut.fbp)
 let a1_rest = v(xdut.a1p)
 
@@ -47,8 +49,8 @@ let a1_rest = v(xdut.a1p)
 alter Vsp dc = 0.05
 alter Vsn dc = 0.55
 op
-let vgs1_crest = v(xdut.xcore.xota.tail) - v(xdut.fbn)
-let vsd_crest = v(vdd) - v(xdut.xcore.xota.tail)
+let vgs1_crest = v(xdut.xcore.xota_tail) - v(xdut.fbn)
+let vsd_crest = v(vdd) - v(xdut.xcore.xota_tail)
 let outp_crest = v(outp)
 let a1_crest = v(xdut.a1p)
 
