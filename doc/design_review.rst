@@ -113,3 +113,118 @@ The findings are listed in the order in which they were raised.
        2 pF times the output voltage.
      - Row review_track_charge (``switch`` bench, charge drawn over one
        track phase with a static 0.9 V input, at least 1.6 pC).
+
+3. Review of the first landing
+==============================
+
+The first circuit on transistors was read as netlists and waveforms, its
+benches were run at the four sign-off corners and at five crossings inside
+the specification's ranges, and the window comparator was run with 30
+mismatch samples. The cases below were found there (L1 to L6), and in a
+reading of the plan for the drawn core (L7 to L11). Every repair was made
+before the core was drawn. Runs named as rows are part of ``signoff run
+signoff/baikal_drive.toml``, which simulates the extracted core with the
+other blocks on the schematic. The crossings are ``make crossings``
+(crossings/crossings.toml), recorded in doc/crossings.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - CM error of 29.3 mV at ff, 1.62 V, 125 C with low passives. The
+       first-stage loads needed a Vgs of 1.0 V there, which put the error
+       pair in triode under ETAIL.
+     - high
+     - Loads at W = 48, L = 2 (W/L 24) and VCTL diodes scaled with them, so
+       VCTL sits at 0.81 V there (doc/failure_cm_error_triode.rst).
+     - Rows crossing_cm_offset, crossing_recover_ramp and crossing_selftest
+       (``cm``, ``powerup`` and ``selftest`` benches at ff_cold with
+       1.62 V and 125 C, one run each).
+   * - L2
+     - Window thresholds spread by about 12 mV (one sigma) under mismatch,
+       and in one sample the window never opened.
+     - high
+     - NMOS input pairs (W = 30, L = 1.4) on divided levels near 60/62 of
+       the common mode, and thresholds at 0.915 and 0.885 V
+       (doc/failure_window_mismatch.rst).
+     - Rows window_threshold_mismatch (5 mV), window_upper_mismatch
+       (920 mV) and window_lower_mismatch (880 mV), ``window`` bench with
+       30 samples at tt.
+   * - L3
+     - DM loop gain of 28 to 40 dB, and THD with 3 dB of margin at ff,
+       1.62 V, 125 C.
+     - medium
+     - Input pair at W = 360, L = 0.22 and loads at L = 2. The gain rose by
+       2 to 4 dB only, because a longer pair leaves the tail less than
+       0.15 V at ss_cold (doc/failure_pair_length.rst).
+     - ``stab`` prints dm_lf_gain_db at every corner. Row thd and the
+       ``thd`` bench at the crossings.
+   * - L4
+     - 27.2 nV/rtHz at 1 MHz, mostly flicker noise of the first-stage NMOS
+       loads.
+     - medium
+     - Loads at L = 2, recorded as an attempt on the noise stretch row
+       (doc/failure_load_noise.rst).
+     - Stretch row noise (``noise`` bench at tt), printed as missed, with
+       its reason in signoff/pending.
+   * - L5
+     - The open CM loop has a right-half-plane pole, so its stability needs
+       the CMFB's low-frequency gain above one.
+     - medium
+     - None needed in the circuit. The margin is explained by the Nyquist
+       criterion with one open-loop pole in the right half plane
+       (doc/cm_loop_nyquist.rst).
+     - Row review_cm_lf_gain (``stab.cm_lf_gain_db`` at least 20 dB, every
+       corner, and at the crossings).
+   * - L6
+     - Shorting the Miller nulling resistors leaves the DM phase margin at
+       74 degrees, so that planted fault is caught by no row.
+     - medium
+     - The slow-path fault stays on the clamp recovery, and a compensation
+       slip that moves a figure of the model is to be planted with the
+       model.
+     - Fault tests/faults/slow_path_off.patch (row recover_clamp). The
+       compensation fault is not built yet (signoff/pending,
+       fault_compensation).
+   * - L7
+     - The drawn leaf's schematic lacked its subcircuits, and the wire
+       estimates are ideal elements that LVS refuses.
+     - high
+     - cells/driver_core.spice holds ota and cmfb, without wire estimates.
+     - ``signoff run signoff/driver_core.toml`` (LVS).
+   * - L8
+     - A schematic fault inside the drawn core is no longer simulated.
+     - high
+     - The slow-path fault patches cells/driver_core.spice and
+       layout/driver_core.tcl alike, and its build redraws and extracts the
+       core.
+     - Fault tests/faults/slow_path_off.patch in signoff/baikal_drive.toml,
+       which fails recover_clamp.
+   * - L9
+     - CI time against a machine with 2 cores.
+     - high
+     - The benches simulate the extraction with its parallel fingers merged
+       into devices of nf fingers (tools/merge_fingers.py), which cut the
+       CPU time of a bench to about a third.
+     - The CI log prints CPU-minutes by check and bench
+       (tools/cpu_time.py).
+   * - L10
+     - Larger comparator pairs slow the window past its 10 ns delay.
+     - high
+     - Sense legs of 11 kohm and a reference string of 62 units of
+       2.8 kohm, with the NMOS pairs.
+     - Row review_window_delay (``window`` bench, every corner).
+   * - L11
+     - Larger loads slow the slow path.
+     - medium
+     - The slow RC is cut to 25 kohm with the same 0.45 pF. The slow-path
+       pole reads 3.4 to 5.1 MHz on the extracted core, against a CM
+       crossover of 18 to 34 MHz (doc/failure_slow_path_pole.rst).
+     - ``stab`` prints slow_pole_mhz, and ``selftest`` (row recover_clamp)
+       runs at every corner and at the crossings.

@@ -20,56 +20,69 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | Installs the Python packages, builds the sequencer for d_cosim, draws the core and runs the whole sign-off, `signoff run signoff/baikal_drive.toml` |
+| `make signoff` | Installs the Python packages, builds the sequencer for d_cosim, draws and extracts the core and runs the whole sign-off of every configuration in `signoff/`, then prints the CPU time of each check and bench |
 | `make test` | Runs the project's own tests (pytest) and then the whole sign-off, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`.
+CI runs `.ci/run`, which installs what it needs and calls `make test`. `make crossings` runs every bench at five crossings inside the specification's ranges, outside CI.
 
 The sign-off tool `signoff` is required and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that fails is listed in `signoff/pending`, with its reason. Besides `signoff`, the project uses ngspice (with d_cosim), Verilator, the SKY130 PDK under `$PDK_ROOT` and Python 3 with numpy and pytest.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/baikal_drive.toml` on the sources of commit 20ac491, all from the schematic (no layout is drawn yet), at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C).
+The figures below come from one run of `signoff run signoff/baikal_drive.toml` on the sources of commit COMMIT, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Sampled error after a 1 V step (%) | at most 0.1 | 0.0002 | 0.0059 | 0.0052 | 0.0012 | met |
-| Settling to 0.1 % into the sampling load (ns) | at most 40 | 14.8 | 21.3 | 27.4 | 13.6 | met |
-| DM loop phase margin (deg) | at least 55 | 98.7 | 96.6 | 103.3 | 101.0 | met |
-| CM loop phase margin (deg) | at least 50 | 89.6 | 87.7 | 89.2 | 90.2 | met |
+| Sampled error after a 1 V step (%) | at most 0.1 | 0.0051 | 0.0196 | 0.0016 | 0.0010 | met |
+| Settling to 0.1 % into the sampling load (ns) | at most 40 | 18.4 | 30.5 | 27.5 | 13.0 | met |
+| DM loop phase margin (deg) | at least 55 | 95.7 | 93.6 | 101.0 | 97.4 | met |
+| CM loop phase margin (deg) | at least 50 | 70.4 | 71.5 | 70.6 | 69.5 | met |
 | Bias start-up, 300 ns after a 1 us ramp (ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | met |
-| Output CM error (mV) | at most 20 | 2.6 | 3.3 | 1.1 | 4.0 | met |
-| Output CM error, worst of 30 mismatch samples at tt (mV) | at most 20 | 11.2 | | | | met |
-| CM recovery after clamp release (ns) | at most 300 | 119 | 159 | 159 | 119 | met |
-| CM recovery after a 1 us supply ramp (ns) | at most 300 | 20 | 100 | 140 | 20 | met |
-| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -73.6 | -66.3 | -80.3 | -73.9 | met |
-| Power (mW) | at most 8, at tt | 6.21 | | | | met |
+| Output CM error (mV) | at most 20 | 0.24 | 1.64 | 2.07 | 1.64 | met |
+| Output CM error, worst of 30 mismatch samples at tt (mV) | at most 20 | 10.9 | | | | met |
+| CM recovery after clamp release (ns) | at most 300 | 119 | 119 | 159 | 79 | met |
+| CM recovery after a 1 us supply ramp (ns) | at most 300 | 20 | 60 | 260 | 20 | met |
+| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -74.1 | -66.8 | -78.5 | -75.9 | met |
+| Power (mW) | at most 8, at tt | 6.46 | | | | met |
 | Self-test PASS, sequencer in d_cosim | 1 | 1 | 1 | 1 | 1 | met |
-| Input-referred noise at 1 MHz, from .noise (nV/rtHz) | at most 8, stretch | 27.2 | | | | missed |
+| Input-referred noise at 1 MHz, from .noise (nV/rtHz) | at most 8, stretch | 19.9 | | | | missed |
 | Model settling against transistors, model SNDR, logic bench, reset test, flow | | | | | | not built |
 
-The self-test counted 5 cycles at tt, ss_cold and ff_cold and 6 at ss_hot, against a passing count of at most 7. The settled output step was 0.997 V (ff_cold) to 1.021 V (ss_cold). Recovery times are read at the clock edges, so they carry a 40 ns grid. Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It is dominated by the flicker noise of the first-stage NMOS loads and misses the stretch row.
+The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.004 V (ff_cold) to 1.021 V (ss_cold). Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (260 ns) misses the design's own budget of 220 ns while it meets the row (doc/failure_ramp_recovery.rst). Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason.
 
-The design review's own rows, from the same run, all met at every corner: input pair tail Vsd at least 0.15 V (worst 0.18 V at ss_cold), bias block start-up, window threshold error at most 2 mV (worst 0.94 mV), window delay at most 10 ns (worst 6.8 ns), bottom-plate switch resistance at most 300 ohm (worst 83 ohm) and charge per track start at least 1.6 pC (worst 1.67 pC at ff_cold).
+The project's own rows, from the same run, all met at every corner. They are listed below.
 
-What is not built yet is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Input pair tail Vsd (V) | at least 0.15 | 0.177 | ss_cold |
+| CM loop gain at 10 Hz (dB) | at least 20 | 31.7 | ss_cold |
+| Window threshold error, nominal (mV) | at most 2 | 1.56 | ss_cold |
+| Window delay on a 0.5 mV/ns ramp (ns) | at most 10 | 7.99 | ss_cold |
+| Window threshold error, 30 mismatch samples (mV) | at most 5 | 3.54 | tt |
+| Upper window threshold, highest of 30 samples (mV) | at most 920 | 917.7 | tt |
+| Lower window threshold, lowest of 30 samples (mV) | at least 880 | 882.0 | tt |
+| Bottom-plate switch resistance (ohm) | at most 300 | 83 | ss_hot |
+| Charge per track start (pC) | at least 1.6 | 1.67 | ff_cold |
+| Bias block start-up (ratio) | 0.95 to 1.05 | 1.00 | every corner |
+| Output CM error at ff, 1.62 V, 125 C (mV) | at most 20 | 2.20 | ff_cold crossing |
+| Ramp recovery at ff, 1.62 V, 125 C (ns) | at most 300 | 20 | ff_cold crossing |
+| Self-test PASS at ff, 1.62 V, 125 C | 1 | 1 | ff_cold crossing |
+
+The stab bench also prints the low-frequency DM loop gain (33.0 dB at ss_hot to 38.6 dB at ss_cold) and the slow-path pole (3.4 MHz at ss_hot to 5.1 MHz at ff_cold). Each block's bench was also run at five crossings inside the specification's ranges (`make crossings`), and doc/crossings.rst records the results. What is not built yet is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
 
 ## Layout
 
 The core (driver_core) is drawn by `layout/driver_core.tcl` in Magic from the kit's device generators, and `make layout` writes it to `build/layout/`. Every device size stands in one table at the top of the script, and the rows are stacked from their computed sizes, so a resize is a one-line edit. The amplifier's rows stand west of a channel of m3 trunks and the CMFB's rows east of it. Each row has its own guard ring, dummies at its ends, and m2 rails for its gates above and its sources and drains below. The input pair and the error pair are common-centroid arrays (ABBA over BAAB), the VBP and VBP2 sources, the split loads with the VCTL diodes and the stage-2 devices are interdigitated, and the divider units are placed so that the upper and lower parts of each divider share one centroid. The compensation capacitors stand west of the amplifier and the CMFB capacitors east of the CMFB, each joined to its trunks on m4. The picture is `doc/driver_core_layout.png` (`make layout-picture`).
 
-`signoff/driver_core.toml` signs off the drawn core alone, and `signoff/baikal_drive.toml` simulates its extracted netlist in every bench. The figures below come from the sources of the commit that added this section.
+`signoff/driver_core.toml` signs off the drawn core alone, and `signoff/baikal_drive.toml` simulates its extracted netlist in every bench. Magic's extraction writes every finger as a device of its own, which made the benches about three times slower than the schematic's, so `make extracted` merges each group of parallel fingers into one device of nf fingers with its junction areas summed (`tools/merge_fingers.py`) and keeps every wire capacitor. The figures below come from the same run as the results above.
 
 | Figure | Value | Run |
 |---|---|---|
-| Size | 224 um by 172 um, 38,468 um2 | `signoff run signoff/driver_core.toml` |
+| Size | 246 um by 204 um, 50,267 um2 | `signoff run signoff/driver_core.toml` |
 | DRC (KLayout deck and Magic's full rules), LVS | clean, matched | `signoff run signoff/driver_core.toml` |
-| Extracted devices | 302 pfet_01v8, 52 nfet_01v8, 52 res_high_po, 6 MIM and 280 wire capacitors; 24 transistors and 10 resistors are dummies | `signoff extract signoff/driver_core.toml driver_core`, 3.3 s |
-| Output CM error, core alone on bench bias (mV) | 3.34 (tt), 0.75 (ss_cold), 4.56 (ff_cold) | core bench, extracted |
-| DM and CM loop phase margin at tt (deg) | 98.0 and 83.2, against 99.0 and 90.2 on the schematic | stab bench, tt, extracted and schematic |
-| CM recovery after clamp release at tt (ns) | 158.9 with PASS in 5 cycles, against 118.9 on the schematic | selftest bench, tt, extracted and schematic |
-
-The extracted core is simulated finger by finger, so its benches take about three times the CPU time of the schematic's: 32 s against 11 s for the stab bench at tt, and 158 s against 52 s for the selftest bench at tt.
+| Extracted devices | 302 pfet_01v8, 86 nfet_01v8, 52 res_high_po, 6 MIM and 284 wire capacitors; 26 transistors and 10 resistors are dummies | `signoff extract signoff/driver_core.toml driver_core` |
+| Devices after merging | 388 fingers in 23 transistors | `make extracted` |
+| Output CM error, core alone on bench bias (mV) | 0.05 (tt), 2.59 (ss_cold), 1.47 (ff_cold) | core bench, extracted |
 
 ## Files
 
@@ -77,8 +90,10 @@ The extracted core is simulated finger by finger, so its benches take about thre
 |---|---|
 | `cells/` | SPICE subcircuits, one block a file: cgm_bias, driver_core (with its ota and cmfb), window_comp, out_clamp and the analog top baikal_drive |
 | `layout/` | the Magic script of the drawn core, its drawing procedures, its make rules and the script of its picture |
+| `tools/` | the merge of parallel fingers in the extracted core, and the CPU time of the sign-off runs |
+| `crossings/` | the configuration of the crossings |
 | `rtl/` | the self-test sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks of every row, the converter's sampling network, and the scripts that compute figures from the decks' records |
 | `signoff/` | the configurations, the copy of the locked limits and the pending list |
 | `tests/` | tests of the project's measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review table, design failure notes and the layout picture |
+| `doc/` | design review table, crossing results, design notes, design failure notes and the layout picture |
