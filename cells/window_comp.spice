@@ -186,13 +186,15 @@ XRHILOAD1L HI_PRE1L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=30
 XRHILOAD1R HI_PRE1R    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=30
 
 * preamplifier 2
-* The resistor tail sets the current from the level of preamplifier 1, so
-* the load drop tracks the gain stage's input range at every corner.
+* The resistor tail sets the current from the level of preamplifier 1. The
+* load drop must exceed the mirror's Vsg less the gain stage pair's Vth, or
+* the mirror-side pair enters triode and pulls both thresholds inward. That
+* need is largest at 1.62 V and -40 C, where the mirror node sits near 0.4 V.
 XRHITAIL2  HI_TAIL2    VSS         VSS       sky130_fd_pr__res_high_po_0p69 l=30  $ about 40 uA
 XMHIIN2L   HI_PRE2L    HI_PRE1L    HI_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um2, offset divided by the first gain
 XMHIIN2R   HI_PRE2R    HI_PRE1R    HI_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRHILOAD2L HI_PRE2L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=50  $ 23 kohm, drop of 0.4 to 0.65 V
-XRHILOAD2R HI_PRE2R    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=50
+XRHILOAD2L HI_PRE2L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=68  $ 31 kohm, drop of 0.48 to 0.9 V
+XRHILOAD2R HI_PRE2R    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=68
 
 * gain stage
 XMHITAIL3A HI_TAIL3    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -226,8 +228,8 @@ XRLOLOAD1R LO_PRE1R    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=30
 XRLOTAIL2  LO_TAIL2    VSS         VSS       sky130_fd_pr__res_high_po_0p69 l=30
 XMLOIN2L   LO_PRE2L    LO_PRE1L    LO_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLOIN2R   LO_PRE2R    LO_PRE1R    LO_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRLOLOAD2L LO_PRE2L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=50
-XRLOLOAD2R LO_PRE2R    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=50
+XRLOLOAD2L LO_PRE2L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=68
+XRLOLOAD2R LO_PRE2R    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=68
 
 * gain stage
 XMLOTAIL3A LO_TAIL3    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
