@@ -33,15 +33,16 @@ each, no high-impedance node), then a pair with a mirror load and the output
 inverter, and each reference tap has a 0.45 pF MIM capacitor. The chain was
 first built of pmos pairs with 60 kohm loads to VSS, and later rebuilt with
 nmos pairs and loads to VDD to cut the threshold spread under mismatch
-(failure_window_mismatch.rst). The table below gives the results of the
-``window`` bench (schematic) for the nmos chain, whose thresholds are
-measured from 0.915 and 0.885 V.
+(failure_window_mismatch.rst), and the loads of preamplifier 2 were later
+lengthened to 31 kohm (failure_window_gain_triode.rst). The table below
+gives the results of the ``window`` bench (schematic) for the nmos chain
+with those loads, whose thresholds are measured from 0.915 and 0.885 V.
 
 =========  ============  ========  =======
 Corner     thr_err_mv    delay_ns  iq_ua
 =========  ============  ========  =======
-tt         1.13          6.50      252.3
-ss_hot     1.32          7.59      221.7
-ss_cold    1.56          7.99      159.9
-ff_cold    1.04          5.51      301.2
+tt         1.06          6.49      236.9
+ss_hot     1.15          7.56      210.2
+ss_cold    1.30          7.78      143.9
+ff_cold    1.03          5.50      291.1
 =========  ============  ========  =======
