@@ -60,10 +60,25 @@ XMS6  LOOP  TSTART VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd
 
 * VBP2 output
 * The output diode sits outside the loop, so the large gate load of the
-* stage-2 sources on VBP2 does not add a pole to it.
-XMN4A VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ two units of XMT3, 20 uA
+* stage-2 sources on VBP2 does not add a pole to it. The branch carries
+* 100 uA so that VBP2 falls to its level within about 15 ns of LOOP. At
+* 20 uA it slewed the 1.3 pF of the stage-2 gates for 90 ns after the ramp,
+* while stage 1 and the CMFB already ran, and the outputs overshot to 1.5 V.
+XMN4A VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ ten units of XMT3, 100 uA
 XMN4B VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP4  VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ twice the VBP2 consumer
+XMN4C VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4D VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4E VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4F VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4G VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4H VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4I VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4J VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP4A VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ five 8 um fingers, 20 uA each as in the sources
+XMP4B VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP4C VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP4D VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP4E VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------------------
 * Wire estimates

@@ -15,12 +15,13 @@
 * tail, 60 units of VBP: 0.6 mA at tt, low Vdsat for 0.15 V headroom at
 * ss_cold. Every VBP and VBP2 mirror uses 8 um fingers, as the reference.
 XMT   TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=480 L=0.5 nf=60 ad=139 as=139 pd=34.8 ps=50.8
-* input pair, L = 0.22 and W = 360: its gds sets most of the first-stage
-* output conductance. Longer pairs raise |Vgs| past the ss_cold tail
-* headroom (L = 0.25 leaves 0.145 V), and the extra width keeps |Vgs| as at
-* L = 0.2. 16 fingers of 22.5 um, an even count for the common-centroid array.
-XM1   A1N  GP   TAIL TAIL sky130_fd_pr__pfet_01v8 W=360 L=0.22 nf=16 ad=104 as=104 pd=37.1 ps=37.1
-XM2   A1P  GN   TAIL TAIL sky130_fd_pr__pfet_01v8 W=360 L=0.22 nf=16 ad=104 as=104 pd=37.1 ps=37.1
+* input pair, L = 0.22: its gds sets most of the first-stage output
+* conductance. Longer pairs raise |Vgs| past the tail headroom (L = 0.25
+* leaves 0.145 V at ss_cold). W = 720 in weak inversion holds the tail at
+* 0.17 V at sf, 1.62 V, -40 C, where W = 360 left 0.136 V. 32 fingers of
+* 22.5 um, a multiple of four for the common-centroid array.
+XM1   A1N  GP   TAIL TAIL sky130_fd_pr__pfet_01v8 W=720 L=0.22 nf=32 ad=209 as=209 pd=74.2 ps=74.2
+XM2   A1P  GN   TAIL TAIL sky130_fd_pr__pfet_01v8 W=720 L=0.22 nf=32 ad=209 as=209 pd=74.2 ps=74.2
 * I2 sources, 3 units: lift A1 when the pair is starved at the high rail
 XM3P  A1P  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=3 ad=6.96 as=6.96 pd=9.74 ps=9.74
 XM3N  A1N  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=3 ad=6.96 as=6.96 pd=9.74 ps=9.74

@@ -17,8 +17,8 @@ set mos {
     XMET   pfet   8     0.5    22   ETAIL     VBP       VDD
     XM6P   pfet   8     0.5    65   OUTP      VBP2      VDD
     XM6N   pfet   8     0.5    65   OUTN      VBP2      VDD
-    XM1    pfet  22.5   0.22   16   A1N       GP        TAIL
-    XM2    pfet  22.5   0.22   16   A1P       GN        TAIL
+    XM1    pfet  22.5   0.22   32   A1N       GP        TAIL
+    XM2    pfet  22.5   0.22   32   A1P       GN        TAIL
     XME1   pfet  10     0.2    16   VCTL_OUT  SENSE     ETAIL
     XME2   pfet  10     0.2    16   ED2       REF       ETAIL
     XM5P   nfet   5     0.15    8   OUTP      A1P       VSS
