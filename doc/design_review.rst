@@ -228,3 +228,21 @@ other blocks on the schematic. The crossings are ``make crossings``
        crossover of 18 to 34 MHz (doc/failure_slow_path_pole.rst).
      - ``stab`` prints slow_pole_mhz, and ``selftest`` (row recover_clamp)
        runs at every corner and at the crossings.
+   * - L12
+     - Ramp recovery of 299.5 ns at sf, 1.62 V, -40 C and 259.5 ns at
+       ss_cold, on the extracted core. The stage-2 bias came up 90 ns after
+       stage 1, and the CMFB wound up meanwhile.
+     - high
+     - The VBP2 output branch of cgm_bias carries 100 uA instead of 20 uA,
+       with the stage-2 current unchanged. Recovery is 99.5 ns at ss_cold
+       and at sf_lowv_cold (doc/failure_ramp_recovery.rst).
+     - Row recover_ramp (``powerup`` bench, every corner). The process
+       cannot be set by ``at``, so sf_lowv_cold runs in ``make crossings``.
+   * - L13
+     - Stage-1 tail Vsd of 0.136 V at sf, 1.62 V, -40 C, and a CM loop gain
+       of 23.95 dB there, on the extracted core.
+     - high
+     - Input pair at W = 720, L = 0.22. The tail keeps 0.171 V there and
+       the CM loop gain is 30.2 dB (doc/failure_tail_headroom_sf.rst).
+     - Rows review_tail_headroom and review_cm_lf_gain at every corner,
+       and at the crossings.

@@ -30,3 +30,6 @@ tail at 0.177 V at ss_cold, and cuts the pair's gds at tt from 132 to
 at ff, 1.62 V, 125 C (26.7 before), schematic. A larger rise needs a
 cascode or a lower summing-node level, neither of which fits the
 ss_cold headroom of the present topology.
+
+The pair was later widened to W = 720 at the same length, for the tail
+headroom at sf, 1.62 V, -40 C (doc/failure_tail_headroom_sf.rst).

@@ -29,33 +29,33 @@ The sign-off tool `signoff` is required and is not part of this project. Its las
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/baikal_drive.toml` on the sources of commit COMMIT, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn.
+The figures below come from `signoff sim` runs of every bench of `signoff/baikal_drive.toml` (the mismatch row with its 30 samples at tt) on the sources of commit f060c08, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Sampled error after a 1 V step (%) | at most 0.1 | 0.0051 | 0.0196 | 0.0016 | 0.0010 | met |
-| Settling to 0.1 % into the sampling load (ns) | at most 40 | 18.4 | 30.5 | 27.5 | 13.0 | met |
-| DM loop phase margin (deg) | at least 55 | 95.7 | 93.6 | 101.0 | 97.4 | met |
-| CM loop phase margin (deg) | at least 50 | 70.4 | 71.5 | 70.6 | 69.5 | met |
+| Sampled error after a 1 V step (%) | at most 0.1 | 0.0033 | 0.0074 | 0.0024 | 0.0003 | met |
+| Settling to 0.1 % into the sampling load (ns) | at most 40 | 19.6 | 30.2 | 25.7 | 8.2 | met |
+| DM loop phase margin (deg) | at least 55 | 90.4 | 89.0 | 96.9 | 90.5 | met |
+| CM loop phase margin (deg) | at least 50 | 69.6 | 70.8 | 72.1 | 68.7 | met |
 | Bias start-up, 300 ns after a 1 us ramp (ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | met |
-| Output CM error (mV) | at most 20 | 0.24 | 1.64 | 2.07 | 1.64 | met |
-| Output CM error, worst of 30 mismatch samples at tt (mV) | at most 20 | 10.9 | | | | met |
+| Output CM error (mV) | at most 20 | 1.95 | 1.03 | 0.62 | 2.74 | met |
+| Output CM error, worst of 30 mismatch samples at tt (mV) | at most 20 | 11.9 | | | | met |
 | CM recovery after clamp release (ns) | at most 300 | 119 | 119 | 159 | 79 | met |
-| CM recovery after a 1 us supply ramp (ns) | at most 300 | 20 | 60 | 260 | 20 | met |
-| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -74.1 | -66.8 | -78.5 | -75.9 | met |
-| Power (mW) | at most 8, at tt | 6.46 | | | | met |
+| CM recovery after a 1 us supply ramp (ns) | at most 300 | 20 | 20 | 100 | 20 | met |
+| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -73.5 | -65.8 | -78.1 | -75.7 | met |
+| Power (mW) | at most 8, at tt | 6.60 | | | | met |
 | Self-test PASS, sequencer in d_cosim | 1 | 1 | 1 | 1 | 1 | met |
-| Input-referred noise at 1 MHz, from .noise (nV/rtHz) | at most 8, stretch | 19.9 | | | | missed |
+| Input-referred noise at 1 MHz, from .noise (nV/rtHz) | at most 8, stretch | 18.9 | | | | missed |
 | Model settling against transistors, model SNDR, logic bench, reset test, flow | | | | | | not built |
 
-The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.004 V (ff_cold) to 1.021 V (ss_cold). Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (260 ns) misses the design's own budget of 220 ns while it meets the row (doc/failure_ramp_recovery.rst). Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason.
+The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.003 V (ff_cold) to 1.020 V (ss_cold). Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (100 ns) is inside the design's own budget of 220 ns, since the stage-2 bias comes up with stage 1 (doc/failure_ramp_recovery.rst). Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason.
 
 The project's own rows, from the same run, all met at every corner. They are listed below.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Input pair tail Vsd (V) | at least 0.15 | 0.177 | ss_cold |
-| CM loop gain at 10 Hz (dB) | at least 20 | 31.7 | ss_cold |
+| Input pair tail Vsd (V) | at least 0.15 | 0.212 | ss_cold |
+| CM loop gain at 10 Hz (dB) | at least 20 | 35.0 | ss_cold |
 | Window threshold error, nominal (mV) | at most 2 | 1.56 | ss_cold |
 | Window delay on a 0.5 mV/ns ramp (ns) | at most 10 | 7.99 | ss_cold |
 | Window threshold error, 30 mismatch samples (mV) | at most 5 | 3.54 | tt |
@@ -64,11 +64,11 @@ The project's own rows, from the same run, all met at every corner. They are lis
 | Bottom-plate switch resistance (ohm) | at most 300 | 83 | ss_hot |
 | Charge per track start (pC) | at least 1.6 | 1.67 | ff_cold |
 | Bias block start-up (ratio) | 0.95 to 1.05 | 1.00 | every corner |
-| Output CM error at ff, 1.62 V, 125 C (mV) | at most 20 | 2.20 | ff_cold crossing |
+| Output CM error at ff, 1.62 V, 125 C (mV) | at most 20 | 5.16 | ff_cold crossing |
 | Ramp recovery at ff, 1.62 V, 125 C (ns) | at most 300 | 20 | ff_cold crossing |
 | Self-test PASS at ff, 1.62 V, 125 C | 1 | 1 | ff_cold crossing |
 
-The stab bench also prints the low-frequency DM loop gain (33.0 dB at ss_hot to 38.6 dB at ss_cold) and the slow-path pole (3.4 MHz at ss_hot to 5.1 MHz at ff_cold). Each block's bench was also run at five crossings inside the specification's ranges (`make crossings`), and doc/crossings.rst records the results. What is not built yet is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
+The stab bench also prints the low-frequency DM loop gain (32.6 dB at ss_hot to 38.0 dB at ss_cold) and the slow-path pole (3.4 MHz at ss_hot to 5.2 MHz at ff_cold). Each block's bench was also run at five crossings inside the specification's ranges (`make crossings`), and doc/crossings.rst records the results. What is not built yet is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
 
 ## Layout
 
@@ -80,8 +80,8 @@ The core (driver_core) is drawn by `layout/driver_core.tcl` in Magic from the ki
 |---|---|---|
 | Size | 246 um by 204 um, 50,267 um2 | `signoff run signoff/driver_core.toml` |
 | DRC (KLayout deck and Magic's full rules), LVS | clean, matched | `signoff run signoff/driver_core.toml` |
-| Extracted devices | 302 pfet_01v8, 86 nfet_01v8, 52 res_high_po, 6 MIM and 284 wire capacitors; 26 transistors and 10 resistors are dummies | `signoff extract signoff/driver_core.toml driver_core` |
-| Devices after merging | 388 fingers in 23 transistors | `make extracted` |
+| Extracted devices | 334 pfet_01v8, 86 nfet_01v8, 52 res_high_po, 6 MIM and 285 wire capacitors; 26 transistors and 10 resistors are dummies | `signoff extract signoff/driver_core.toml driver_core` |
+| Devices after merging | 420 fingers in 23 transistors | `make extracted` |
 | Output CM error, core alone on bench bias (mV) | 0.05 (tt), 2.59 (ss_cold), 1.47 (ff_cold) | core bench, extracted |
 
 ## Files
