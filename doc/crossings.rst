@@ -1,0 +1,195 @@
+=====================
+Corner crossing runs
+=====================
+
+1. Crossings
+============
+
+The four sign-off corners hold process, supply, temperature and passives
+together. The crossings below pull them apart inside the specification's
+ranges (1.62 to 1.98 V, -40 to 125 C), so that a block that only works
+because its worst cases cancel is found. They are the corners of
+crossings/crossings.toml, which runs every bench of the project at each of
+them with the rows of the specification and the project's own rows. The
+run is ``make crossings`` (``signoff run crossings/crossings.toml``). It is
+not part of CI, and each figure below names the commit it ran on. The core
+is simulated from its extraction, as in CI, and the other blocks from their
+schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Passives
+   * - ff_lowv_hot
+     - ff
+     - 1.62
+     - 125
+     - low
+   * - sf_lowv_cold
+     - sf
+     - 1.62
+     - -40
+     - typical
+   * - fs_lowv_cold
+     - fs
+     - 1.62
+     - -40
+     - typical
+   * - ss_cold_lowrc
+     - ss
+     - 1.62
+     - -40
+     - low
+   * - ff_cold_highrc
+     - ff
+     - 1.98
+     - -40
+     - high
+
+2. First run
+============
+
+The first run on the drawn core was made on commit 3cdfdd6. Three figures
+failed or met their row with no margin, all at 1.62 V and -40 C. The table
+gives every row at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_lowv_hot
+     - sf_lowv_cold
+     - fs_lowv_cold
+     - ss_cold_lowrc
+     - ff_cold_highrc
+   * - function (%)
+     - at most 0.1
+     - 0.0070
+     - 0.0083
+     - 0.0046
+     - 0.0029
+     - 0.0026
+   * - settle (ns)
+     - at most 40
+     - 19.1
+     - 20.5
+     - 20.9
+     - 12.6
+     - 25.3
+   * - pm_dm (deg)
+     - at least 55
+     - 90.2
+     - 99.0
+     - 100.2
+     - 99.3
+     - 99.3
+   * - pm_cm (deg)
+     - at least 50
+     - 65.9
+     - 60.8
+     - 70.6
+     - 58.8
+     - 75.6
+   * - startup (ratio)
+     - 0.95 to 1.05
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - cm_offset (mV)
+     - at most 20
+     - 2.20
+     - 2.36
+     - 1.05
+     - 1.80
+     - 0.32
+   * - recover_clamp (ns)
+     - at most 300
+     - 78.9
+     - 118.8
+     - 118.9
+     - 118.8
+     - 158.9
+   * - recover_ramp (ns)
+     - at most 300
+     - 19.5
+     - **299.5**
+     - 139.5
+     - 179.5
+     - 19.5
+   * - thd (dBc)
+     - at most -60
+     - -65.4
+     - -76.5
+     - -80.0
+     - -81.9
+     - -72.9
+   * - selftest (PASS)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - review_tail_headroom (V)
+     - at least 0.15
+     - 0.503
+     - **0.136**
+     - 0.257
+     - 0.155
+     - 0.591
+   * - review_bias_startup (ratio)
+     - 0.95 to 1.05
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - review_window_threshold (mV)
+     - at most 2
+     - 1.59
+     - **2.27**
+     - 1.50
+     - **2.14**
+     - 0.93
+   * - review_window_delay (ns)
+     - at most 10
+     - 5.63
+     - 7.18
+     - 6.84
+     - 6.46
+     - 6.94
+   * - review_switch_900 (ohm)
+     - at most 300
+     - 69.9
+     - 41.0
+     - 47.1
+     - 55.8
+     - 23.9
+   * - review_track_charge (pC)
+     - at least 1.6
+     - 1.67
+     - 1.89
+     - 1.90
+     - 1.68
+     - 2.12
+   * - review_cm_lf_gain (dB)
+     - at least 20
+     - 39.4
+     - 24.0
+     - 37.1
+     - 25.5
+     - 43.0
+
+The misses were the input pair's tail headroom and the window comparator's
+nominal threshold error at the cold, low-supply crossings, and the supply
+ramp recovery at sf_lowv_cold, which met its 300 ns row only by the 40 ns
+grid of its reading. The CM loop gain at low frequency is lowest at the same
+two crossings, because the tail's output resistance falls as its headroom
+does (doc/cm_loop_nyquist.rst).
