@@ -193,3 +193,157 @@ ramp recovery at sf_lowv_cold, which met its 300 ns row only by the 40 ns
 grid of its reading. The CM loop gain at low frequency is lowest at the same
 two crossings, because the tail's output resistance falls as its headroom
 does (doc/cm_loop_nyquist.rst).
+
+3. Repairs
+==========
+
+Two repairs followed the first run. The stage-2 bias (VBP2) came up about
+90 ns after stage 1 at the cold, low-supply points, and the CMFB wound up
+meanwhile, so the VBP2 output branch of cgm_bias now carries 100 uA
+(doc/failure_ramp_recovery.rst). The input pair was widened to W = 720 at
+L = 0.22, which lowers its |Vgs| and gives the tail back its headroom
+(doc/failure_tail_headroom_sf.rst). The window comparator's gain-stage pair
+had fallen into triode at 1.62 V and -40 C, and longer preamplifier loads
+keep it saturated (doc/failure_window_gain_triode.rst).
+
+4. Run after the repairs
+========================
+
+The second run was made on commit 8f25de0 and met every row at every
+crossing (SIGNOFF PASS for crossings/crossings.toml). The table gives every
+row at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_lowv_hot
+     - sf_lowv_cold
+     - fs_lowv_cold
+     - ss_cold_lowrc
+     - ff_cold_highrc
+   * - function (%)
+     - at most 0.1
+     - 0.0041
+     - 0.0042
+     - 0.0031
+     - 0.0013
+     - 0.0026
+   * - settle (ns)
+     - at most 40
+     - 19.0
+     - 17.9
+     - 19.2
+     - 12.7
+     - 23.7
+   * - pm_dm (deg)
+     - at least 55
+     - 84.2
+     - 94.4
+     - 95.4
+     - 93.5
+     - 94.4
+   * - pm_cm (deg)
+     - at least 50
+     - 64.9
+     - 65.7
+     - 70.6
+     - 62.7
+     - 75.2
+   * - startup (ratio)
+     - 0.95 to 1.05
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - cm_offset (mV)
+     - at most 20
+     - 5.16
+     - 2.82
+     - 0.67
+     - 2.59
+     - 1.43
+   * - recover_clamp (ns)
+     - at most 300
+     - 78.9
+     - 118.8
+     - 118.9
+     - 78.8
+     - 158.9
+   * - recover_ramp (ns)
+     - at most 300
+     - 19.5
+     - 99.5
+     - 59.5
+     - 59.5
+     - 19.5
+   * - thd (dBc)
+     - at most -60
+     - -65.0
+     - -76.0
+     - -79.5
+     - -81.5
+     - -72.3
+   * - selftest (PASS)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - review_tail_headroom (V)
+     - at least 0.15
+     - 0.560
+     - 0.171
+     - 0.292
+     - 0.191
+     - 0.625
+   * - review_bias_startup (ratio)
+     - 0.95 to 1.05
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - review_window_threshold (mV)
+     - at most 2
+     - 1.24
+     - 1.24
+     - 1.32
+     - 1.46
+     - 0.97
+   * - review_window_delay (ns)
+     - at most 10
+     - 5.68
+     - 6.85
+     - 6.72
+     - 6.25
+     - 7.19
+   * - review_switch_900 (ohm)
+     - at most 300
+     - 69.9
+     - 41.0
+     - 47.1
+     - 55.8
+     - 23.9
+   * - review_track_charge (pC)
+     - at least 1.6
+     - 1.67
+     - 1.89
+     - 1.90
+     - 1.68
+     - 2.12
+   * - review_cm_lf_gain (dB)
+     - at least 20
+     - 40.5
+     - 30.2
+     - 38.4
+     - 31.1
+     - 43.3
+
+The CM phase margin is lowest at ss_cold_lowrc (62.7 degrees) and the DM
+phase margin at ff_lowv_hot (84.2 degrees). The CM error is largest at
+ff_lowv_hot (5.2 mV), which the row crossing_cm_offset holds in CI. THD is
+closest to its row at ff_lowv_hot (-65.0 dBc).

@@ -224,8 +224,9 @@ other blocks on the schematic. The crossings are ``make crossings``
      - Larger loads slow the slow path.
      - medium
      - The slow RC is cut to 25 kohm with the same 0.45 pF. The slow-path
-       pole reads 3.4 to 5.1 MHz on the extracted core, against a CM
-       crossover of 18 to 34 MHz (doc/failure_slow_path_pole.rst).
+       pole reads 3.4 to 5.2 MHz on the extracted core, against a CM
+       crossover of 19 to 35 MHz (``stab`` bench, commit 8f25de0,
+       doc/failure_slow_path_pole.rst).
      - ``stab`` prints slow_pole_mhz, and ``selftest`` (row recover_clamp)
        runs at every corner and at the crossings.
    * - L12

@@ -29,11 +29,11 @@ The sign-off tool `signoff` is required and is not part of this project. Its las
 
 ## Results
 
-The figures below come from `signoff sim` runs of every bench of `signoff/baikal_drive.toml` (the mismatch row with its 30 samples at tt) on the sources of commit f060c08, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn.
+The figures below come from one run of `signoff run signoff/baikal_drive.toml` (`make signoff`) on the sources of commit 8f25de0, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Sampled error after a 1 V step (%) | at most 0.1 | 0.0033 | 0.0074 | 0.0024 | 0.0003 | met |
+| Sampled error after a 1 V step (%) | at most 0.1 | 0.0033 | 0.0075 | 0.0025 | 0.0003 | met |
 | Settling to 0.1 % into the sampling load (ns) | at most 40 | 19.6 | 30.2 | 25.7 | 8.2 | met |
 | DM loop phase margin (deg) | at least 55 | 90.4 | 89.0 | 96.9 | 90.5 | met |
 | CM loop phase margin (deg) | at least 50 | 69.6 | 70.8 | 72.1 | 68.7 | met |
@@ -42,7 +42,7 @@ The figures below come from `signoff sim` runs of every bench of `signoff/baikal
 | Output CM error, worst of 30 mismatch samples at tt (mV) | at most 20 | 11.9 | | | | met |
 | CM recovery after clamp release (ns) | at most 300 | 119 | 119 | 159 | 79 | met |
 | CM recovery after a 1 us supply ramp (ns) | at most 300 | 20 | 20 | 100 | 20 | met |
-| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -73.5 | -65.8 | -78.1 | -75.7 | met |
+| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -73.5 | -65.9 | -78.1 | -75.7 | met |
 | Power (mW) | at most 8, at tt | 6.60 | | | | met |
 | Self-test PASS, sequencer in d_cosim | 1 | 1 | 1 | 1 | 1 | met |
 | Input-referred noise at 1 MHz, from .noise (nV/rtHz) | at most 8, stretch | 18.9 | | | | missed |
@@ -56,11 +56,11 @@ The project's own rows, from the same run, all met at every corner. They are lis
 |---|---|---|---|
 | Input pair tail Vsd (V) | at least 0.15 | 0.212 | ss_cold |
 | CM loop gain at 10 Hz (dB) | at least 20 | 35.0 | ss_cold |
-| Window threshold error, nominal (mV) | at most 2 | 1.56 | ss_cold |
-| Window delay on a 0.5 mV/ns ramp (ns) | at most 10 | 7.99 | ss_cold |
-| Window threshold error, 30 mismatch samples (mV) | at most 5 | 3.54 | tt |
-| Upper window threshold, highest of 30 samples (mV) | at most 920 | 917.7 | tt |
-| Lower window threshold, lowest of 30 samples (mV) | at least 880 | 882.0 | tt |
+| Window threshold error, nominal (mV) | at most 2 | 1.30 | ss_cold |
+| Window delay on a 0.5 mV/ns ramp (ns) | at most 10 | 7.78 | ss_cold |
+| Window threshold error, 30 mismatch samples (mV) | at most 5 | 4.04 | tt |
+| Upper window threshold, highest of 30 samples (mV) | at most 920 | 916.3 | tt |
+| Lower window threshold, lowest of 30 samples (mV) | at least 880 | 881.4 | tt |
 | Bottom-plate switch resistance (ohm) | at most 300 | 83 | ss_hot |
 | Charge per track start (pC) | at least 1.6 | 1.67 | ff_cold |
 | Bias block start-up (ratio) | 0.95 to 1.05 | 1.00 | every corner |
@@ -68,13 +68,13 @@ The project's own rows, from the same run, all met at every corner. They are lis
 | Ramp recovery at ff, 1.62 V, 125 C (ns) | at most 300 | 20 | ff_cold crossing |
 | Self-test PASS at ff, 1.62 V, 125 C | 1 | 1 | ff_cold crossing |
 
-The stab bench also prints the low-frequency DM loop gain (32.6 dB at ss_hot to 38.0 dB at ss_cold) and the slow-path pole (3.4 MHz at ss_hot to 5.2 MHz at ff_cold). Each block's bench was also run at five crossings inside the specification's ranges (`make crossings`), and doc/crossings.rst records the results. What is not built yet is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
+The stab bench also prints the low-frequency DM loop gain (32.6 dB at ss_hot to 38.0 dB at ss_cold) and the slow-path pole (3.4 MHz at ss_hot to 5.2 MHz at ff_cold). The planted slow-path fault was caught (recover_clamp), and the run took 41.5 CPU-minutes by the sampled table that `make signoff` prints, of which the cm bench with its 30 mismatch samples took 14.1. Each bench was also run at five crossings inside the specification's ranges (`make crossings`), and doc/crossings.rst records the results. What is not built yet is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
 
 ## Layout
 
 The core (driver_core) is drawn by `layout/driver_core.tcl` in Magic from the kit's device generators, and `make layout` writes it to `build/layout/`. Every device size stands in one table at the top of the script, and the rows are stacked from their computed sizes, so a resize is a one-line edit. The amplifier's rows stand west of a channel of m3 trunks and the CMFB's rows east of it. Each row has its own guard ring, dummies at its ends, and m2 rails for its gates above and its sources and drains below. The input pair and the error pair are common-centroid arrays (ABBA over BAAB), the VBP and VBP2 sources, the split loads with the VCTL diodes and the stage-2 devices are interdigitated, and the divider units are placed so that the upper and lower parts of each divider share one centroid. The compensation capacitors stand west of the amplifier and the CMFB capacitors east of the CMFB, each joined to its trunks on m4. The picture is `doc/driver_core_layout.png` (`make layout-picture`).
 
-`signoff/driver_core.toml` signs off the drawn core alone, and `signoff/baikal_drive.toml` simulates its extracted netlist in every bench. Magic's extraction writes every finger as a device of its own, which made the benches about three times slower than the schematic's, so `make extracted` merges each group of parallel fingers into one device of nf fingers with its junction areas summed (`tools/merge_fingers.py`) and keeps every wire capacitor. The figures below come from the same run as the results above.
+`signoff/driver_core.toml` signs off the drawn core alone, and `signoff/baikal_drive.toml` simulates its extracted netlist in every bench. Magic's extraction writes every finger as a device of its own, which made the benches about three times slower than the schematic's, so `make extracted` merges each group of parallel fingers into one device of nf fingers with its junction areas summed (`tools/merge_fingers.py`) and keeps every wire capacitor. The figures below come from the same run as the results above, the core alone from `signoff run signoff/driver_core.toml` in it.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -82,7 +82,7 @@ The core (driver_core) is drawn by `layout/driver_core.tcl` in Magic from the ki
 | DRC (KLayout deck and Magic's full rules), LVS | clean, matched | `signoff run signoff/driver_core.toml` |
 | Extracted devices | 334 pfet_01v8, 86 nfet_01v8, 52 res_high_po, 6 MIM and 285 wire capacitors; 26 transistors and 10 resistors are dummies | `signoff extract signoff/driver_core.toml driver_core` |
 | Devices after merging | 420 fingers in 23 transistors | `make extracted` |
-| Output CM error, core alone on bench bias (mV) | 0.05 (tt), 2.59 (ss_cold), 1.47 (ff_cold) | core bench, extracted |
+| Output CM error, core alone on bench bias (mV) | 1.67 (tt), 2.13 (ss_cold), 2.55 (ff_cold) | core bench, extracted |
 
 ## Files
 
