@@ -120,8 +120,9 @@ The findings are listed in the order in which they were raised.
 The first circuit on transistors was read as netlists and waveforms, its
 benches were run at the four sign-off corners and at five crossings inside
 the specification's ranges, and the window comparator was run with 30
-mismatch samples. The cases below were found there (L1 to L6), and in a
-reading of the plan for the drawn core (L7 to L11). Every repair was made
+mismatch samples. The cases below were found there (L1 to L6), in a
+reading of the plan for the drawn core (L7 to L11), and in the first
+crossing run on the drawn core (L12 and L13). Every repair was made
 before the core was drawn. Runs named as rows are part of ``signoff run
 signoff/baikal_drive.toml``, which simulates the extracted core with the
 other blocks on the schematic. The crossings are ``make crossings``
@@ -211,7 +212,8 @@ other blocks on the schematic. The crossings are ``make crossings``
      - high
      - The benches simulate the extraction with its parallel fingers merged
        into devices of nf fingers (tools/merge_fingers.py), which cut the
-       CPU time of a bench to about a third.
+       CPU time of a bench to about a third
+       (doc/failure_extraction_cpu.rst).
      - The CI log prints CPU-minutes by check and bench
        (tools/cpu_time.py).
    * - L10
