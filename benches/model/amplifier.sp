@@ -1,0 +1,116 @@
+amplifier: loop gain, closed-loop transfer and noise for the model
+* ---------------------------------------------------------------------------
+* amplifier.sp  --  small-signal and DC characterisation of the driver
+* ---------------------------------------------------------------------------
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/cells/baikal_drive.spice
+.include $ROOT/benches/adc_load.inc
+
+* ---------------------------------------------------------------------------
+* Sources
+* ---------------------------------------------------------------------------
+
+* One differential source drives both 50 ohm inputs, which are noiseless so
+* that only the circuit's own noise is counted. CLK is held high, so the
+* sampling capacitors load the outputs as in track.
+Vdd     vdd    0  {vdd}
+Vddl    vddl   0  {vdd}
+Vclk    clks   0  {vdd}
+Rclk    clks   clk   50
+Vcmr    vcmr   0  0.9
+Rcm     vcmr   vcm   100
+Vdm     dm     0  dc 0 ac 0
+Vcm     cmin   0  0.3
+Esp     sp     cmin  dm 0  0.5
+Esn     sn     cmin  dm 0 -0.5
+Rsp     sp     inp   50 noisy=0
+Rsn     sn     inn   50 noisy=0
+Rclamp  clamp  0     1k
+
+* ---------------------------------------------------------------------------
+* Circuit with its loops broken at zero-volt probes
+* ---------------------------------------------------------------------------
+
+Xbias   vdd 0 vbp vbn vbp2 cgm_bias
+Xcore   vdd 0 inp inn outp outn vcm vbp vbp2 fbp fbn gp gn vctl vctl_in a1p a1n
++       driver_core
+Xwin    vdd 0 outp outn vcm vbn above below window_comp
+Xclamp  vdd 0 outp outn a1p a1n clamp out_clamp
+Xload   vddl 0 clk outp outn topp topn adc_load
+Xabove  above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
+Xbelow  below 0 0 vdd vdd below_buf sky130_fd_sc_hd__buf_1
+
+Vprp    fbp    gp      dc 0 ac 0
+Vprn    fbn    gn      dc 0 ac 0
+Iprp    0      fbp     dc 0 ac 0
+Iprn    0      fbn     dc 0 ac 0
+Vprc    vctl   vctl_in dc 0 ac 0
+Iprc    0      vctl    dc 0 ac 0
+
+.control
+set num_threads=1
+
+* rest point
+op
+print v(outp) v(outn) v(gp) v(gn) v(a1p) v(a1n) > op.txt
+
+* input-referred noise
+alter Vdm acmag = 1
+noise v(outp, outn) Vdm dec 10 1k 1g
+setplot noise1
+wrdata noise.txt inoise_spectrum onoise_spectrum
+alter Vdm acmag = 0
+
+* DM loop, voltage then current injection
+alter Vprp acmag = 1
+alter Vprn acmag = 1
+alter Vprn acphase = 180
+ac dec 20 1k 10g
+set vplot = $curplot
+alter Vprp acmag = 0
+alter Vprn acmag = 0
+alter Iprp acmag = 1
+alter Iprn acmag = 1
+alter Iprn acphase = 180
+ac dec 20 1k 10g
+alter Iprp acmag = 0
+alter Iprn acmag = 0
+let dm_a = ({$vplot}.i(vprp) - {$vplot}.i(vprn)) / 2
+let dm_b = ({$vplot}.v(fbp) - {$vplot}.v(fbn)) / 2
+let dm_c = (i(vprp) - i(vprn)) / 2
+let dm_d = (v(fbp) - v(fbn)) / 2
+wrdata loop_dm.txt dm_a dm_b dm_c dm_d
+let forward = {$vplot}.v(outp) - {$vplot}.v(outn)
+wrdata forward.txt forward
+
+* CM loop, and the slow path from VCTL to VCS
+alter Vprc acmag = 1
+ac dec 20 1k 10g
+set vplot = $curplot
+let slow = v(xcore.vcs) / v(vctl_in)
+wrdata slow.txt slow
+alter Vprc acmag = 0
+alter Iprc acmag = 1
+ac dec 20 1k 10g
+alter Iprc acmag = 0
+let cm_a = {$vplot}.i(vprc)
+let cm_b = {$vplot}.v(vctl)
+let cm_c = i(vprc)
+let cm_d = v(vctl)
+wrdata loop_cm.txt cm_a cm_b cm_c cm_d
+
+* closed-loop transfer
+alter Vdm acmag = 1
+ac dec 20 1k 10g
+let gain = v(outp) - v(outn)
+wrdata closed.txt gain
+
+* static transfer, 1.2 Vpp differential at the output
+dc Vdm -0.6 0.6 0.04
+let vod = v(outp) - v(outn)
+wrdata transfer.txt vod
+.endc
+
+.end

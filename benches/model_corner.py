@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model_corner.py  --  model parameters, settling and SNDR at one corner
+# ---------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import amplifier, characterise, parameters, spectrum  # noqa: E402
+from settle import read_wave, settle_figures  # noqa: E402
+
+DECKS = os.path.join(ROOT, "benches", "model")
+NGSPICE_SECONDS = 1800
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def write_deck(template, folder, name, values):
+    """A copy of template in folder with the run's header, netlist, root
+    and values filled in."""
+    with open(template) as handle:
+        text = handle.read()
+    text = (text.replace("$SIGNOFF_HEADER", os.environ["SIGNOFF_HEADER"])
+                .replace("$SIGNOFF_NETLIST", os.environ["SIGNOFF_NETLIST"])
+                .replace("$ROOT", ROOT))
+    for key, value in values.items():
+        text = text.replace(f"@{key.upper()}@", f"{value:.9g}")
+    if "@" in text.split(".control")[0]:
+        raise ValueError(f"{template}: a value is not filled in")
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def settle_deck(folder):
+    """The settle bench with the run's header and netlist in place of the
+    core's schematic."""
+    with open(os.path.join(ROOT, "benches", "settle.sp")) as handle:
+        lines = handle.read().splitlines()
+    core = f".include $ROOT/cells/driver_core.spice"
+    if core not in lines:
+        raise ValueError("settle.sp no longer includes the core's schematic")
+    at = lines.index(core)
+    lines[at:at + 1] = [f".include {os.environ['SIGNOFF_HEADER']}",
+                        f".include {os.environ['SIGNOFF_NETLIST']}"]
+    path = os.path.join(folder, "settle.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines).replace("$ROOT", ROOT) + "\n")
+    return path
+
+
+def simulate(deck, folder, outputs):
+    name = os.path.splitext(os.path.basename(deck))[0]
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=NGSPICE_SECONDS)
+    if status.returncode != 0:
+        raise RuntimeError(f"ngspice stopped with {status.returncode} on {deck}")
+    with open(os.path.join(folder, f"{name}.log")) as log:
+        for line in log:
+            if line.startswith("Error"):
+                raise RuntimeError(f"{deck}: {line.strip()}")
+    for output in outputs:
+        if not os.path.isfile(os.path.join(folder, output)):
+            raise RuntimeError(f"{deck} wrote no {output}")
+
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+
+    # block simulations
+    deck = write_deck(os.path.join(DECKS, "amplifier.sp"), folder, "amplifier.sp", {})
+    simulate(deck, folder, ["op.txt", "noise.txt", "loop_dm.txt", "forward.txt",
+                            "slow.txt", "loop_cm.txt", "closed.txt", "transfer.txt"])
+    rest = characterise.rest_voltages(folder)
+    deck = write_deck(os.path.join(DECKS, "stages.sp"), folder, "stages.sp", rest)
+    simulate(deck, folder, ["stage1.txt", "stage2.txt", "load.txt", "sample.txt"])
+    values, residuals = characterise.parameters(folder, temp_c)
+    parameters.save(os.path.join(folder, "parameters.json"), values, corner,
+                    "written by benches/model_corner.py from amplifier.sp and stages.sp "
+                    f"at {corner}")
+
+    # transistor step
+    deck = settle_deck(folder)
+    simulate(deck, folder, ["wave.txt"])
+    transistor = settle_figures(*read_wave(os.path.join(folder, "wave.txt")))["t_settle_ns"]
+
+    # model
+    model = amplifier.model_settle_time(values) * 1e9
+    sampled = spectrum.model_sndr(values)
+    error = abs(model - transistor) / transistor * 100
+
+    print(f"settle_model_ns = {model:.3f}")
+    print(f"settle_transistor_ns = {transistor:.3f}")
+    print(f"settle_err_pct = {error:.2f}")
+    print(f"gbw_mhz = {amplifier.gbw_hz(values) / 1e6:.1f}")
+    print(f"crossover_mhz = {amplifier.crossover_hz(values) / 1e6:.1f}")
+    print(f"slew1_v_per_ns = {amplifier.slew_stage1(values) / 1e9:.4f}")
+    print(f"slew2_v_per_ns = {amplifier.slew_stage2(values) / 1e9:.4f}")
+    print(f"gain_error_pct = {amplifier.static_gain_error(values) * 100:.3f}")
+    print(f"sndr_db = {sampled['sndr_db']:.2f}")
+    print(f"snr_db = {sampled['snr_db']:.2f}")
+    print(f"thd_db = {sampled['thd_db']:.2f}")
+    print(f"driver_noise_uv = {sampled['driver_noise_uv']:.1f}")
+    print(f"ktc_noise_uv = {sampled['ktc_noise_uv']:.1f}")
+    print(f"fit_dm_residual = {residuals['dm_loop']:.3f}")
+    print(f"fit_cm_residual = {residuals['cm_loop']:.3f}")
+
+
+if __name__ == "__main__":
+    main()

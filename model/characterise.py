@@ -1,0 +1,229 @@
+# ---------------------------------------------------------------------------
+# characterise.py  --  model parameters from block simulations
+# ---------------------------------------------------------------------------
+
+import math
+import os
+
+import numpy
+from scipy import optimize
+
+from . import amplifier, common_mode
+
+
+# ---------------------------------------------------------------------------
+# Readers
+# ---------------------------------------------------------------------------
+
+def read_columns(path, count):
+    """Numbers of an ngspice wrdata file, every row with count columns."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != count:
+                raise ValueError(f"{path}:{number}: {len(fields)} columns, not {count}")
+            rows.append([float(field) for field in fields])
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two rows")
+    return numpy.array(rows)
+
+
+def read_printed(path):
+    """name = value lines of an ngspice print."""
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            name, equal, value = line.partition("=")
+            if not equal:
+                raise ValueError(f"{path}:{number}: no value in '{line.strip()}'")
+            values[name.strip()] = float(value)
+    if not values:
+        raise ValueError(f"{path}: no values")
+    return values
+
+
+def complex_column(data, index):
+    """index-th complex vector of a wrdata file, which writes the scale, the
+    real and the imaginary part of each vector."""
+    return data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2]
+
+
+def tian(a, b, c, d):
+    """Loop gain from the voltage and current injections of a Tian probe."""
+    return -1.0 / (1.0 - 1.0 / (2.0 * (a * d - b * c) + b + c))
+
+
+def read_loop(path):
+    data = read_columns(path, 12)
+    frequency = data[:, 0]
+    a, b, c, d = (complex_column(data, k) for k in range(4))
+    return frequency, tian(a, b, c, d)
+
+
+# ---------------------------------------------------------------------------
+# DM loop
+# ---------------------------------------------------------------------------
+
+def fit_loop(frequency, loop):
+    """Fit L0, three poles and a zero to the loop gain where it exceeds
+    -40 dB and up to 1 GHz, on log magnitude and phase alike."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    loop = numpy.asarray(loop)
+    keep = (numpy.abs(loop) > 0.01) & (frequency <= 1e9)
+    f, measured = frequency[keep], loop[keep]
+    dc = abs(measured[0])
+    half = numpy.nonzero(numpy.abs(measured) < dc / math.sqrt(2))[0]
+    if len(half) == 0:
+        raise ValueError("the loop gain has no dominant pole in range")
+    start = numpy.log10([dc, f[half[0]], 3e8, 1e9, 5e8])
+
+    def unpack(x):
+        names = ("loop_dc", "pole1_hz", "pole2_hz", "pole3_hz", "zero_hz")
+        return dict(zip(names, 10 ** x))
+
+    def residual(x):
+        model = amplifier.loop_gain(unpack(x), f)
+        ratio = model / measured
+        return numpy.concatenate([numpy.log(numpy.abs(ratio)), numpy.angle(ratio)])
+
+    result = optimize.least_squares(residual, start, x_scale=0.5)
+    if not result.success:
+        raise RuntimeError(f"loop fit failed: {result.message}")
+    fit = unpack(result.x)
+    worst = float(numpy.max(numpy.abs(residual(result.x))))
+    return fit, worst
+
+
+def feedback_factor(loop_dc, forward_dc):
+    """beta from the output per differential volt injected at the gates,
+    which is L0 / (1 + L0) / beta at low frequency."""
+    return loop_dc / (1 + loop_dc) / abs(forward_dc)
+
+
+# ---------------------------------------------------------------------------
+# Stages
+# ---------------------------------------------------------------------------
+
+def stage1(voltage, current):
+    """gm1 at balance and the tail current, from the differential current
+    into the held first-stage outputs against the differential gate
+    voltage."""
+    voltage = numpy.asarray(voltage, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    middle = int(numpy.argmin(numpy.abs(voltage)))
+    if middle == 0 or middle == len(voltage) - 1:
+        raise ValueError("the stage-1 sweep does not straddle zero")
+    gm1 = abs((current[middle + 1] - current[middle - 1])
+              / (voltage[middle + 1] - voltage[middle - 1]))
+    tail = (current.max() - current.min()) / 2
+    flat = numpy.abs(numpy.gradient(current, voltage)[[0, -1]])
+    if max(flat) > 0.05 * gm1:
+        raise ValueError("the stage-1 sweep ends before the tail is steered")
+    return gm1, tail
+
+
+def capacitance(admittance_imag, frequency):
+    return abs(admittance_imag) / (2 * math.pi * frequency)
+
+
+# ---------------------------------------------------------------------------
+# Transfer and noise
+# ---------------------------------------------------------------------------
+
+def harmonics(x, y, amplitude):
+    """a1, a2 and a3 of y = a0 + a1 x + a2 x^2 + a3 x^3 + ..., fitted to
+    fifth order over the input span of the given output amplitude."""
+    x = numpy.asarray(x, dtype=float)
+    y = numpy.asarray(y, dtype=float)
+    slope = abs(numpy.polyfit(x, y, 1)[0])
+    span = 1.2 * amplitude / slope
+    keep = numpy.abs(x) <= span
+    if keep.sum() < 8:
+        raise ValueError("too few transfer points in the span")
+    coefficients = numpy.polyfit(x[keep], y[keep], 5)[::-1]
+    return [float(c) for c in coefficients[:4]]
+
+
+def fit_noise(frequency, density):
+    """White density and flicker corner of S(f) = Sw (1 + fk / f), in
+    V^2/Hz and Hz, over the band below 10 MHz."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    power = numpy.asarray(density, dtype=float) ** 2
+    keep = (frequency >= 1e3) & (frequency <= 1e7)
+    if keep.sum() < 5:
+        raise ValueError("too few noise points below 10 MHz")
+    f, s = frequency[keep], power[keep]
+    matrix = numpy.column_stack([numpy.ones_like(f), 1 / f]) / s[:, None]
+    (white, flicker), *_ = numpy.linalg.lstsq(matrix, numpy.ones_like(f), rcond=None)
+    if white <= 0 or flicker < 0:
+        raise ValueError("the noise density does not fit white and flicker parts")
+    return float(white), float(flicker / white)
+
+
+# ---------------------------------------------------------------------------
+# Whole set
+# ---------------------------------------------------------------------------
+
+FREQUENCY_AC = 10e6      # AC point of load.txt and sample.txt
+SWEEP_START = 100e-9     # stage-1 sweep in stages.sp, 40 ns after its start
+
+
+SWING = 0.25             # V, output rise of one side in the settle step
+
+
+def rest_voltages(folder):
+    values = read_printed(os.path.join(folder, "op.txt"))
+    output = (values["v(outp)"] + values["v(outn)"]) / 2
+    return {
+        "vg_rest": (values["v(gp)"] + values["v(gn)"]) / 2,
+        "va1_rest": (values["v(a1p)"] + values["v(a1n)"]) / 2,
+        "vo_rest": output,
+        "vo_top": output + SWING,
+    }
+
+
+def parameters(folder, temp_c, amplitude=0.5):
+    """Every model parameter from the results of amplifier.sp and stages.sp
+    in folder. Returns the values and the worst fit residuals."""
+    def path(name):
+        return os.path.join(folder, name)
+
+    values = {"temp_c": temp_c}
+    values["output_cm_v"] = rest_voltages(folder)["vo_rest"]
+
+    # DM loop, feedback factor and ideal gain
+    loop, loop_residual = fit_loop(*read_loop(path("loop_dm.txt")))
+    values.update(loop)
+    forward = complex_column(read_columns(path("forward.txt"), 3), 0)
+    values["feedback"] = feedback_factor(loop["loop_dc"], forward[0].real / 2)
+    closed = complex_column(read_columns(path("closed.txt"), 3), 0)
+    values["gain"] = abs(closed[0]) * (1 + loop["loop_dc"]) / loop["loop_dc"]
+
+    # stages and loads
+    sweep = read_columns(path("stage1.txt"), 4)
+    sweep = sweep[sweep[:, 0] >= SWEEP_START]
+    values["gm1_s"], values["tail_a"] = stage1(sweep[:, 1], sweep[:, 3])
+    values["stage2_a"] = abs(read_printed(path("stage2.txt"))["i_top"])
+    values["load_f"] = capacitance(read_printed(path("load.txt"))["imag(y_load)"], FREQUENCY_AC)
+    values["sample_f"] = capacitance(read_printed(path("sample.txt"))["imag(y_samp)"], FREQUENCY_AC)
+
+    # static transfer
+    transfer = read_columns(path("transfer.txt"), 2)
+    _, values["a1"], values["a2"], values["a3"] = harmonics(transfer[:, 0], transfer[:, 1], amplitude)
+
+    # noise
+    noise = read_columns(path("noise.txt"), 4)
+    values["noise_white_v2hz"], values["noise_corner_hz"] = fit_noise(noise[:, 0], noise[:, 1])
+
+    # CM loop and its slow path
+    slow = complex_column(read_columns(path("slow.txt"), 3), 0)
+    slow_hz = common_mode.slow_pole(read_columns(path("slow.txt"), 3)[:, 0], slow)
+    cm_loop, cm_residual = common_mode.fit_loop(*read_loop(path("loop_cm.txt")), slow_hz)
+    values.update(cm_loop)
+    values["cm_crossover_hz"] = common_mode.crossover_hz(values)
+    return values, {"dm_loop": loop_residual, "cm_loop": cm_residual}
