@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP   := build/setup.stamp
 CPU_LOG := build/cpu_time.txt
 
-.PHONY: all setup signoff test pytest clean crossings
+.PHONY: all setup signoff test pytest clean crossings model-corners
 
 all: signoff
 
@@ -56,6 +56,22 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Model parameter files
+# ---------------------------------------------------------------------------
+
+# The parameter files in model/corners, for system studies with
+# `python3 -m model --corner tt`, are copied from the model bench of a
+# sign-off run.
+MODEL_RUN     ?= build/signoff/baikal_drive/spec/model
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+
+model-corners:
+	@for corner in $(MODEL_CORNERS); do \
+	    test -f $(MODEL_RUN)/$$corner/parameters.json || { echo "make: no parameters at $$corner in $(MODEL_RUN)"; exit 1; }; \
+	    cp $(MODEL_RUN)/$$corner/parameters.json model/corners/$$corner.json; \
+	done
 
 # ---------------------------------------------------------------------------
 # Crossings, outside CI

@@ -10,7 +10,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model import amplifier, characterise, parameters, spectrum  # noqa: E402
+from model import characterise, parameters  # noqa: E402
+from model.report import figures as model_figures  # noqa: E402
 from settle import read_wave, settle_figures  # noqa: E402
 
 DECKS = os.path.join(ROOT, "benches", "model")
@@ -99,26 +100,15 @@ def main():
     transistor = settle_figures(*read_wave(os.path.join(folder, "wave.txt")))["t_settle_ns"]
 
     # model
-    model = amplifier.model_settle_time(values) * 1e9
-    sampled = spectrum.model_sndr(values)
+    figures = model_figures(values)
+    model = dict((name, value) for name, value, _ in figures)["settle_model_ns"]
     error = abs(model - transistor) / transistor * 100
-
-    print(f"settle_model_ns = {model:.3f}")
     print(f"settle_transistor_ns = {transistor:.3f}")
     print(f"settle_err_pct = {error:.2f}")
-    print(f"gbw_mhz = {amplifier.gbw_hz(values) / 1e6:.1f}")
-    print(f"crossover_mhz = {amplifier.crossover_hz(values) / 1e6:.1f}")
-    print(f"slew1_v_per_ns = {amplifier.slew_stage1(values) / 1e9:.4f}")
-    print(f"slew2_v_per_ns = {amplifier.slew_stage2(values) / 1e9:.4f}")
-    print(f"gain_error_pct = {amplifier.static_gain_error(values) * 100:.3f}")
-    print(f"sndr_db = {sampled['sndr_db']:.2f}")
-    print(f"snr_db = {sampled['snr_db']:.2f}")
-    print(f"thd_db = {sampled['thd_db']:.2f}")
-    print(f"driver_noise_uv = {sampled['driver_noise_uv']:.1f}")
-    print(f"ktc_noise_uv = {sampled['ktc_noise_uv']:.1f}")
+    for name, value, form in figures:
+        print(f"{name} = {form.format(value)}")
     print(f"fit_dm_residual = {residuals['dm_loop']:.3f}")
     print(f"fit_cm_residual = {residuals['cm_loop']:.3f}")
-
 
 if __name__ == "__main__":
     main()

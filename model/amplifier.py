@@ -141,8 +141,6 @@ def settle_time(times, output, band=BAND):
     if len(outside) == 0:
         return float(times[0])
     k = outside[-1]
-    if k == len(times) - 1:
-        raise ValueError("the output is still outside the band at the end")
     share = (error[k] - band) / (error[k] - error[k + 1])
     return float(times[k] + share * (times[k + 1] - times[k]))
 

@@ -1,0 +1,31 @@
+# ---------------------------------------------------------------------------
+# __main__.py  --  model figures from a parameter file
+# ---------------------------------------------------------------------------
+
+import argparse
+import sys
+
+from . import parameters
+from .report import figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model",
+                                     description="Figures of the driver model at one corner")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--corner", help="corner whose file in model/corners is read")
+    source.add_argument("--parameters", help="parameter file of a run")
+    options = parser.parse_args(argv)
+    path = options.parameters or parameters.corner_path(options.corner)
+    try:
+        values = parameters.load(path)
+    except (OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value, form in figures(values):
+        print(f"{name} = {form.format(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
