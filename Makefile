@@ -13,6 +13,7 @@ all: signoff
 
 include rtl/rtl.mk
 include layout/layout.mk
+include flow/flow.mk
 
 # ---------------------------------------------------------------------------
 # Set-up
