@@ -27,7 +27,7 @@ TOOLS = ("make", "yosys", "openroad")
 FLOW_TIMEOUT = 3600
 TIMING_TIMEOUT = 900
 
-# RC rules of each corner, as its Liberty
+# slow with maximum RC, fast with minimum RC
 RC_RULES = {
     "slow": "rules.openrcx.sky130A.max.calibre",
     "fast": "rules.openrcx.sky130A.min.calibre",
@@ -130,7 +130,7 @@ def run_logged(command, log, cwd, env, timeout):
 
 
 def run_flow(makefile, work, env):
-    # stale results would let make skip steps
+    # Old results are removed first, because make skips the steps that they satisfy.
     for folder in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / folder, ignore_errors=True)
     make = ["make", "-f", str(makefile), f"DESIGN_CONFIG={CONFIG}",

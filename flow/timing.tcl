@@ -22,8 +22,6 @@ set_propagated_clock [all_clocks]
 # Parasitics
 # ---------------------------------------------------------------------------
 
-# The kit's calibre rules are used in place of the platform's, which give
-# about half the capacitance.
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(FLOW_RC_RULES)
 write_spef $::env(FLOW_SPEF)
