@@ -93,9 +93,11 @@ module selftest (
                     end
                 end
 
+                // The synchroniser delays ABOVE by two cycles, so only the
+                // last two cycles of HOLD see samples taken with CLAMP high.
                 HOLD: begin
                     clamp_cycles <= clamp_cycles + 2'd1;
-                    if (above_sync[1])
+                    if (above_sync[1] && clamp_cycles >= 2'd2)
                         above_seen <= 1'b1;
                     CLAMP <= (clamp_cycles != CLAMP_LAST);
                     if (clamp_cycles == CLAMP_LAST) begin
