@@ -16,8 +16,9 @@ module reset_tb;
 
     // Two sequencers share the clock and reset. The inputs of the first stay
     // unknown until reset, and those of the second toggle through 0, 1, X
-    // and Z. A random TEST can start a test before reset and so make the
-    // second one's registers known, which the first one never sees.
+    // and Z. A toggled TEST can start a test before reset and make registers
+    // known, so only the first sequencer shows a register that reset leaves
+    // unknown.
     logic       CLK   = 1'b0;
     logic       RST_N = 1'bx;
     logic [2:0] held_inputs    = 3'bxxx;    // TEST ABOVE BELOW

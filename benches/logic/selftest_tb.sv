@@ -217,7 +217,6 @@ module selftest_tb;
     // Recovery delays are odd multiples of half a period from the release
     // edge, so ABOVE and BELOW always change at a falling clock edge.
     initial begin
-        TEST = 1'b0;
         good_part(120);
 
         begin_case("power-up reset");
