@@ -313,6 +313,12 @@ foreach net {VDD VSS INP INN OUTP OUTN VCM VBP VBP2 FBP FBN GP GN VCTL_OUT VCTL_
     draw::port $net $x [expr {$y1 - 0.3}] m3
 }
 
+# The slow-path node is labelled in the top cell as well, because the stab
+# and model benches probe it (xcore.vcs) and a layout fault keeps only the
+# top cell's labels.
+lassign [dict get $trunk_top VCS] x y1
+draw::port VCS $x [expr {$y1 - 0.3}] m3
+
 # ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
