@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP   := build/setup.stamp
 CPU_LOG := build/cpu_time.txt
 
-.PHONY: all setup signoff test pytest clean crossings model-corners
+.PHONY: all setup signoff test pytest clean crossings model-corners plots
 
 all: signoff
 
@@ -73,6 +73,15 @@ model-corners:
 	    test -f $(MODEL_RUN)/$$corner/parameters.json || { echo "make: no parameters at $$corner in $(MODEL_RUN)"; exit 1; }; \
 	    cp $(MODEL_RUN)/$$corner/parameters.json model/corners/$$corner.json; \
 	done
+
+# ---------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ---------------------------------------------------------------------------
+
+# The curves of doc/datasheet.rst, from the run folders of `make signoff`
+# and the parameter files in model/corners.
+plots: setup
+	$(PYTHON) doc/plots/plots.py
 
 # ---------------------------------------------------------------------------
 # Crossings, outside CI

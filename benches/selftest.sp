@@ -57,6 +57,7 @@ meas tran outn_release find v(outn) at=$&t_release
 * takes the recovery time from these instants.
 set tran_plot = $curplot
 let vocm = (v(outp) + v(outn)) / 2
+wrdata cm_wave.txt vocm v(clamp)
 let edge_times = vector(44) * 0
 let edge_levels = vector(44) * 0
 let k = 0

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# plots.py  --  datasheet curves from a sign-off run
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as pyplot  # noqa: E402
+import numpy  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from model import amplifier, parameters, spectrum  # noqa: E402
+from records import read_table  # noqa: E402
+from stab import read_probe  # noqa: E402
+
+STEP = 260e-9
+SIZE = (6.4, 3.6)
+DPI = 100
+
+
+def save(figure, folder, name):
+    path = os.path.join(folder, name)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    pyplot.close(figure)
+    print(f"plots: {path}")
+
+
+# ---------------------------------------------------------------------------
+# Step response
+# ---------------------------------------------------------------------------
+
+def step_response(run, folder):
+    figure, axis = pyplot.subplots(figsize=SIZE)
+    for corner in ("tt", "ss_cold"):
+        data = numpy.array(read_table(os.path.join(run, "settle", corner, "wave.txt"), 4, [0, 1], 100))
+        keep = (data[:, 0] > STEP - 5e-9) & (data[:, 0] < STEP + 60e-9)
+        axis.plot((data[keep, 0] - STEP) * 1e9, data[keep, 1], label=f"{corner}, extracted core")
+        values = parameters.load(os.path.join(ROOT, "model", "corners", f"{corner}.json"))
+        times, output = amplifier.step_response(values, 1.0, 60e-9)
+        axis.plot(times * 1e9, output, "--", label=f"{corner}, model")
+    axis.set_xlabel("time after the step (ns)")
+    axis.set_ylabel("VOUTP - VOUTN (V)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, folder, "step_response.png")
+
+
+# ---------------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------------
+
+def loop_gain(run, folder):
+    figure, (magnitude, phase) = pyplot.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    for kind, label in (("dm", "DM loop"), ("cm", "CM loop")):
+        frequency, loop = read_probe(os.path.join(run, "stab", "tt", f"loop_{kind}_10.txt"))
+        magnitude.semilogx(frequency, 20 * numpy.log10(numpy.abs(loop)), label=label)
+        degrees = numpy.degrees(numpy.unwrap(numpy.angle(loop)))
+        degrees -= 360 * math.ceil(degrees[0] / 360)
+        phase.semilogx(frequency, degrees, label=label)
+    magnitude.axhline(0, color="gray", linewidth=0.8)
+    magnitude.set_ylabel("gain (dB)")
+    phase.axhline(-180, color="gray", linewidth=0.8)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axis in (magnitude, phase):
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    magnitude.set_title("tt, track, at rest, extracted core")
+    save(figure, folder, "loop_gain.png")
+
+
+# ---------------------------------------------------------------------------
+# Model spectrum
+# ---------------------------------------------------------------------------
+
+def model_spectrum(folder):
+    values = parameters.load(os.path.join(ROOT, "model", "corners", "tt.json"))
+    noise = spectrum.driver_noise_v2(values) + spectrum.ktc_noise_v2(values)
+    record = spectrum.output_samples(values, noise)
+    figures = spectrum.analyse(record)
+    power = numpy.abs(numpy.fft.rfft(record)) ** 2
+    power[0] = 0.0
+    level = 10 * numpy.log10(power / power.max() + 1e-30)
+    frequency = numpy.arange(len(power)) * spectrum.SAMPLE_RATE / spectrum.SAMPLES
+    figure, axis = pyplot.subplots(figsize=SIZE)
+    axis.plot(frequency / 1e6, level, linewidth=0.6)
+    axis.set_ylim(-140, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("dBFS")
+    axis.set_title(f"model at tt, 4096 samples: SNDR {figures['sndr_db']:.1f} dB, "
+                   f"THD {figures['thd_db']:.1f} dB")
+    axis.grid(True, alpha=0.3)
+    save(figure, folder, "model_spectrum.png")
+
+
+# ---------------------------------------------------------------------------
+# CM recovery
+# ---------------------------------------------------------------------------
+
+def cm_recovery(run, folder, corners=("tt", "ss_cold", "ff_cold")):
+    figure, axis = pyplot.subplots(figsize=SIZE)
+    for corner in corners:
+        data = numpy.array(read_table(os.path.join(run, "selftest", corner, "cm_wave.txt"), 4, [0, 1, 3], 100))
+        release = numpy.nonzero(numpy.diff((data[:, 2] > data[:, 2].max() / 2).astype(int)) < 0)[0]
+        if len(release) == 0:
+            raise ValueError(f"no clamp release at {corner}")
+        start = data[release[0], 0]
+        keep = (data[:, 0] > start - 100e-9) & (data[:, 0] < start + 400e-9)
+        axis.plot((data[keep, 0] - start) * 1e9, data[keep, 1], label=corner)
+    axis.axhspan(0.88, 0.92, color="green", alpha=0.1, label="0.9 V +- 20 mV")
+    axis.set_xlabel("time after the clamp release (ns)")
+    axis.set_ylabel("output CM (V)")
+    axis.set_title("self-test bench, extracted core")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, folder, "cm_recovery.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off run")
+    parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "baikal_drive", "spec"))
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
+    options = parser.parse_args()
+    step_response(options.run, options.out)
+    loop_gain(options.run, options.out)
+    model_spectrum(options.out)
+    cm_recovery(options.run, options.out)
+
+
+if __name__ == "__main__":
+    main()
