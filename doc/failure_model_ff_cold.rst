@@ -28,7 +28,9 @@ holds only as a charge share at one instant.
 3. Attempts
 ===========
 
-The following table lists the three recorded attempts at ff_cold.
+The following table lists the recorded attempts at ff_cold. Attempts 3 and
+4 were run offline on the block results of one model bench run, scored
+with the settle bench's own measure.
 
 =====  ==========================================================  ===========
 No.    Model                                                       ff_cold
@@ -38,15 +40,26 @@ No.    Model                                                       ff_cold
        start, second pole at the summing nodes
 3      zero and poles moved between forward and feedback path,      20 to 77 %
        kick delayed by 0.5 to 2 ns with and without its DM share
+4      each output apart, with its own Miller integrator, a rise    47 to 95 %
+       limit that falls with the output voltage, the CM loop on
+       both outputs and the kick per side
 =====  ==========================================================  ===========
 
 Every setting of attempt 3 that brings ff_cold nearer moves tt or ss_cold
 past 15 %, because the 0.1 % time of a step that overshoots near the band
-jumps with small changes of the landing. Attempt 2 is kept, and the row
-stays in signoff/pending with its figure.
+jumps with small changes of the landing. In attempt 4 the last part of the
+step still settles on the small-signal loop, because the input pair leaves
+its limit about 30 % short of the final value. On transistors the rising
+output is held by the first-stage current of its own side (Itail / 2Cc,
+0.10 V/ns) until 1 to 2 % of the step, and then lands as its first-stage
+node returns to its final value within about 1 ns. Attempt 2 is kept, and
+the row stays in signoff/pending with its figure.
 
 4. Fix
 ======
 
-None yet. A model with each output and its stage-2 current apart, and the
-CM loop acting on the first-stage loads, could hold the interplay.
+None yet. A macromodel with two nodes a side could hold the landing: the
+first-stage node with its own capacitance, Cc with the nulling resistor and
+gm5 with the stage-2 cut-off, a source current that falls with the output
+voltage, a bounded CM current into the first-stage nodes, and the switch
+delay from a bench of the sampling network alone.

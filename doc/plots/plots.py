@@ -95,7 +95,7 @@ def model_spectrum(folder):
     axis.plot(frequency / 1e6, level, linewidth=0.6)
     axis.set_ylim(-140, 5)
     axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("dBFS")
+    axis.set_ylabel("power (dBc)")
     axis.set_title(f"model at tt, 4096 samples: SNDR {figures['sndr_db']:.1f} dB, "
                    f"THD {figures['thd_db']:.1f} dB")
     axis.grid(True, alpha=0.3)
