@@ -121,8 +121,9 @@ The first circuit on transistors was read as netlists and waveforms, its
 benches were run at the four sign-off corners and at five crossings inside
 the specification's ranges, and the window comparator was run with 30
 mismatch samples. The cases below were found there (L1 to L6), in a
-reading of the plan for the drawn core (L7 to L11), and in the first
-crossing run on the drawn core (L12 and L13). Every repair was made
+reading of the plan for the drawn core (L7 to L11), in the first
+crossing run on the drawn core (L12 and L13), and in the sequencer's logic
+bench (L14). Every repair was made
 before the core was drawn. Runs named as rows are part of ``signoff run
 signoff/baikal_drive.toml``, which simulates the extracted core with the
 other blocks on the schematic. The crossings are ``make crossings``
@@ -187,12 +188,13 @@ other blocks on the schematic. The crossings are ``make crossings``
      - Shorting the Miller nulling resistors leaves the DM phase margin at
        74 degrees, so that planted fault is caught by no row.
      - medium
-     - The slow-path fault stays on the clamp recovery, and a compensation
-       slip that moves a figure of the model is to be planted with the
-       model.
-     - Fault tests/faults/slow_path_off.patch (row recover_clamp). The
-       compensation fault is not built yet (signoff/pending,
-       fault_compensation).
+     - The slow-path fault stays on the clamp recovery. The compensation
+       slip planted instead draws the Miller capacitors 11.5 um a side
+       instead of 36.2, which moves the model's GBW from 210 to 1336 MHz at
+       tt.
+     - Faults tests/faults/slow_path_off.patch (row recover_clamp, 998.9 ns)
+       and tests/faults/miller_cap_small.patch (row pm_dm, 24.8 to
+       34.7 degrees), run R1 of doc/datasheet.rst.
    * - L7
      - The drawn leaf's schematic lacked its subcircuits, and the wire
        estimates are ideal elements that LVS refuses.
@@ -202,11 +204,12 @@ other blocks on the schematic. The crossings are ``make crossings``
    * - L8
      - A schematic fault inside the drawn core is no longer simulated.
      - high
-     - The slow-path fault patches cells/driver_core.spice and
-       layout/driver_core.tcl alike, and its build redraws and extracts the
-       core.
-     - Fault tests/faults/slow_path_off.patch in signoff/baikal_drive.toml,
-       which fails recover_clamp.
+     - Both circuit faults patch cells/driver_core.spice and
+       layout/driver_core.tcl alike, and their build redraws and extracts
+       the core. VCS, which the stab and model benches probe, is labelled
+       in the core's top cell.
+     - Faults slow_path_off and miller_cap_small in
+       signoff/baikal_drive.toml, which fail recover_clamp and pm_dm.
    * - L9
      - CI time against a machine with 2 cores.
      - high
@@ -249,3 +252,13 @@ other blocks on the schematic. The crossings are ``make crossings``
        the CM loop gain is 30.2 dB (doc/failure_tail_headroom_sf.rst).
      - Rows review_tail_headroom and review_cm_lf_gain at every corner,
        and at the crossings.
+   * - L14
+     - A part with a dead clamp passed the self-test when its CM was still
+       above the window as TEST arrived, because the clamp check took
+       ABOVE samples from before CLAMP rose.
+     - high
+     - The clamp check takes only the third and fourth clamp clocks
+       (doc/failure_clamp_check.rst).
+     - Row logic_bench (26 cases, among them the dead clamp with the CM
+       above the window until the clamp), and the fault
+       tests/faults/pass_ignores_clamp.patch.

@@ -1,0 +1,339 @@
+=================================================
+baikal-drive: fully differential ADC input driver
+=================================================
+
+1. Design
+=========
+
+baikal-drive is a fully differential, inverting, unity-gain driver in SKY130
+for the receive path of a wireline modem. It buffers the line signal into
+the bottom-plate sampling network of a 12.5 MS/s converter (2 pF a side)
+and settles a 1 V differential step to 0.1 % within 40 ns. The amplifier is
+a two-stage PMOS-input Miller amplifier with nulling resistors and
+resistive feedback (RIN + 50 ohm source = RF = RSH, noise gain 3).
+
+The output common mode is held at VCM (0.9 V) by multi-path common-mode
+feedback. One error amplifier compares the averaged outputs with VCM and
+drives half of every first-stage NMOS load directly (fast path) and the
+other half through an RC low-pass near a tenth of the CM loop bandwidth
+(slow path). The fast path alone sets the CM loop bandwidth, while the
+slow path adds the load current that leaves no latched state at power-up.
+A window comparator reports the output CM against 0.885 and 0.915 V, and a
+self-test sequencer clamps the outputs to VDD, releases them and counts
+clocks until the CM is back in the window.
+
+Every figure below names its run and its source. "Extracted core" means
+that driver_core is simulated from its layout extraction and the other
+blocks (bias, window comparator, clamps, sampling network) from their
+schematics. signoff labels such runs "on the schematic", because not every
+block is drawn. Run R1 is ``make signoff`` on commit 13b7ce4, with every
+configuration in signoff/ at the four sign-off corners. The CI run on the
+final commit repeated its figures.
+
+2. Block diagram
+================
+
+The signal path of one side is shown below. The other side is mirrored.
+
+::
+
+   INP --RIN--+-- GP --|> stage 1 --A1P--|> stage 2 --+-- OUTP --> switch, 2 pF
+              |          PMOS pair       Cc + Rz      |
+             RSH                                      |
+              +----------------RF---------------------+
+
+   CM sense (OUTP, OUTN) and VCM --> error amplifier --> VCTL --> fast half of the loads
+                                                        '--RC--> slow half of the loads
+   window comparator (OUTP, OUTN, VCM) --> ABOVE, BELOW --> sequencer --> CLAMP --> clamps
+   constant-gm bias --> stage 1, error amplifier, window; threshold-referenced branch --> stage 2
+
+The blocks are listed in the following table, one SPICE subcircuit each.
+
+===============  ==========================================================
+Block            Contents
+===============  ==========================================================
+cgm_bias         constant-gm core with start-up, and the stage-2 branch
+driver_core      amplifier, CMFB and feedback resistors, drawn in Magic
+window_comp      two comparators on divided levels of the CM and VCM
+out_clamp        transmission gates to VDD and first-stage pull-downs
+selftest         SystemVerilog sequencer with input synchronisers
+===============  ==========================================================
+
+3. Pins
+=======
+
+The analog top (baikal_drive) and the sequencer (selftest) have the
+following pins.
+
+============  =========  =======================================================
+Pin           Direction  Function
+============  =========  =======================================================
+VDD           supply     1.62 to 1.98 V
+VSS           supply     ground
+INP, INN      input      signal, 0.3 V common mode behind 50 ohm a side
+OUTP, OUTN    output     to the sampling switches, 0.9 V common mode
+VCM           input      0.9 V CM reference, 100 ohm source
+CLAMP         input      high: both outputs clamped to VDD
+ABOVE         output     output CM above 0.915 V
+BELOW         output     output CM below 0.885 V
+CLK           input      converter clock, 12.5 MHz
+RST_N         input      asynchronous reset, active low
+TEST          input      a rising edge starts a self-test
+BUSY          output     test in progress
+DONE          output     test finished, held until the next test
+PASS          output     test passed, valid with DONE
+COUNT[5:0]    output     clocks from the release to the confirmed window
+============  =========  =======================================================
+
+4. Operating conditions
+=======================
+
+The specification's ranges and the four sign-off corners are given in the
+following table. The slow corners have high passives and ff_cold has low
+passives.
+
+==============  =========  =========  ===========  ==================
+Corner          Process    VDD (V)    Temp. (C)    Passives
+==============  =========  =========  ===========  ==================
+tt              tt         1.80       27           typical
+ss_hot          ss         1.62       125          high
+ss_cold         ss         1.62       -40          high
+ff_cold         ff         1.98       -40          low
+==============  =========  =========  ===========  ==================
+
+Every bench drives the inputs through 50 ohm at 0.3 V common mode, feeds
+CLK through 50 ohm with 100 ps edges, and loads the outputs with the
+converter's bottom-plate sampling network of kit capacitors and bootstrapped
+switches.
+
+5. Electrical characteristics
+=============================
+
+The following table gives every row of the specification at every corner
+from run R1, on the extracted core. The margin is taken at the worst
+corner.
+
+=======================================  ============  ========  ========  ========  ========  ==========
+Row                                      Limit         tt        ss_hot    ss_cold   ff_cold   Margin
+=======================================  ============  ========  ========  ========  ========  ==========
+Settling of a 1 V step to 0.1 % (ns)     at most 40    19.6      30.2      25.7      8.2       9.8 ns
+Sampled error after the step (%)         at most 0.1   0.0033    0.0075    0.0025    0.0003    13 x
+DM loop phase margin (deg)               at least 55   90.4      89.0      96.9      90.5      34 deg
+CM loop phase margin (deg)               at least 50   69.6      70.8      72.1      68.7      18.7 deg
+Output CM error (mV)                     at most 20    1.95      1.03      0.62      2.74      17.3 mV
+CM recovery after the clamp (ns)         at most 300   118.9     118.8     158.8     78.9      141 ns
+CM recovery after a 1 us ramp (ns)       at most 300   19.5      19.5      99.5      19.5      200 ns
+THD, 1 Vpp at 0.977 MHz (dBc)            at most -60   -73.5     -65.9     -78.1     -75.7     5.9 dB
+Bias 300 ns after the ramp (ratio)       0.95 to 1.05  1.00      1.00      1.00      1.00      0.05
+Self-test PASS                           1             1         1         1         1         met
+Power at 1.8 V, 27 C (mW)                at most 8     6.60                                    1.40 mW
+Noise at 1 MHz, stretch (nV/rtHz)        at most 8     18.9                                    missed
+=======================================  ============  ========  ========  ========  ========  ==========
+
+Recovery times are read at the clock edges, so they carry a 40 ns grid
+(20 ns for the ramp). The settled output step is 1.003 to 1.020 V. The
+noise is an estimate from ``.noise`` with the sampling network in track,
+because ngspice has no periodic noise analysis. The self-test counted 5
+clocks at every corner.
+
+The step response at tt and ss_cold, with the model's step beside it, is
+shown below.
+
+.. image:: step_response.png
+
+The DM and CM loop gains at tt (track, at rest) are shown below. The CM
+return ratio starts at -180 degrees, because the open CM loop has one pole
+in the right half plane (doc/cm_loop_nyquist.rst).
+
+.. image:: loop_gain.png
+
+The output CM after the clamp release in the self-test bench is shown
+below. The dips every 80 ns are the sampling capacitors, reset to 0 V,
+meeting the outputs at each track start.
+
+.. image:: cm_recovery.png
+
+6. Mismatch and crossings
+=========================
+
+Mismatch runs use 30 fixed-seed samples at tt (run R1). Their worst
+figures are given in the following table.
+
+=================================================  ============  ========
+Row                                                Limit         Worst
+=================================================  ============  ========
+Output CM error (mV)                               at most 20    11.9
+Window threshold error (mV)                        at most 5     4.04
+Upper window threshold (mV)                        at most 920   916.3
+Lower window threshold (mV)                        at least 880  881.4
+=================================================  ============  ========
+
+Five crossings inside the specification's ranges (ff at 1.62 V and 125 C,
+sf and fs at 1.62 V and -40 C, ss with low passives at -40 C, ff with high
+passives at 1.98 V and -40 C) are run by ``make crossings``, outside CI.
+Their last run (commit 8f25de0, extracted core) met every row at every
+crossing, with the worst settling at 23.7 ns, the lowest DM phase margin at
+84.2 degrees and the lowest tail Vsd at 0.171 V (doc/crossings.rst). The
+sequencer's clamp check and the probe label on VCS were changed after that
+run, and the crossings have not been run again since. CI holds the
+crossing at ff, 1.62 V and 125 C at every landing: CM error 5.16 mV,
+ramp recovery 19.5 ns and self-test PASS (run R1).
+
+7. Model
+========
+
+The Python model (model/, numpy and scipy) takes its parameters from block
+simulations of the extracted core at the same corner in the same run
+(benches/model_corner.py with benches/model/amplifier.sp and stages.sp).
+It holds these equations:
+
+* loop gain L = L0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)(1 + s/wp3)), fitted to
+  the Tian probe, with GBW = L0 fp1 / beta and beta from the output per volt
+  injected at the gates;
+* stage 1 as Itail tanh(gm1 e / Itail) into Cc = gm1 / (2 pi GBW), from a
+  sweep of the pair into held first-stage outputs;
+* stage-2 slew 2 I2 / CL, with I2 sourced at the top of the output swing and
+  CL measured at the output;
+* the sampling capacitors' kick at the start of track, a share Cs / CL of
+  the output, and the CM loop restoring it at its crossover;
+* static gain error 1 / (1 + L0), and a1, a2, a3 from the DC transfer;
+* input-referred noise Sw (1 + fk / f), fitted to ``.noise``;
+* the CM return ratio with its fast and slow paths and its right-half-plane
+  pole, whose slowest closed-loop pole and share give the doublet.
+
+The model's figures in run R1 are given in the following table. The
+settling times are those of the model's step and of the transistor step of
+the settle bench, simulated again by the model bench.
+
+=======================================  ========  ========  ========  ========
+Figure                                   tt        ss_hot    ss_cold   ff_cold
+=======================================  ========  ========  ========  ========
+Transistor settling (ns)                 19.64     30.24     25.74     8.23
+Model settling (ns)                      19.80     32.23     28.83     10.90
+Difference, limit 15 % (%)               0.8       6.6       12.0      32.5
+GBW (MHz)                                210       153       156       308
+Loop crossover (MHz)                     73.5      54.7      57.3      108.9
+Stage-1 slew, differential (V/ns)        0.173     0.154     0.104     0.203
+Stage-2 slew, differential (V/ns)        0.159     0.118     0.228     0.224
+Static gain error (%)                    1.49      1.91      1.12      1.34
+White noise, input (nV/rtHz)             16.9      21.4      16.7      13.4
+Flicker corner (kHz)                     208       140       230       275
+Slowest CM closed-loop pole (MHz)        18.2      13.6      14.0      24.6
+Share of a CM step in that pole          0.54      0.53      0.40      0.56
+SNDR, stretch 66 dB (dB)                 64.8      63.1      65.6      65.2
+SNR (dB)                                 65.2      64.2      65.8      65.7
+THD (dB)                                 -75.5     -69.4     -78.4     -75.6
+Driver noise, sampled (uV rms)           189       211       177       178
+kT/C noise, differential (uV rms)        64.6      70.1      53.6      60.7
+=======================================  ========  ========  ========  ========
+
+SNDR comes from a 4096-sample coherent record at 12.5 MS/s (331 cycles,
+1.01 MHz, 1 Vpp differential at the output) through the static transfer,
+with Gaussian noise of the driver's sampled noise and kT/C added. The
+driver's noise is an estimate from ``.noise`` integrated through the model's
+closed loop, because ngspice has no periodic noise analysis, so the sampled
+noise of the clocked circuit is not simulated. The spectrum at tt is shown
+below.
+
+.. image:: model_spectrum.png
+
+The parameter files of run R1 are in model/corners, and
+``python3 -m model --corner tt`` prints the model's figures from them alone.
+The stage-1 tail current at ss_cold reads 0.37 mA, because the sweep holds
+the first-stage outputs at their rest voltage, where the pair nears triode
+at full steering.
+
+8. Self-test
+============
+
+A rising TEST starts a test. CLAMP is asserted for four clocks, then
+released, and the clocks are counted until ABOVE and BELOW, each through a
+two-flop synchroniser, show the CM inside the window for two clocks in a
+row. PASS is set only if ABOVE was seen in the third or fourth clamp clock
+and the count is at most 7, which is 300 ns from the release plus the
+synchroniser and the confirmation. A part that never recovers ends at
+COUNT 63 with PASS low. The timing is given in the following table.
+
+==========================================  ==============================
+Event                                       Clocks (80 ns)
+==========================================  ==============================
+TEST rise to CLAMP                          2 to 3
+CLAMP high                                  4
+Clamp check (ABOVE sampled)                 clamp clocks 3 and 4
+Release to DONE, passing part               COUNT, 5 at every corner
+Largest passing COUNT                       7
+Timeout                                     63
+==========================================  ==============================
+
+The sequencer's own figures from run R1 are given in the following table.
+
+==============================================================  ===========  ==============
+Row                                                             Limit        Run R1
+==============================================================  ===========  ==============
+Self-checking bench around a model of the analog top (cases)    0 failures   0 of 26
+Unknown output bits after reset, Icarus                         0            0 of 620
+Setup slack, slow (ss, 100 C, 1.60 V) and fast corner (ns)      at least 0   4.24 and 4.67
+Hold slack, slow and fast corner (ns)                           at least 0   0.63 and 0.15
+Violations after detailed routing                               0            0
+==============================================================  ===========  ==============
+
+The flow is the stock OpenROAD flow on sky130hd (flow/run.py), with both
+corners' Liberty, a 5 % derate and an 80 ns clock. The design has 158
+cells on an 80 um by 80 um die. The logic bench found that the clamp check
+once accepted ABOVE samples taken before CLAMP rose, so a dead clamp could
+pass (doc/failure_clamp_check.rst).
+
+9. Layout
+=========
+
+The core is drawn by layout/driver_core.tcl in Magic from the kit's
+device generators. It is 246 um by 204 um (50,267 um2), with the input and
+error pairs as common-centroid arrays, interdigitated mirrors and loads,
+dummies at every row end and guard rings around every row. The KLayout and
+Magic DRC are clean and LVS matches (``signoff run
+signoff/driver_core.toml``, SIGNOFF PASS in run R1).
+
+.. image:: driver_core_layout.png
+
+10. Planted faults
+==================
+
+Each fault is a patch that signoff applies to a copy of the project. The
+following table gives what caught each one in run R1.
+
+=========================  ==========================================  =================================================
+Fault                      Slip                                        Caught by
+=========================  ==========================================  =================================================
+slow_path_off              slow halves of the loads on VSS,            recover_clamp, 998.9 ns at tt
+                           schematic and layout script
+miller_cap_small           Cc drawn 11.5 um a side instead of 36.2,    pm_dm, 24.8 to 34.7 deg, worst at ff_cold
+                           schematic and layout script
+input_pair_swap            gate of one input pair unit swapped in      LVS of the core
+                           the layout script
+pass_ignores_clamp         PASS ignores the clamp check                logic bench, 4 failing cases
+=========================  ==========================================  =================================================
+
+Under miller_cap_small, the model bench at tt reads a GBW of 1336 MHz and a
+loop crossover of 312 MHz, against 210 and 73.5 MHz without it, so the slip
+moves the model's figures as well. The transistor step then rings past the
+end of its track phase, so the model bench gives no settling figure
+(``signoff sim`` on a patched copy, extracted core).
+
+11. Figures not met
+===================
+
+Three figures are not met. They stand in signoff/pending with their
+attempts.
+
+* Model settling against transistors at ff_cold: 32.5 % against 15 %. The
+  model agrees within 12 % at the other corners. At ff_cold the transistor
+  step lands faster than the small-signal loop allows, because the
+  sampling capacitors meet the outputs 1.5 ns after the step. The same step
+  taken 10 ns into track agrees within 8 %. Four model structures were
+  tried (doc/failure_model_ff_cold.rst).
+* Noise at 1 MHz, stretch row: 18.9 nV/rtHz against 8. The feedback
+  resistors alone give 9.8 nV/rtHz at noise gain 3, and 8 nV/rtHz needs
+  them near a third of their values with about three times the stage-2
+  current, far more than the 8 mW row allows.
+* Model SNDR, stretch row: 63.1 to 65.6 dB against 66 dB, set by the
+  driver's sampled noise.

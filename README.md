@@ -23,13 +23,23 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `make signoff` | Installs the Python packages, builds the sequencer for d_cosim, draws and extracts the core and runs the whole sign-off of every configuration in `signoff/`, then prints the CPU time of each check and bench |
 | `make test` | Runs the project's own tests (pytest) and then the whole sign-off, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`. `make crossings` runs every bench at five crossings inside the specification's ranges, outside CI.
+CI runs `.ci/run`, which installs what it needs (Icarus Verilog from Debian where it is missing) and calls `make test`. Other targets run outside CI, as listed below.
 
-The sign-off tool `signoff` is required and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that fails is listed in `signoff/pending`, with its reason. Besides `signoff`, the project uses ngspice (with d_cosim), Verilator, the SKY130 PDK under `$PDK_ROOT` and Python 3 with numpy and pytest.
+| Command | What it does |
+|---|---|
+| `make crossings` | Runs every bench at five crossings inside the specification's ranges |
+| `make flow` | Takes the sequencer through the stock OpenROAD flow by hand, in `build/flow` |
+| `make plots` | Writes the datasheet's curves from the run folders of `make signoff` |
+| `make model-corners` | Copies the model's parameter files of a sign-off run into `model/corners` |
+| `python3 -m model --corner tt` | Prints the model's figures from its parameter file alone, for system studies |
+
+The sign-off tool `signoff` is required and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that fails is listed in `signoff/pending`, with its reason. Besides `signoff`, the project uses ngspice (with d_cosim), Verilator, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (sky130hd), the SKY130 PDK under `$PDK_ROOT` and Python 3 with numpy, scipy, matplotlib and pytest.
+
+The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/baikal_drive.toml` (`make signoff`) on the sources of commit 8f25de0, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn.
+The figures below come from one run of `signoff run signoff/baikal_drive.toml` (`make signoff`) on the sources of commit 13b7ce4, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -46,9 +56,15 @@ The figures below come from one run of `signoff run signoff/baikal_drive.toml` (
 | Power (mW) | at most 8, at tt | 6.60 | | | | met |
 | Self-test PASS, sequencer in d_cosim | 1 | 1 | 1 | 1 | 1 | met |
 | Input-referred noise at 1 MHz, from .noise (nV/rtHz) | at most 8, stretch | 18.9 | | | | missed |
-| Model settling against transistors, model SNDR, logic bench, reset test, flow | | | | | | not built |
+| Model 0.1 % settling against transistors (%) | at most 15 | 0.8 | 6.6 | 12.0 | 32.5 | missed at ff_cold |
+| Model SNDR, 4096 samples with kT/C (dB) | at least 66, stretch | 64.8 | 63.1 | 65.6 | 65.2 | missed |
+| Logic bench failures, 26 cases | 0 | 0 | | | | met |
+| Unknown output bits after reset, Icarus | 0 | 0 | | | | met |
+| Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 4.24 | | | | met |
+| Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.15 | | | | met |
+| Violations after detailed routing | 0 | 0 | | | | met |
 
-The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.003 V (ff_cold) to 1.020 V (ss_cold). Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (100 ns) is inside the design's own budget of 220 ns, since the stage-2 bias comes up with stage 1 (doc/failure_ramp_recovery.rst). Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason.
+The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.003 V (ff_cold) to 1.020 V (ss_cold). Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (100 ns) is inside the design's own budget of 220 ns, since the stage-2 bias comes up with stage 1 (doc/failure_ramp_recovery.rst). Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason. The model's settling agrees with the transistors within 12 % at three corners and misses at ff_cold, where the transistor step lands faster than the small-signal loop allows because the sampling capacitors meet the outputs 1.5 ns after the step. Four model structures were tried (doc/failure_model_ff_cold.rst), and the row stands in signoff/pending. The model's SNDR is set by the driver's sampled noise. The logic, reset and flow rows come from command benches with no transistor corner, and signoff lists them at tt.
 
 The project's own rows, from the same run, all met at every corner. They are listed below.
 
@@ -68,7 +84,7 @@ The project's own rows, from the same run, all met at every corner. They are lis
 | Ramp recovery at ff, 1.62 V, 125 C (ns) | at most 300 | 20 | ff_cold crossing |
 | Self-test PASS at ff, 1.62 V, 125 C | 1 | 1 | ff_cold crossing |
 
-The stab bench also prints the low-frequency DM loop gain (32.6 dB at ss_hot to 38.0 dB at ss_cold) and the slow-path pole (3.4 MHz at ss_hot to 5.2 MHz at ff_cold). The planted slow-path fault was caught (recover_clamp), and the run took 41.5 CPU-minutes by the sampled table that `make signoff` prints, of which the cm bench with its 30 mismatch samples took 14.1. Each bench was also run at five crossings inside the specification's ranges (`make crossings`), and doc/crossings.rst records the results. What is not built yet is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
+The stab bench also prints the low-frequency DM loop gain (32.6 dB at ss_hot to 38.0 dB at ss_cold) and the slow-path pole (3.4 MHz at ss_hot to 5.2 MHz at ff_cold). Every planted fault was caught: the slow path off by recover_clamp (998.9 ns), the Miller capacitors a tenth of their size by pm_dm (24.8 deg at ff_cold), the swapped input pair unit by LVS and the PASS that ignores the clamp check by the logic bench (4 failing cases). The run took 46.4 CPU-minutes by the sampled table that `make signoff` prints, of which the cm bench with its 30 mismatch samples took 15.3 and the faults 4.4. Each bench was also run at five crossings inside the specification's ranges (`make crossings`, last on commit 8f25de0), and doc/crossings.rst records the results. What is not met is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
 
 ## Layout
 
@@ -91,9 +107,11 @@ The core (driver_core) is drawn by `layout/driver_core.tcl` in Magic from the ki
 | `cells/` | SPICE subcircuits, one block a file: cgm_bias, driver_core (with its ota and cmfb), window_comp, out_clamp and the analog top baikal_drive |
 | `layout/` | the Magic script of the drawn core, its drawing procedures, its make rules and the script of its picture |
 | `tools/` | the merge of parallel fingers in the extracted core, and the CPU time of the sign-off runs |
+| `model/` | the Python model of the driver, its parameter fits and its parameter files by corner |
+| `flow/` | the OpenROAD flow set-up, constraints and script of the sequencer |
 | `crossings/` | the configuration of the crossings |
 | `rtl/` | the self-test sequencer and its d_cosim wrapper |
-| `benches/` | ngspice decks of every row, the converter's sampling network, and the scripts that compute figures from the decks' records |
+| `benches/` | ngspice decks of every row, the converter's sampling network, the scripts that compute figures from the decks' records, the model's parameter decks and its bench, and the sequencer's SystemVerilog benches |
 | `signoff/` | the configurations, the copy of the locked limits and the pending list |
 | `tests/` | tests of the project's measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review table, crossing results, design notes, design failure notes and the layout picture |
+| `doc/` | datasheet and its plots (`doc/plots/plots.py`), design review table, crossing results, design notes, design failure notes and the layout picture |
