@@ -5,7 +5,7 @@
 import math
 
 import numpy
-from scipy import integrate, signal
+from scipy import integrate
 
 BAND = 1e-3            # 0.1 % settling band
 
@@ -34,16 +34,21 @@ def gbw_hz(p):
     return p["loop_dc"] * p["pole1_hz"] / p["feedback"]
 
 
-def crossover_hz(p):
-    """Loop crossover, near beta GBW, the closed-loop bandwidth."""
+def unity_crossing_hz(loop, p):
+    """Frequency at which |loop(p, f)| first falls through one."""
     frequency = numpy.logspace(3, 11, 4001)
-    magnitude = numpy.abs(loop_gain(p, frequency))
+    magnitude = numpy.abs(loop(p, frequency))
     below = numpy.nonzero(magnitude < 1)[0]
     if len(below) == 0 or below[0] == 0:
         raise ValueError("the loop gain has no crossover")
     k = below[0]
     share = math.log(magnitude[k - 1]) / math.log(magnitude[k - 1] / magnitude[k])
     return float(frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share)
+
+
+def crossover_hz(p):
+    """Loop crossover, near beta GBW, the closed-loop bandwidth."""
+    return unity_crossing_hz(loop_gain, p)
 
 
 def static_gain_error(p):

@@ -7,6 +7,8 @@ import math
 import numpy
 from scipy import optimize, signal
 
+from . import amplifier
+
 
 def loop_gain(p, frequency):
     """CM return ratio at VCTL: the fast path and the slow path behind its
@@ -21,14 +23,7 @@ def loop_gain(p, frequency):
 
 def crossover_hz(p):
     """Frequency at which the CM return ratio falls through one."""
-    frequency = numpy.logspace(3, 11, 4001)
-    magnitude = numpy.abs(loop_gain(p, frequency))
-    below = numpy.nonzero(magnitude < 1)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise ValueError("the CM loop gain has no crossover")
-    k = below[0]
-    share = math.log(magnitude[k - 1]) / math.log(magnitude[k - 1] / magnitude[k])
-    return float(frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share)
+    return amplifier.unity_crossing_hz(loop_gain, p)
 
 
 def error_transfer(p):
