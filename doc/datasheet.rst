@@ -27,8 +27,9 @@ that driver_core is simulated from its layout extraction and the other
 blocks (bias, window comparator, clamps, sampling network) from their
 schematics. signoff labels such runs "on the schematic", because not every
 block is drawn. Run R1 is ``make signoff`` on commit 13b7ce4, with every
-configuration in signoff/ at the four sign-off corners. The CI run on the
-final commit repeated its figures.
+configuration in signoff/ at the four sign-off corners. The CI run
+(``.ci/run`` on a clean clone of commit d6d9100, with an empty HOME) gave
+the same figures in every row, in 44.3 sampled CPU-minutes.
 
 2. Block diagram
 ================
