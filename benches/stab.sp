@@ -10,11 +10,14 @@ stab: differential and common-mode loop margins by Tian probes
 * Sources
 * ---------------------------------------------------------------------------
 
-* CLK is held high for the track load and low for the hold load.
+* CLK is held low, so the network is in hold. An operating point cannot
+* charge the switches' bootstrap capacitors, and with CLK held high the
+* switches stayed open at ss_cold. The track cases therefore join each output
+* to four sampling units of its own through RTRK, with no switch resistance.
 .param vdiff = 0
 Vdd     vdd    0  {vdd}
 Vddl    vddl   0  {vdd}
-Vclk    clks   0  {vdd}
+Vclk    clks   0  0
 Rclk    clks   clk   50
 Vcmr    vcmr   0  0.9
 Rcm     vcmr   vcm   100
@@ -37,6 +40,18 @@ Xload   vddl 0 clk outp outn topp topn adc_load
 Xabove  above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
 Xbelow  below 0 0 vdd vdd below_buf sky130_fd_sc_hd__buf_1
 
+* track load, the sampling capacitor of adc_load.inc
+Rtrkp   outp   trkp    1e12
+Rtrkn   outn   trkn    1e12
+XCTP1   vddl   trkp    sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTP2   vddl   trkp    sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTP3   vddl   trkp    sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTP4   vddl   trkp    sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTN1   vddl   trkn    sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTN2   vddl   trkn    sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTN3   vddl   trkn    sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTN4   vddl   trkn    sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+
 * DM probes at FBP-GP and FBN-GN, CM probe at VCTL
 Vprp    fbp    gp      dc 0 ac 0
 Vprn    fbn    gn      dc 0 ac 0
@@ -47,18 +62,16 @@ Iprc    0      vctl    dc 0 ac 0
 
 .control
 set num_threads=1
-let supply = 0
-op
-let const.supply = v(vdd)
 
-* Cases: track and hold, at rest and at the +0.25 V crest. Each case writes
-* the four Tian probe responses to loop_KIND_CLKCREST.txt and the slow-path
-* transfer VCS/VCTL to slow_CLKCREST.txt, and stab.py computes the loop
-* gains and the slow-path pole.
+* Cases: track (clkv 1) and hold, at rest and at the +0.25 V crest. Each
+* case writes the four Tian probe responses to loop_KIND_CLKCREST.txt and
+* the slow-path transfer VCS/VCTL to slow_CLKCREST.txt, and stab.py computes
+* the loop gains and the slow-path pole.
 foreach clkv 1 0
   foreach crest 0 1
-    let clk_level = $clkv * const.supply
-    alter Vclk dc = $&clk_level
+    let track_joint = 1e-3 + (1 - $clkv) * 1e12
+    alter Rtrkp = $&track_joint
+    alter Rtrkn = $&track_joint
     alter Vsp dc = 0.3 - 0.25 * $crest
     alter Vsn dc = 0.3 + 0.25 * $crest
 

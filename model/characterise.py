@@ -69,18 +69,22 @@ def read_loop(path):
 # DM loop
 # ---------------------------------------------------------------------------
 
+LOOP_FIT_TOP = 5e8       # Hz, past which the loop holds poles beyond the fit
+
+
 def fit_loop(frequency, loop):
     """Fit L0, three poles and a zero to the loop gain where it exceeds
-    -40 dB and up to 1 GHz, on log magnitude and phase alike."""
+    -40 dB and up to LOOP_FIT_TOP, on log magnitude and phase alike."""
     frequency = numpy.asarray(frequency, dtype=float)
     loop = numpy.asarray(loop)
-    keep = (numpy.abs(loop) > 0.01) & (frequency <= 1e9)
+    keep = (numpy.abs(loop) > 0.01) & (frequency <= LOOP_FIT_TOP)
     f, measured = frequency[keep], loop[keep]
     dc = abs(measured[0])
     half = numpy.nonzero(numpy.abs(measured) < dc / math.sqrt(2))[0]
     if len(half) == 0:
         raise ValueError("the loop gain has no dominant pole in range")
-    start = numpy.log10([dc, f[half[0]], 3e8, 1e9, 5e8])
+    starts = [numpy.log10([dc, f[half[0]], second, 1e9, zero])
+              for second in (2e8, 5e8) for zero in (1e8, 5e8)]
 
     def unpack(x):
         names = ("loop_dc", "pole1_hz", "pole2_hz", "pole3_hz", "zero_hz")
@@ -91,9 +95,15 @@ def fit_loop(frequency, loop):
         ratio = model / measured
         return numpy.concatenate([numpy.log(numpy.abs(ratio)), numpy.angle(ratio)])
 
-    result = optimize.least_squares(residual, start, x_scale=0.5)
-    if not result.success:
-        raise RuntimeError(f"loop fit failed: {result.message}")
+    # Two non-dominant poles and the zero trade against each other, so
+    # several starts are tried and the best converged fit is kept.
+    bounds = ([0, 2, 7, 7, 7], [6, 9, 12, 12, 12])
+    results = [optimize.least_squares(residual, start, x_scale=0.5, bounds=bounds, max_nfev=2000)
+               for start in starts]
+    converged = [result for result in results if result.success]
+    if not converged:
+        raise RuntimeError(f"loop fit failed: {results[0].message}")
+    result = min(converged, key=lambda result: result.cost)
     fit = unpack(result.x)
     worst = float(numpy.max(numpy.abs(residual(result.x))))
     return fit, worst

@@ -13,11 +13,12 @@ amplifier: loop gain, closed-loop transfer and noise for the model
 * ---------------------------------------------------------------------------
 
 * One differential source drives both 50 ohm inputs, which are noiseless so
-* that only the circuit's own noise is counted. CLK is held high, so the
-* sampling capacitors load the outputs as in track.
+* that only the circuit's own noise is counted. CLK is held low and each
+* output is joined to its four sampling units directly, as in track,
+* because an operating point cannot charge the switches' bootstrap.
 Vdd     vdd    0  {vdd}
 Vddl    vddl   0  {vdd}
-Vclk    clks   0  {vdd}
+Vclk    clks   0  0
 Rclk    clks   clk   50
 Vcmr    vcmr   0  0.9
 Rcm     vcmr   vcm   100
@@ -41,6 +42,16 @@ Xclamp  vdd 0 outp outn a1p a1n clamp out_clamp
 Xload   vddl 0 clk outp outn topp topn adc_load
 Xabove  above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
 Xbelow  below 0 0 vdd vdd below_buf sky130_fd_sc_hd__buf_1
+
+* track load, the sampling capacitor of adc_load.inc
+XCTP1   vddl   outp    sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTP2   vddl   outp    sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTP3   vddl   outp    sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTP4   vddl   outp    sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTN1   vddl   outn    sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTN2   vddl   outn    sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTN3   vddl   outn    sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTN4   vddl   outn    sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
 
 Vprp    fbp    gp      dc 0 ac 0
 Vprn    fbn    gn      dc 0 ac 0

@@ -19,7 +19,7 @@ stages: stage currents and output load for the model
 * at every point. The outputs reach the top of their swing at 60 ns.
 Vdd     vdd    0  {vdd}
 Vddl    vddl   0  {vdd}
-Vclk    clks   0  {vdd}
+Vclk    clks   0  0
 Rclk    clks   clk   50
 Vcm     vcm    0  0.9
 Vin     in     0  0.3
@@ -44,6 +44,18 @@ Xclamp  vdd 0 op_core on_core a1p a1n clamp out_clamp
 Xload   vddl 0 clk op_core on_core topp topn adc_load
 Vmp     outp   op_core  0
 Vmn     outn   on_core  0
+
+* Track load, the sampling capacitor of adc_load.inc joined directly, with
+* the network in hold, because an operating point cannot charge the
+* switches' bootstrap.
+XCTP1   vddl   op_core sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTP2   vddl   op_core sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTP3   vddl   op_core sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTP4   vddl   op_core sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTN1   vddl   on_core sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTN2   vddl   on_core sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTN3   vddl   on_core sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
+XCTN4   vddl   on_core sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6
 
 * Sampling capacitor of adc_load.inc, four units. Its switch is left out,
 * because the bootstrap is not charged in an operating point.
