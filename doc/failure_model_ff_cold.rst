@@ -28,9 +28,14 @@ holds only as a charge share at one instant.
 3. Attempts
 ===========
 
-The following table lists the recorded attempts at ff_cold. Attempts 3 and
-4 were run offline on the block results of one model bench run, scored
-with the settle bench's own measure.
+The following table lists the recorded attempts at ff_cold. Attempts 3 to 5
+were run offline on the block results of one model bench run, scored with
+the settle bench's own measure. Attempt 5 took five more block figures
+(gm5, the first-stage node admittance, the output node in hold, and the
+sampling switch's closing time and peak current), and gave 26, 1, 36 and
+123 % at tt, ss_hot, ss_cold and ff_cold, because its falling output then
+settles on the CM loop, which the macromodel holds only as a
+transconductance at the CM crossover.
 
 =====  ==========================================================  ===========
 No.    Model                                                       ff_cold
@@ -43,6 +48,11 @@ No.    Model                                                       ff_cold
 4      each output apart, with its own Miller integrator, a rise    47 to 95 %
        limit that falls with the output voltage, the CM loop on
        both outputs and the kick per side
+5      two nodes a side: first-stage node (C1, g1), Rz and Cc,      123 %
+       gm5 with cut-off and the source current against the
+       output voltage, the switch closing 1.2 to 2.5 ns after
+       CLK through 190 to 360 ohm, CM current into both
+       first-stage nodes
 =====  ==========================================================  ===========
 
 Every setting of attempt 3 that brings ff_cold nearer moves tt or ss_cold
@@ -58,8 +68,7 @@ the row stays in signoff/pending with its figure.
 4. Fix
 ======
 
-None yet. A macromodel with two nodes a side could hold the landing: the
-first-stage node with its own capacitance, Cc with the nulling resistor and
-gm5 with the stage-2 cut-off, a source current that falls with the output
-voltage, a bounded CM current into the first-stage nodes, and the switch
-delay from a bench of the sampling network alone.
+None yet. The two-node macromodel of attempt 5 is the nearest to the
+circuit, and it needs the CMFB's error amplifier and its two paths as
+transistor-level figures of their own before its falling side can be
+trusted.
