@@ -22,14 +22,13 @@ A window comparator reports the output CM against 0.885 and 0.915 V, and a
 self-test sequencer clamps the outputs to VDD, releases them and counts
 clocks until the CM is back in the window.
 
-Every figure below names its run and its source. "Extracted core" means
-that driver_core is simulated from its layout extraction and the other
-blocks (bias, window comparator, clamps, sampling network) from their
-schematics. signoff labels such runs "on the schematic", because not every
-block is drawn. Run R1 is ``make signoff`` on commit 13b7ce4, with every
-configuration in signoff/ at the four sign-off corners. The CI run
-(``.ci/run`` on a clean clone of commit d6d9100, with an empty HOME) gave
-the same figures in every row, in 44.3 sampled CPU-minutes.
+Every figure below names its run and its source. "Extracted core" means that
+driver_core is simulated from its layout extraction and the other blocks
+(bias, window comparator, clamps, sampling network) from their schematics.
+signoff labels such runs "on the schematic", because not every block is
+drawn. The reference run is ``make signoff`` on commit d8057b3, with every
+configuration in signoff/ at the four sign-off corners, in 45.4 sampled
+CPU-minutes.
 
 2. Block diagram
 ================
@@ -111,16 +110,16 @@ switches.
 =============================
 
 The following table gives every row of the specification at every corner
-from run R1, on the extracted core. The margin is taken at the worst
-corner.
+from the reference run, on the extracted core. The margin is taken at the
+worst corner.
 
 =======================================  ============  ========  ========  ========  ========  ==========
 Row                                      Limit         tt        ss_hot    ss_cold   ff_cold   Margin
 =======================================  ============  ========  ========  ========  ========  ==========
 Settling of a 1 V step to 0.1 % (ns)     at most 40    19.6      30.2      25.7      8.2       9.8 ns
 Sampled error after the step (%)         at most 0.1   0.0033    0.0075    0.0025    0.0003    13 x
-DM loop phase margin (deg)               at least 55   90.4      89.0      96.9      90.5      34 deg
-CM loop phase margin (deg)               at least 50   69.6      70.8      72.1      68.7      18.7 deg
+DM loop phase margin (deg)               at least 55   86.5      84.3      91.4      88.2      29 deg
+CM loop phase margin (deg)               at least 50   68.7      68.8      70.0      68.2      18.2 deg
 Output CM error (mV)                     at most 20    1.95      1.03      0.62      2.74      17.3 mV
 CM recovery after the clamp (ns)         at most 300   118.9     118.8     158.8     78.9      141 ns
 CM recovery after a 1 us ramp (ns)       at most 300   19.5      19.5      99.5      19.5      200 ns
@@ -144,7 +143,10 @@ shown below.
 
 The DM and CM loop gains at tt (track, at rest) are shown below. The CM
 return ratio starts at -180 degrees, because the open CM loop has one pole
-in the right half plane (doc/cm_loop_nyquist.rst).
+in the right half plane (doc/cm_loop_nyquist.rst). The track cases join
+the sampling capacitors to the outputs directly, because an operating
+point cannot charge the switches' bootstrap
+(doc/failure_stab_track_load.rst).
 
 .. image:: loop_gain.png
 
@@ -157,7 +159,7 @@ meeting the outputs at each track start.
 6. Mismatch and crossings
 =========================
 
-Mismatch runs use 30 fixed-seed samples at tt (run R1). Their worst
+Mismatch runs use 30 fixed-seed samples at tt (reference run). Their worst
 figures are given in the following table.
 
 =================================================  ============  ========
@@ -178,7 +180,7 @@ crossing, with the worst settling at 23.7 ns, the lowest DM phase margin at
 sequencer's clamp check and the probe label on VCS were changed after that
 run, and the crossings have not been run again since. CI holds the
 crossing at ff, 1.62 V and 125 C at every landing: CM error 5.16 mV,
-ramp recovery 19.5 ns and self-test PASS (run R1).
+ramp recovery 19.5 ns and self-test PASS (reference run).
 
 7. Model
 ========
@@ -202,29 +204,29 @@ It holds these equations:
 * the CM return ratio with its fast and slow paths and its right-half-plane
   pole, whose slowest closed-loop pole and share give the doublet.
 
-The model's figures in run R1 are given in the following table. The
-settling times are those of the model's step and of the transistor step of
-the settle bench, simulated again by the model bench.
+The model's figures in the reference run are given in the following table.
+The settling times are those of the model's step and of the transistor step
+of the settle bench, simulated again by the model bench.
 
 =======================================  ========  ========  ========  ========
 Figure                                   tt        ss_hot    ss_cold   ff_cold
 =======================================  ========  ========  ========  ========
 Transistor settling (ns)                 19.64     30.24     25.74     8.23
-Model settling (ns)                      19.80     32.23     28.83     10.90
-Difference, limit 15 % (%)               0.8       6.6       12.0      32.5
-GBW (MHz)                                210       153       156       308
-Loop crossover (MHz)                     73.5      54.7      57.3      108.9
-Stage-1 slew, differential (V/ns)        0.173     0.154     0.104     0.203
-Stage-2 slew, differential (V/ns)        0.159     0.118     0.228     0.224
+Model settling (ns)                      20.59     33.79     27.96     11.12
+Difference, limit 15 % (%)               4.8       11.8      8.6       35.1
+GBW (MHz)                                212       154       154       307
+Loop crossover (MHz)                     76.8      55.0      56.5      113.8
+Stage-1 slew, differential (V/ns)        0.174     0.156     0.102     0.202
+Stage-2 slew, differential (V/ns)        0.161     0.110     0.151     0.227
 Static gain error (%)                    1.49      1.91      1.12      1.34
 White noise, input (nV/rtHz)             16.9      21.4      16.7      13.4
 Flicker corner (kHz)                     208       140       230       275
-Slowest CM closed-loop pole (MHz)        18.2      13.6      14.0      24.6
-Share of a CM step in that pole          0.54      0.53      0.40      0.56
-SNDR, stretch 66 dB (dB)                 64.8      63.1      65.6      65.2
-SNR (dB)                                 65.2      64.2      65.8      65.7
-THD (dB)                                 -75.5     -69.4     -78.4     -75.6
-Driver noise, sampled (uV rms)           189       211       177       178
+Slowest CM closed-loop pole (MHz)        18.6      13.9      2.0       25.0
+Share of a CM step in that pole          0.57      0.56      0.01      0.58
+SNDR, stretch 66 dB (dB)                 64.8      63.3      66.1      65.2
+SNR (dB)                                 65.2      64.5      66.4      65.6
+THD (dB)                                 -75.5     -69.4     -78.5     -75.6
+Driver noise, sampled (uV rms)           189       202       165       180
 kT/C noise, differential (uV rms)        64.6      70.1      53.6      60.7
 =======================================  ========  ========  ========  ========
 
@@ -238,7 +240,7 @@ below.
 
 .. image:: model_spectrum.png
 
-The parameter files of run R1 are in model/corners, and
+The parameter files of the reference run are in model/corners, and
 ``python3 -m model --corner tt`` prints the model's figures from them alone.
 The stage-1 tail current at ss_cold reads 0.37 mA, because the sweep holds
 the first-stage outputs at their rest voltage, where the pair nears triode
@@ -266,10 +268,11 @@ Largest passing COUNT                       7
 Timeout                                     63
 ==========================================  ==============================
 
-The sequencer's own figures from run R1 are given in the following table.
+The sequencer's own figures from the reference run are given in the
+following table.
 
 ==============================================================  ===========  ==============
-Row                                                             Limit        Run R1
+Row                                                             Limit        Reference run
 ==============================================================  ===========  ==============
 Self-checking bench around a model of the analog top (cases)    0 failures   0 of 26
 Unknown output bits after reset, Icarus                         0            0 of 620
@@ -292,7 +295,7 @@ device generators. It is 246 um by 204 um (50,267 um2), with the input and
 error pairs as common-centroid arrays, interdigitated mirrors and loads,
 dummies at every row end and guard rings around every row. The KLayout and
 Magic DRC are clean and LVS matches (``signoff run
-signoff/driver_core.toml``, SIGNOFF PASS in run R1).
+signoff/driver_core.toml``, SIGNOFF PASS in the reference run).
 
 .. image:: driver_core_layout.png
 
@@ -300,22 +303,22 @@ signoff/driver_core.toml``, SIGNOFF PASS in run R1).
 ==================
 
 Each fault is a patch that signoff applies to a copy of the project. The
-following table gives what caught each one in run R1.
+following table gives what caught each one in the reference run.
 
 =========================  ==========================================  =================================================
 Fault                      Slip                                        Caught by
 =========================  ==========================================  =================================================
 slow_path_off              slow halves of the loads on VSS,            recover_clamp, 998.9 ns at tt
                            schematic and layout script
-miller_cap_small           Cc drawn 11.5 um a side instead of 36.2,    pm_dm, 24.8 to 34.7 deg, worst at ff_cold
+miller_cap_small           Cc drawn 11.5 um a side instead of 36.2,    pm_dm, 8.4 to 16.5 deg, worst at ff_cold
                            schematic and layout script
 input_pair_swap            gate of one input pair unit swapped in      LVS of the core
                            the layout script
 pass_ignores_clamp         PASS ignores the clamp check                logic bench, 4 failing cases
 =========================  ==========================================  =================================================
 
-Under miller_cap_small, the model bench at tt reads a GBW of 1336 MHz and a
-loop crossover of 312 MHz, against 210 and 73.5 MHz without it, so the slip
+Under miller_cap_small, the model bench at tt reads a GBW of 1438 MHz and a
+loop crossover of 270 MHz, against 212 and 76.8 MHz without it, so the slip
 moves the model's figures as well. The transistor step then rings past the
 end of its track phase, so the model bench gives no settling figure
 (``signoff sim`` on a patched copy, extracted core).
@@ -326,15 +329,15 @@ end of its track phase, so the model bench gives no settling figure
 Three figures are not met. They stand in signoff/pending with their
 attempts.
 
-* Model settling against transistors at ff_cold: 32.5 % against 15 %. The
+* Model settling against transistors at ff_cold: 35.1 % against 15 %. The
   model agrees within 12 % at the other corners. At ff_cold the transistor
   step lands faster than the small-signal loop allows, because the
   sampling capacitors meet the outputs 1.5 ns after the step. The same step
-  taken 10 ns into track agrees within 8 %. Four model structures were
+  taken 10 ns into track agrees within 8 %. Five model structures were
   tried (doc/failure_model_ff_cold.rst).
 * Noise at 1 MHz, stretch row: 18.9 nV/rtHz against 8. The feedback
   resistors alone give 9.8 nV/rtHz at noise gain 3, and 8 nV/rtHz needs
   them near a third of their values with about three times the stage-2
   current, far more than the 8 mW row allows.
-* Model SNDR, stretch row: 63.1 to 65.6 dB against 66 dB, set by the
-  driver's sampled noise.
+* Model SNDR, stretch row: 63.3 to 66.1 dB against 66 dB, met at ss_cold
+  alone and set by the driver's sampled noise.

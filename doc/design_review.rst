@@ -190,11 +190,11 @@ other blocks on the schematic. The crossings are ``make crossings``
      - medium
      - The slow-path fault stays on the clamp recovery. The compensation
        slip planted instead draws the Miller capacitors 11.5 um a side
-       instead of 36.2, which moves the model's GBW from 210 to 1336 MHz at
+       instead of 36.2, which moves the model's GBW from 212 to 1438 MHz at
        tt.
      - Faults tests/faults/slow_path_off.patch (row recover_clamp, 998.9 ns)
-       and tests/faults/miller_cap_small.patch (row pm_dm, 24.8 to
-       34.7 degrees), run R1 of doc/datasheet.rst.
+       and tests/faults/miller_cap_small.patch (row pm_dm, 8.4 to
+       16.5 degrees), the reference run of doc/datasheet.rst.
    * - L7
      - The drawn leaf's schematic lacked its subcircuits, and the wire
        estimates are ideal elements that LVS refuses.

@@ -10,7 +10,7 @@ sampling switches would join the 2 pF capacitors to the outputs. At ss_cold
 the output load read 4.38 pF in both track and hold, against 6.12 and
 4.06 pF at tt, so the track cases there ran without the sampling
 capacitors. The same held for the model's parameter decks. The DM phase
-margin at ss_cold read 96.9 degrees (run R1 of doc/datasheet.rst).
+margin at ss_cold read 96.9 degrees (``make signoff`` on commit 13b7ce4).
 
 2. Cause
 ========

@@ -39,14 +39,14 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/baikal_drive.toml` (`make signoff`) on the sources of commit 13b7ce4, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn.
+The figures below come from one run of `signoff run signoff/baikal_drive.toml` (`make signoff`) on the sources of commit d8057b3, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | Sampled error after a 1 V step (%) | at most 0.1 | 0.0033 | 0.0075 | 0.0025 | 0.0003 | met |
 | Settling to 0.1 % into the sampling load (ns) | at most 40 | 19.6 | 30.2 | 25.7 | 8.2 | met |
-| DM loop phase margin (deg) | at least 55 | 90.4 | 89.0 | 96.9 | 90.5 | met |
-| CM loop phase margin (deg) | at least 50 | 69.6 | 70.8 | 72.1 | 68.7 | met |
+| DM loop phase margin (deg) | at least 55 | 86.5 | 84.3 | 91.4 | 88.2 | met |
+| CM loop phase margin (deg) | at least 50 | 68.7 | 68.8 | 70.0 | 68.2 | met |
 | Bias start-up, 300 ns after a 1 us ramp (ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | met |
 | Output CM error (mV) | at most 20 | 1.95 | 1.03 | 0.62 | 2.74 | met |
 | Output CM error, worst of 30 mismatch samples at tt (mV) | at most 20 | 11.9 | | | | met |
@@ -56,15 +56,15 @@ The figures below come from one run of `signoff run signoff/baikal_drive.toml` (
 | Power (mW) | at most 8, at tt | 6.60 | | | | met |
 | Self-test PASS, sequencer in d_cosim | 1 | 1 | 1 | 1 | 1 | met |
 | Input-referred noise at 1 MHz, from .noise (nV/rtHz) | at most 8, stretch | 18.9 | | | | missed |
-| Model 0.1 % settling against transistors (%) | at most 15 | 0.8 | 6.6 | 12.0 | 32.5 | missed at ff_cold |
-| Model SNDR, 4096 samples with kT/C (dB) | at least 66, stretch | 64.8 | 63.1 | 65.6 | 65.2 | missed |
+| Model 0.1 % settling against transistors (%) | at most 15 | 4.8 | 11.8 | 8.6 | 35.1 | missed at ff_cold |
+| Model SNDR, 4096 samples with kT/C (dB) | at least 66, stretch | 64.8 | 63.3 | 66.1 | 65.2 | missed |
 | Logic bench failures, 26 cases | 0 | 0 | | | | met |
 | Unknown output bits after reset, Icarus | 0 | 0 | | | | met |
 | Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 4.24 | | | | met |
 | Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.15 | | | | met |
 | Violations after detailed routing | 0 | 0 | | | | met |
 
-The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.003 V (ff_cold) to 1.020 V (ss_cold). Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (100 ns) is inside the design's own budget of 220 ns, since the stage-2 bias comes up with stage 1 (doc/failure_ramp_recovery.rst). Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason. The model's settling agrees with the transistors within 12 % at three corners and misses at ff_cold, where the transistor step lands faster than the small-signal loop allows because the sampling capacitors meet the outputs 1.5 ns after the step. Four model structures were tried (doc/failure_model_ff_cold.rst), and the row stands in signoff/pending. The model's SNDR is set by the driver's sampled noise. The logic, reset and flow rows come from command benches with no transistor corner, and signoff lists them at tt.
+The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.003 V (ff_cold) to 1.020 V (ss_cold). Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (100 ns) is inside the design's own budget of 220 ns, since the stage-2 bias comes up with stage 1 (doc/failure_ramp_recovery.rst). Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason. The model's settling agrees with the transistors within 12 % at three corners and misses at ff_cold, where the transistor step lands faster than the small-signal loop allows because the sampling capacitors meet the outputs 1.5 ns after the step. Five model structures were tried (doc/failure_model_ff_cold.rst), and the row stands in signoff/pending. The model's SNDR is set by the driver's sampled noise. The logic, reset and flow rows come from command benches with no transistor corner, and signoff lists them at tt.
 
 The project's own rows, from the same run, all met at every corner. They are listed below.
 
@@ -84,7 +84,7 @@ The project's own rows, from the same run, all met at every corner. They are lis
 | Ramp recovery at ff, 1.62 V, 125 C (ns) | at most 300 | 20 | ff_cold crossing |
 | Self-test PASS at ff, 1.62 V, 125 C | 1 | 1 | ff_cold crossing |
 
-The stab bench also prints the low-frequency DM loop gain (32.6 dB at ss_hot to 38.0 dB at ss_cold) and the slow-path pole (3.4 MHz at ss_hot to 5.2 MHz at ff_cold). Every planted fault was caught: the slow path off by recover_clamp (998.9 ns), the Miller capacitors a tenth of their size by pm_dm (24.8 deg at ff_cold), the swapped input pair unit by LVS and the PASS that ignores the clamp check by the logic bench (4 failing cases). The run took 46.4 CPU-minutes by the sampled table that `make signoff` prints, of which the cm bench with its 30 mismatch samples took 15.3 and the faults 4.4. The CI run (`.ci/run` on a clean clone of commit d6d9100) gave the same figures in every row, in 44.3 CPU-minutes and under 10 minutes on 8 cores. Each bench was also run at five crossings inside the specification's ranges (`make crossings`, last on commit 8f25de0), and doc/crossings.rst records the results. What is not met is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
+The stab bench also prints the low-frequency DM loop gain (32.6 dB at ss_hot to 38.0 dB at ss_cold) and the slow-path pole (3.4 MHz at ss_hot to 5.2 MHz at ff_cold). Its track cases join the sampling capacitors to the outputs directly, because an operating point cannot charge the switches' bootstrap, which had left them off at ss_cold (doc/failure_stab_track_load.rst). Every planted fault was caught: the slow path off by recover_clamp (998.9 ns), the Miller capacitors a tenth of their size by pm_dm (8.4 deg at ff_cold), the swapped input pair unit by LVS and the PASS that ignores the clamp check by the logic bench (4 failing cases). The run took 45.4 CPU-minutes by the sampled table that `make signoff` prints, of which the cm bench with its 30 mismatch samples took about 15 and the faults 4.8. Each bench was also run at five crossings inside the specification's ranges (`make crossings`, last on commit 8f25de0), and doc/crossings.rst records the results. What is not met is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
 
 ## Layout
 
