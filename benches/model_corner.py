@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 import sys
 
@@ -32,8 +33,9 @@ def write_deck(template, folder, name, values):
                 .replace("$ROOT", ROOT))
     for key, value in values.items():
         text = text.replace(f"@{key.upper()}@", f"{value:.9g}")
-    if "@" in text.split(".control")[0]:
-        raise ValueError(f"{template}: a value is not filled in")
+    left = re.findall(r"@[A-Z0-9_]+@", text)
+    if left:
+        raise ValueError(f"{template}: {', '.join(sorted(set(left)))} not filled in")
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
         handle.write(text)
@@ -45,7 +47,7 @@ def settle_deck(folder):
     core's schematic."""
     with open(os.path.join(ROOT, "benches", "settle.sp")) as handle:
         lines = handle.read().splitlines()
-    core = f".include $ROOT/cells/driver_core.spice"
+    core = ".include $ROOT/cells/driver_core.spice"
     if core not in lines:
         raise ValueError("settle.sp no longer includes the core's schematic")
     at = lines.index(core)

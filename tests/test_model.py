@@ -16,6 +16,9 @@ sys.path.insert(0, ROOT)
 from model import amplifier, characterise, common_mode, parameters, spectrum  # noqa: E402
 from model.__main__ import main  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import model_corner  # noqa: E402
+
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
@@ -229,3 +232,38 @@ def test_committed_corner_files_run(capsys):
         assert main(["--corner", corner]) == 0
     printed = capsys.readouterr().out
     assert printed.count("sndr_db = ") == 4
+
+
+# ---------------------------------------------------------------------------
+# Decks of the model bench
+# ---------------------------------------------------------------------------
+
+def deck_environment(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def test_stage_deck_gets_every_rest_voltage(monkeypatch, tmp_path):
+    deck_environment(monkeypatch, tmp_path)
+    template = os.path.join(ROOT, "benches", "model", "stages.sp")
+    values = {"vg_rest": 0.399, "va1_rest": 0.7958, "vo_rest": 0.8977, "vo_top": 1.1477}
+    path = model_corner.write_deck(template, str(tmp_path), "stages.sp", values)
+    text = open(path).read()
+    assert "@" not in text
+    assert "Va1p    a1p    0  0.7958" in text
+    assert str(tmp_path / "cells.spice") in text
+
+
+def test_stage_deck_refuses_a_missing_value(monkeypatch, tmp_path):
+    deck_environment(monkeypatch, tmp_path)
+    template = os.path.join(ROOT, "benches", "model", "stages.sp")
+    with pytest.raises(ValueError):
+        model_corner.write_deck(template, str(tmp_path), "stages.sp", {"vg_rest": 0.4})
+
+
+def test_settle_deck_takes_the_run_netlist(monkeypatch, tmp_path):
+    deck_environment(monkeypatch, tmp_path)
+    text = open(model_corner.settle_deck(str(tmp_path))).read()
+    assert "cells/driver_core.spice" not in text
+    assert str(tmp_path / "header.spice") in text
+    assert "$ROOT" not in text
