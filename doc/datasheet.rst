@@ -28,7 +28,9 @@ driver_core is simulated from its layout extraction and the other blocks
 signoff labels such runs "on the schematic", because not every block is
 drawn. The reference run is ``make signoff`` on commit d8057b3, with every
 configuration in signoff/ at the four sign-off corners, in 45.4 sampled
-CPU-minutes.
+CPU-minutes. The CI run (``.ci/run`` on a clean clone of commit 4bd652b,
+with an empty HOME) gave the same figures in every row, in 54.2 sampled
+CPU-minutes and 10 minutes on 8 cores.
 
 2. Block diagram
 ================
