@@ -347,3 +347,42 @@ The CM phase margin is lowest at ss_cold_lowrc (62.7 degrees) and the DM
 phase margin at ff_lowv_hot (84.2 degrees). The CM error is largest at
 ff_lowv_hot (5.2 mV), which the row crossing_cm_offset holds in CI. THD is
 closest to its row at ff_lowv_hot (-65.0 dBc).
+
+5. Run after the track-load repair
+==================================
+
+The stab bench's track cases now join the sampling capacitors to the
+outputs directly (doc/failure_stab_track_load.rst), and the sequencer's
+clamp check takes only the last two clamp clocks. The third run was made
+on commit 731fe03 and met every row at every crossing (SIGNOFF PASS for
+crossings/crossings.toml). Every row other than the two phase margins gave
+the figures of section 4 to the digits shown there. The phase margins are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_lowv_hot
+     - sf_lowv_cold
+     - fs_lowv_cold
+     - ss_cold_lowrc
+     - ff_cold_highrc
+   * - pm_dm (deg)
+     - at least 55
+     - 79.6
+     - 88.9
+     - 90.2
+     - 87.1
+     - 92.1
+   * - pm_cm (deg)
+     - at least 50
+     - 63.4
+     - 63.8
+     - 69.1
+     - 60.6
+     - 74.5
+
+The DM phase margin is now lowest at ff_lowv_hot (79.6 degrees) and the CM
+phase margin at ss_cold_lowrc (60.6 degrees).

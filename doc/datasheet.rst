@@ -173,16 +173,15 @@ Upper window threshold (mV)                        at most 920   916.3
 Lower window threshold (mV)                        at least 880  881.4
 =================================================  ============  ========
 
-Five crossings inside the specification's ranges (ff at 1.62 V and 125 C,
-sf and fs at 1.62 V and -40 C, ss with low passives at -40 C, ff with high
+Five crossings inside the specification's ranges (ff at 1.62 V and 125 C, sf
+and fs at 1.62 V and -40 C, ss with low passives at -40 C, ff with high
 passives at 1.98 V and -40 C) are run by ``make crossings``, outside CI.
-Their last run (commit 8f25de0, extracted core) met every row at every
+Their last run (commit 731fe03, extracted core) met every row at every
 crossing, with the worst settling at 23.7 ns, the lowest DM phase margin at
-84.2 degrees and the lowest tail Vsd at 0.171 V (doc/crossings.rst). The
-sequencer's clamp check and the probe label on VCS were changed after that
-run, and the crossings have not been run again since. CI holds the
-crossing at ff, 1.62 V and 125 C at every landing: CM error 5.16 mV,
-ramp recovery 19.5 ns and self-test PASS (reference run).
+79.6 degrees, the lowest CM phase margin at 60.6 degrees and the lowest tail
+Vsd at 0.171 V (doc/crossings.rst). CI holds the crossing at ff, 1.62 V and
+125 C at every landing: CM error 5.16 mV, ramp recovery 19.5 ns and
+self-test PASS (reference run).
 
 7. Model
 ========

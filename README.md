@@ -84,7 +84,7 @@ The project's own rows, from the same run, all met at every corner. They are lis
 | Ramp recovery at ff, 1.62 V, 125 C (ns) | at most 300 | 20 | ff_cold crossing |
 | Self-test PASS at ff, 1.62 V, 125 C | 1 | 1 | ff_cold crossing |
 
-The stab bench also prints the low-frequency DM loop gain (32.6 dB at ss_hot to 38.0 dB at ss_cold) and the slow-path pole (3.4 MHz at ss_hot to 5.2 MHz at ff_cold). Its track cases join the sampling capacitors to the outputs directly, because an operating point cannot charge the switches' bootstrap, which had left them off at ss_cold (doc/failure_stab_track_load.rst). Every planted fault was caught: the slow path off by recover_clamp (998.9 ns), the Miller capacitors a tenth of their size by pm_dm (8.4 deg at ff_cold), the swapped input pair unit by LVS and the PASS that ignores the clamp check by the logic bench (4 failing cases). The run took 45.4 CPU-minutes by the sampled table that `make signoff` prints, of which the cm bench with its 30 mismatch samples took about 15 and the faults 4.8. The CI run (`.ci/run` on a clean clone of commit 4bd652b) gave the same figures in every row, in 54.2 sampled CPU-minutes and 10 minutes on 8 cores. Each bench was also run at five crossings inside the specification's ranges (`make crossings`, last on commit 8f25de0), and doc/crossings.rst records the results. What is not met is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
+The stab bench also prints the low-frequency DM loop gain (32.6 dB at ss_hot to 38.0 dB at ss_cold) and the slow-path pole (3.4 MHz at ss_hot to 5.2 MHz at ff_cold). Its track cases join the sampling capacitors to the outputs directly, because an operating point cannot charge the switches' bootstrap, which had left them off at ss_cold (doc/failure_stab_track_load.rst). Every planted fault was caught: the slow path off by recover_clamp (998.9 ns), the Miller capacitors a tenth of their size by pm_dm (8.4 deg at ff_cold), the swapped input pair unit by LVS and the PASS that ignores the clamp check by the logic bench (4 failing cases). The run took 45.4 CPU-minutes by the sampled table that `make signoff` prints, of which the cm bench with its 30 mismatch samples took about 15 and the faults 4.8. The CI run (`.ci/run` on a clean clone of commit 4bd652b) gave the same figures in every row, in 54.2 sampled CPU-minutes and 10 minutes on 8 cores. Each bench was also run at five crossings inside the specification's ranges (`make crossings`, last on commit 731fe03, where every row was met), and doc/crossings.rst records the results. What is not met is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
 
 ## Layout
 
