@@ -5,11 +5,11 @@ Model settling at ff_cold, with the kick
 1. Failure
 ==========
 
-The model's 0.1 % settling time agrees with the settle bench within 1 to 12 %
-at tt, ss_hot and ss_cold, but at ff_cold it gives 10.90 ns against 8.23 ns
-on transistors, 32.5 % against the specification's 15 %. The figures come from
-the model bench (``signoff sim signoff/baikal_drive.toml model``) on the
-extracted core.
+The model's 0.1 % settling time agrees with the settle bench within 5 to
+12 % at tt, ss_hot and ss_cold, but at ff_cold it gives 11.12 ns against
+8.23 ns on transistors, 35.1 % against the specification's 15 %. The
+figures come from the model bench on the extracted core, in the reference
+run of doc/datasheet.rst.
 
 2. Cause
 ========
@@ -30,12 +30,8 @@ holds only as a charge share at one instant.
 
 The following table lists the recorded attempts at ff_cold. Attempts 3 to 5
 were run offline on the block results of one model bench run, scored with
-the settle bench's own measure. Attempt 5 took five more block figures
-(gm5, the first-stage node admittance, the output node in hold, and the
-sampling switch's closing time and peak current), and gave 26, 1, 36 and
-123 % at tt, ss_hot, ss_cold and ff_cold, because its falling output then
-settles on the CM loop, which the macromodel holds only as a
-transconductance at the CM crossover.
+the settle bench's own measure. Attempt 2 gave 32.5 % before the direct
+track load (doc/failure_stab_track_load.rst) and gives 35.1 % with it.
 
 =====  ==========================================================  ===========
 No.    Model                                                       ff_cold
@@ -48,12 +44,24 @@ No.    Model                                                       ff_cold
 4      each output apart, with its own Miller integrator, a rise    47 to 95 %
        limit that falls with the output voltage, the CM loop on
        both outputs and the kick per side
-5      two nodes a side: first-stage node (C1, g1), Rz and Cc,      123 %
+5      two nodes a side: first-stage node (C1, g1), Rz and Cc,      46 to 123 %
        gm5 with cut-off and the source current against the
        output voltage, the switch closing 1.2 to 2.5 ns after
        CLK through 190 to 360 ohm, CM current into both
        first-stage nodes
 =====  ==========================================================  ===========
+
+Attempt 5 took five more block figures (gm5, the first-stage node
+admittance, the output node in hold, and the sampling switch's closing time
+and peak current), and gave 26, 1, 36 and 123 % at tt, ss_hot, ss_cold and
+ff_cold, because its falling output then settled on the CM loop, which it
+held only as a transconductance at the CM crossover. With the CMFB's
+measured current against the output CM (fast and slow halves) and the output
+conductance measured at rest, it gave 16, -8, 28 and 106 %, and with Rz
+swept from 1/gm5 to the value of the fitted zero, 46 to 123 % at ff_cold. As
+the first-stage current falls near the end of the step, the voltage across
+Rz falls with it and pulls the output back, so the macromodel's landing
+stays slower than the transistors'.
 
 Every setting of attempt 3 that brings ff_cold nearer moves tt or ss_cold
 past 15 %, because the 0.1 % time of a step that overshoots near the band
@@ -69,6 +77,6 @@ the row stays in signoff/pending with its figure.
 ======
 
 None yet. The two-node macromodel of attempt 5 is the nearest to the
-circuit, and it needs the CMFB's error amplifier and its two paths as
-transistor-level figures of their own before its falling side can be
-trusted.
+circuit, but no block figure tried so far gives the transistors' landing
+at ff_cold. The row stays in signoff/pending with its figure from the
+reference run of doc/datasheet.rst (35.1 %).
