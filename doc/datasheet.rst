@@ -132,8 +132,8 @@ Power at 1.8 V, 27 C (mW)                at most 8     6.60                     
 Noise at 1 MHz, stretch (nV/rtHz)        at most 8     18.9                                    missed
 =======================================  ============  ========  ========  ========  ========  ==========
 
-Recovery times are read at the clock edges, so they carry a 40 ns grid
-(20 ns for the ramp). The settled output step is 1.003 to 1.020 V. The
+Recovery times are read at the clock edges, so they carry a 40 ns grid.
+The settled output step is 1.003 to 1.020 V. The
 noise is an estimate from ``.noise`` with the sampling network in track,
 because ngspice has no periodic noise analysis. The self-test counted 5
 clocks at every corner.
