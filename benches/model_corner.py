@@ -11,7 +11,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model import characterise, parameters  # noqa: E402
+import model_fit  # noqa: E402
+from model import parameters  # noqa: E402
 from model.report import figures as model_figures  # noqa: E402
 from settle import read_wave, settle_figures  # noqa: E402
 
@@ -88,10 +89,10 @@ def main():
     deck = write_deck(os.path.join(DECKS, "amplifier.sp"), folder, "amplifier.sp", {})
     simulate(deck, folder, ["op.txt", "noise.txt", "loop_dm.txt", "forward.txt",
                             "slow.txt", "loop_cm.txt", "closed.txt", "transfer.txt"])
-    rest = characterise.rest_voltages(folder)
+    rest = model_fit.rest_voltages(folder)
     deck = write_deck(os.path.join(DECKS, "stages.sp"), folder, "stages.sp", rest)
     simulate(deck, folder, ["stage1.txt", "stage2.txt", "load.txt", "sample.txt"])
-    values, residuals = characterise.parameters(folder, temp_c)
+    values, residuals = model_fit.parameters(folder, temp_c)
     parameters.save(os.path.join(folder, "parameters.json"), values, corner,
                     "written by benches/model_corner.py from amplifier.sp and stages.sp "
                     f"at {corner}")

@@ -188,7 +188,8 @@ self-test PASS (reference run).
 
 The Python model (model/, numpy and scipy) takes its parameters from block
 simulations of the extracted core at the same corner in the same run
-(benches/model_corner.py with benches/model/amplifier.sp and stages.sp).
+(benches/model_corner.py with benches/model/amplifier.sp and stages.sp,
+and the fits in benches/model_fit.py).
 It holds these equations:
 
 * loop gain L = L0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)(1 + s/wp3)), fitted to
@@ -241,11 +242,12 @@ below.
 
 .. image:: model_spectrum.png
 
-The parameter files of the reference run are in model/corners, and
-``python3 -m model --corner tt`` prints the model's figures from them alone.
-The stage-1 tail current at ss_cold reads 0.37 mA, because the sweep holds
-the first-stage outputs at their rest voltage, where the pair nears triode
-at full steering.
+The parameter files in model/corners come from the model bench at the four
+corners (``signoff sim``, extracted core) on the sources of the final CI
+run, and ``python3 -m model --corner tt`` prints the model's figures from
+them alone. The stage-1 tail current at ss_cold reads 0.37 mA, because the
+sweep holds the first-stage outputs at their rest voltage, where the pair
+nears triode at full steering.
 
 8. Self-test
 ============

@@ -191,7 +191,8 @@ other blocks on the schematic. The crossings are ``make crossings``
      - The slow-path fault stays on the clamp recovery. The compensation
        slip planted instead draws the Miller capacitors 11.5 um a side
        instead of 36.2, which moves the model's GBW from 212 to 1438 MHz at
-       tt.
+       tt (``signoff sim`` of the model bench on a patched copy, extracted
+       core).
      - Faults tests/faults/slow_path_off.patch (row recover_clamp, 998.9 ns)
        and tests/faults/miller_cap_small.patch (row pm_dm, 8.4 to
        16.5 degrees), the reference run of doc/datasheet.rst.
@@ -218,7 +219,10 @@ other blocks on the schematic. The crossings are ``make crossings``
        CPU time of a bench to about a third
        (doc/failure_extraction_cpu.rst).
      - The CI log prints CPU-minutes by check and bench
-       (tools/cpu_time.py).
+       (tools/cpu_time.py). The CI run on a clean clone of commit d029a15,
+       with the model bench, the logic and flow benches and all four
+       faults, took 47.1 sampled CPU-minutes and about 10 minutes on 8
+       cores.
    * - L10
      - Larger comparator pairs slow the window past its 10 ns delay.
      - high

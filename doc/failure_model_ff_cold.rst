@@ -14,7 +14,10 @@ run of doc/datasheet.rst.
 2. Cause
 ========
 
-The settle bench steps the input at the start of a track phase, so the
+The figures of this section come from runs of the settle deck and the
+model bench's decks by hand, with the run folders' start-up file, at
+ff_cold on the extracted core, before the direct track load. The settle
+bench steps the input at the start of a track phase, so the
 sampling capacitors, reset to 0 V, meet the outputs about 1.5 ns after the
 step. At ff_cold the transistor output ends its last 5 % with a time
 constant of 0.55 ns, while the AC closed loop (112 MHz) and a 0.1 V step at

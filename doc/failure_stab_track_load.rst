@@ -8,7 +8,7 @@ Track load of the AC benches at ss_cold
 The stab bench took its track cases with CLK held high, so that the
 sampling switches would join the 2 pF capacitors to the outputs. At ss_cold
 the output load read 4.38 pF in both track and hold, against 6.12 and
-4.06 pF at tt, so the track cases there ran without the sampling
+4.06 pF at tt (the model bench's stages.sp, extracted core), so the track cases there ran without the sampling
 capacitors. The same held for the model's parameter decks. The DM phase
 margin at ss_cold read 96.9 degrees (``make signoff`` on commit 13b7ce4).
 
@@ -28,8 +28,9 @@ alone, keeps its load.
 The stab bench and benches/model/amplifier.sp hold CLK low, so the network
 is in hold, and join each output to four sampling units of its own for the
 track cases, with no switch resistance. benches/model/stages.sp measures
-the output load the same way. The DM phase margin now reads 84.3 to 91.4
-degrees (91.4 at ss_cold) and the CM phase margin 68.2 to 70.0 degrees,
+the output load the same way. In the reference run of doc/datasheet.rst
+(extracted core) the DM phase margin reads 84.3 to 91.4 degrees (91.4 at
+ss_cold) and the CM phase margin 68.2 to 70.0 degrees,
 because the sampling capacitors load every corner without the switch
 resistance's zero. The model's loop fit stops at 500 MHz, where the loop
 with the direct load passes -180 degrees.

@@ -5,7 +5,7 @@
 import math
 
 import numpy
-from scipy import optimize, signal
+from scipy import signal
 
 from . import amplifier
 
@@ -67,42 +67,3 @@ def recovery_time(p, band, stop=2e-6, points=20001):
     if outside[-1] == points - 1:
         raise ValueError("the CM error is still outside the band at the end")
     return float(times[outside[-1] + 1])
-
-
-def slow_pole(frequency, ratio):
-    """-3 dB frequency of the slow path's transfer VCS / VCTL."""
-    magnitude = numpy.abs(numpy.asarray(ratio))
-    below = numpy.nonzero(magnitude < magnitude[0] / math.sqrt(2))[0]
-    if len(below) == 0 or below[0] == 0:
-        raise ValueError("the slow path has no pole in range")
-    k = below[0]
-    target = magnitude[0] / math.sqrt(2)
-    share = (magnitude[k - 1] - target) / (magnitude[k - 1] - magnitude[k])
-    return float(frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share)
-
-
-def fit_loop(frequency, loop, slow_hz):
-    """Fast and slow DC gains, the poles and the zero, fitted up to 1 GHz
-    with the slow pole held at its measured value."""
-    frequency = numpy.asarray(frequency, dtype=float)
-    loop = numpy.asarray(loop)
-    keep = (numpy.abs(loop) > 0.01) & (frequency <= 1e9)
-    f, measured = frequency[keep], loop[keep]
-    dc = abs(measured[0])
-    start = numpy.log10([dc / 2, dc / 2, 3e5, 2e8, 1e8])
-    names = ("cm_fast_dc", "cm_slow_dc", "cm_rhp_pole_hz", "cm_pole_hz", "cm_zero_hz")
-
-    def unpack(x):
-        values = dict(zip(names, 10 ** x))
-        values["slow_pole_hz"] = slow_hz
-        return values
-
-    def residual(x):
-        ratio = loop_gain(unpack(x), f) / measured
-        return numpy.concatenate([numpy.log(numpy.abs(ratio)), numpy.angle(ratio)])
-
-    result = optimize.least_squares(residual, start, x_scale=0.5)
-    if not result.success:
-        raise RuntimeError(f"CM loop fit failed: {result.message}")
-    fit = unpack(result.x)
-    return fit, float(numpy.max(numpy.abs(residual(result.x))))

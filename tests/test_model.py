@@ -13,11 +13,12 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model import amplifier, characterise, common_mode, parameters, spectrum  # noqa: E402
+from model import amplifier, common_mode, parameters, spectrum  # noqa: E402
 from model.__main__ import main  # noqa: E402
 
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model_corner  # noqa: E402
+import model_fit  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -163,7 +164,7 @@ def test_loop_fit_recovers_known_values():
     known = single_pole(70e6)
     known.update(loop_dc=66.0, pole1_hz=1.06e6, pole2_hz=4e8, pole3_hz=1.5e9, zero_hz=2e8)
     frequency = numpy.logspace(3, 9, 121)
-    fit, worst = characterise.fit_loop(frequency, amplifier.loop_gain(known, frequency))
+    fit, worst = model_fit.fit_loop(frequency, amplifier.loop_gain(known, frequency))
     assert worst < 1e-3
     assert fit["loop_dc"] == pytest.approx(66.0, rel=1e-3)
     assert fit["pole1_hz"] == pytest.approx(1.06e6, rel=1e-3)
@@ -172,7 +173,7 @@ def test_loop_fit_recovers_known_values():
 def test_stage1_sweep_of_a_tanh_pair():
     voltage = numpy.linspace(-0.5, 0.5, 201)
     current = 6e-4 * numpy.tanh(voltage / 0.1)
-    gm1, tail = characterise.stage1(voltage, -current)
+    gm1, tail = model_fit.stage1(voltage, -current)
     assert gm1 == pytest.approx(6e-3, rel=0.01)
     assert tail == pytest.approx(6e-4, rel=0.01)
 
@@ -180,13 +181,13 @@ def test_stage1_sweep_of_a_tanh_pair():
 def test_stage1_sweep_that_ends_early_is_refused():
     voltage = numpy.linspace(-0.1, 0.1, 41)
     with pytest.raises(ValueError):
-        characterise.stage1(voltage, 6e-4 * numpy.tanh(voltage / 0.1))
+        model_fit.stage1(voltage, 6e-4 * numpy.tanh(voltage / 0.1))
 
 
 def test_noise_fit_of_white_and_flicker():
     frequency = numpy.logspace(3, 9, 61)
     density = numpy.sqrt(3e-16 * (1 + 2e5 / frequency))
-    white, corner = characterise.fit_noise(frequency, density)
+    white, corner = model_fit.fit_noise(frequency, density)
     assert white == pytest.approx(3e-16, rel=1e-6)
     assert corner == pytest.approx(2e5, rel=1e-6)
 
@@ -194,7 +195,7 @@ def test_noise_fit_of_white_and_flicker():
 def test_harmonics_of_a_known_cubic():
     x = numpy.linspace(-0.6, 0.6, 31)
     y = -0.98 * x + 0.01 * x ** 2 + 0.003 * x ** 3
-    _, a1, a2, a3 = characterise.harmonics(x, y, 0.5)
+    _, a1, a2, a3 = model_fit.harmonics(x, y, 0.5)
     assert (a1, a2, a3) == pytest.approx((-0.98, 0.01, 0.003), rel=1e-6)
 
 
@@ -202,7 +203,7 @@ def test_garbled_wrdata_file_is_refused(tmp_path):
     path = tmp_path / "loop.txt"
     path.write_text("1e3 1 2 3\n1e4 1 2\n")
     with pytest.raises(ValueError):
-        characterise.read_columns(str(path), 4)
+        model_fit.read_columns(str(path), 4)
 
 
 # ---------------------------------------------------------------------------

@@ -1,14 +1,19 @@
 # ---------------------------------------------------------------------------
-# characterise.py  --  model parameters from block simulations
+# model_fit.py  --  model parameters from block simulations
 # ---------------------------------------------------------------------------
 
 import math
 import os
+import sys
 
 import numpy
 from scipy import optimize
 
-from . import amplifier, common_mode
+from records import read_table
+from stab import pole_frequency, read_probe
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import amplifier, common_mode  # noqa: E402
 
 
 # ---------------------------------------------------------------------------
@@ -17,18 +22,7 @@ from . import amplifier, common_mode
 
 def read_columns(path, count):
     """Numbers of an ngspice wrdata file, every row with count columns."""
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.strip():
-                continue
-            fields = line.split()
-            if len(fields) != count:
-                raise ValueError(f"{path}:{number}: {len(fields)} columns, not {count}")
-            rows.append([float(field) for field in fields])
-    if len(rows) < 2:
-        raise ValueError(f"{path}: fewer than two rows")
-    return numpy.array(rows)
+    return numpy.array(read_table(path, count, range(count), 2))
 
 
 def read_printed(path):
@@ -51,18 +45,6 @@ def complex_column(data, index):
     """index-th complex vector of a wrdata file, which writes the scale, the
     real and the imaginary part of each vector."""
     return data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2]
-
-
-def tian(a, b, c, d):
-    """Loop gain from the voltage and current injections of a Tian probe."""
-    return -1.0 / (1.0 - 1.0 / (2.0 * (a * d - b * c) + b + c))
-
-
-def read_loop(path):
-    data = read_columns(path, 12)
-    frequency = data[:, 0]
-    a, b, c, d = (complex_column(data, k) for k in range(4))
-    return frequency, tian(a, b, c, d)
 
 
 # ---------------------------------------------------------------------------
@@ -113,6 +95,37 @@ def feedback_factor(loop_dc, forward_dc):
     """beta from the output per differential volt injected at the gates,
     which is L0 / (1 + L0) / beta at low frequency."""
     return loop_dc / (1 + loop_dc) / abs(forward_dc)
+
+
+# ---------------------------------------------------------------------------
+# CM loop
+# ---------------------------------------------------------------------------
+
+def fit_cm_loop(frequency, loop, slow_hz):
+    """Fast and slow DC gains, the poles and the zero, fitted up to 1 GHz
+    with the slow pole held at its measured value."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    loop = numpy.asarray(loop)
+    keep = (numpy.abs(loop) > 0.01) & (frequency <= 1e9)
+    f, measured = frequency[keep], loop[keep]
+    dc = abs(measured[0])
+    start = numpy.log10([dc / 2, dc / 2, 3e5, 2e8, 1e8])
+    names = ("cm_fast_dc", "cm_slow_dc", "cm_rhp_pole_hz", "cm_pole_hz", "cm_zero_hz")
+
+    def unpack(x):
+        values = dict(zip(names, 10 ** x))
+        values["slow_pole_hz"] = slow_hz
+        return values
+
+    def residual(x):
+        ratio = common_mode.loop_gain(unpack(x), f) / measured
+        return numpy.concatenate([numpy.log(numpy.abs(ratio)), numpy.angle(ratio)])
+
+    result = optimize.least_squares(residual, start, x_scale=0.5)
+    if not result.success:
+        raise RuntimeError(f"CM loop fit failed: {result.message}")
+    fit = unpack(result.x)
+    return fit, float(numpy.max(numpy.abs(residual(result.x))))
 
 
 # ---------------------------------------------------------------------------
@@ -207,7 +220,7 @@ def parameters(folder, temp_c, amplitude=0.5):
     values["output_cm_v"] = rest_voltages(folder)["vo_rest"]
 
     # DM loop, feedback factor and ideal gain
-    loop, loop_residual = fit_loop(*read_loop(path("loop_dm.txt")))
+    loop, loop_residual = fit_loop(*read_probe(path("loop_dm.txt")))
     values.update(loop)
     forward = complex_column(read_columns(path("forward.txt"), 3), 0)
     values["feedback"] = feedback_factor(loop["loop_dc"], forward[0].real / 2)
@@ -231,9 +244,9 @@ def parameters(folder, temp_c, amplitude=0.5):
     values["noise_white_v2hz"], values["noise_corner_hz"] = fit_noise(noise[:, 0], noise[:, 1])
 
     # CM loop and its slow path
-    slow = complex_column(read_columns(path("slow.txt"), 3), 0)
-    slow_hz = common_mode.slow_pole(read_columns(path("slow.txt"), 3)[:, 0], slow)
-    cm_loop, cm_residual = common_mode.fit_loop(*read_loop(path("loop_cm.txt")), slow_hz)
+    slow = read_columns(path("slow.txt"), 3)
+    slow_hz = pole_frequency(slow[:, 0], complex_column(slow, 0))
+    cm_loop, cm_residual = fit_cm_loop(*read_probe(path("loop_cm.txt")), slow_hz)
     values.update(cm_loop)
     values["cm_crossover_hz"] = common_mode.crossover_hz(values)
     return values, {"dm_loop": loop_residual, "cm_loop": cm_residual}

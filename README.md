@@ -107,7 +107,7 @@ The core (driver_core) is drawn by `layout/driver_core.tcl` in Magic from the ki
 | `cells/` | SPICE subcircuits, one block a file: cgm_bias, driver_core (with its ota and cmfb), window_comp, out_clamp and the analog top baikal_drive |
 | `layout/` | the Magic script of the drawn core, its drawing procedures, its make rules and the script of its picture |
 | `tools/` | the merge of parallel fingers in the extracted core, and the CPU time of the sign-off runs |
-| `model/` | the Python model of the driver, its parameter fits and its parameter files by corner |
+| `model/` | the Python model of the driver and its parameter files by corner; the fits that make them are in `benches/model_fit.py` |
 | `flow/` | the OpenROAD flow set-up, constraints and script of the sequencer |
 | `crossings/` | the configuration of the crossings |
 | `rtl/` | the self-test sequencer and its d_cosim wrapper |
