@@ -11,7 +11,8 @@ cgm_bias start-up and consumer currents
 VSUP  vdd   0     PWL(0 0 1u {vdd})
 VBIAS vdd   vddb  0
 
-XBIAS vddb 0 vbp vbn vbp2 cgm_bias
+RPD   pd    0     1k
+XBIAS vddb 0 vbp vbn vbp2 pd cgm_bias
 
 * ---------------------------------------------------------------------------
 * Consumers

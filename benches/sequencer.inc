@@ -4,12 +4,12 @@
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt sequencer VDD VSS CLK RST_N TEST ABOVE BELOW CLAMP BUSY DONE PASS
+.subckt sequencer VDD VSS CLK RST_N TEST ABOVE BELOW PD CLAMP BUSY DONE PASS
 + COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5
 
 * Input bridges
-Ainputs [CLK RST_N TEST ABOVE BELOW]
-+ [clock_d reset_d test_d above_d below_d] sequencer_adc
+Ainputs [CLK RST_N TEST ABOVE BELOW PD]
++ [clock_d reset_d test_d above_d below_d power_down_d] sequencer_adc
 .model sequencer_adc adc_bridge
 + in_low     = {0.5*vdd}
 + in_high    = {0.5*vdd}
@@ -19,7 +19,7 @@ Ainputs [CLK RST_N TEST ABOVE BELOW]
 * Sequencer logic
 * Vectors are MSB first, in the bit order of the wrapper's digital_in and
 * digital_out. The library is built by make rtl before any run.
-Alogic [clock_d reset_d test_d above_d below_d]
+Alogic [clock_d reset_d test_d above_d below_d power_down_d]
 + [clamp_d busy_d done_d pass_d count5_d count4_d count3_d count2_d count1_d count0_d]
 + sequencer_logic
 .model sequencer_logic d_cosim

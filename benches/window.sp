@@ -33,7 +33,8 @@ window_comp thresholds and delay on common-mode ramps
 
 VSUP  vdd   0     {vdd}
 VWIN  vdd   vddw  0
-XBIAS vdd   0     vbp vbn vbp2 cgm_bias
+RPD   pd    0     1k
+XBIAS vdd   0     vbp vbn vbp2 pd cgm_bias
 
 VREF  vref  0     0.9
 RREF  vref  vcm   100
@@ -56,7 +57,7 @@ RSN   sn    outn  50
 * Comparator and sequencer inputs
 * ---------------------------------------------------------------------------
 
-XWIN  vddw 0 outp outn vcm vbn above below window_comp
+XWIN  vddw 0 outp outn vcm vbn above below pd window_comp
 
 XLOADA above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
 XLOADB below 0 0 vdd vdd below_buf sky130_fd_sc_hd__buf_1

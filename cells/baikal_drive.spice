@@ -2,15 +2,15 @@
 * baikal_drive.spice  --  analog top of the ADC driver
 * ---------------------------------------------------------------------------
 
-.subckt baikal_drive VDD VSS INP INN OUTP OUTN VCM CLAMP ABOVE BELOW
+.subckt baikal_drive VDD VSS INP INN OUTP OUTN VCM CLAMP ABOVE BELOW PD
 
-XBIAS  VDD VSS VBP VBN VBP2 cgm_bias
+XBIAS  VDD VSS VBP VBN VBP2 PD cgm_bias
 
 * loop-break pairs joined: FBP-GP, FBN-GN, VCTL_OUT-VCTL_IN
 XCORE  VDD VSS INP INN OUTP OUTN VCM VBP VBP2 FBP FBN FBP FBN
 +      VCTL VCTL A1P A1N driver_core
 
-XWIN   VDD VSS OUTP OUTN VCM VBN ABOVE BELOW window_comp
+XWIN   VDD VSS OUTP OUTN VCM VBN ABOVE BELOW PD window_comp
 XCLAMP VDD VSS OUTP OUTN A1P A1N CLAMP out_clamp
 
 .ends baikal_drive

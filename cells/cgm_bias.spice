@@ -2,7 +2,7 @@
 * cgm_bias.spice  --  constant-gm and threshold-referenced bias
 * ---------------------------------------------------------------------------
 
-.subckt cgm_bias VDD VSS VBP VBN VBP2
+.subckt cgm_bias VDD VSS VBP VBN VBP2 PD
 
 * ---------------------------------------------------------------------------
 * Constant-gm core
@@ -28,7 +28,9 @@ XMP2  VBP   VBP  VDD    VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 p
 
 * The pull-up is W=0.5 rather than the minimum width because the pfet_01v8
 * bin at W=0.42, L=20 stops ngspice at ss, -40 C (negative Pclm).
-XMS1  START VSS  VDD    VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 pd=1.58 ps=1.58    $ weak pull-up, 0.35 to 1.1 uA
+* Its gate is on PD, so the pull-up is off in power-down and the switch
+* that holds START low carries no current.
+XMS1  START PD   VDD    VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 pd=1.58 ps=1.58    $ weak pull-up, 0.35 to 1.1 uA
 XMS2  START VBN  VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ sinks 10 uA once the core runs
 XMS3  VBP   START VSS   VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ pulls VBP down while the core is off
 
@@ -54,9 +56,12 @@ XMT5B VGS_REF MIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 p
 * Loop start-up. TSTART stays low while the loop carries no current, and
 * the pull-up then lifts LOOP. The loop would otherwise wait on the 5 uA of
 * XMT2 into XCLOOP, which took 300 ns past the end of a supply ramp at ss_cold.
+* At W = 1 the pull-up took 65 ns to fill XCLOOP after a wake at ss_cold,
+* and stage 2 then came on after the CM loop had driven VCTL to its top,
+* so the outputs overshot to 1.36 V.
 XMS4  TSTART MIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 20 uA once the loop runs
 XMS5  TSTART VBN  VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ sinks 10 uA from the core
-XMS6  LOOP  TSTART VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ pull-up while TSTART is low
+XMS6  LOOP  TSTART VDD  VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ fills XCLOOP in about 20 ns at ss_cold
 
 * VBP2 output
 * The output diode sits outside the loop, so the large gate load of the
@@ -81,6 +86,26 @@ XMP4D VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd
 XMP4E VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------------------
+* Power-down
+* ---------------------------------------------------------------------------
+
+* PD high stops every branch. VBP and VBP2 go to VDD and VBN to VSS, so
+* the core, the start-up, the mirrors and every consumer carry no current.
+* LOOP goes to VSS, which stops the threshold-referenced loop and empties
+* XCLOOP, and TSTART goes to VDD, so XMS6 cannot lift LOOP again. The wake
+* therefore starts from the state of a supply ramp: START low with its
+* pull-up on, LOOP empty and VBP2 at VDD. Every switch only holds a node
+* whose sources are off, so each is near the minimum size.
+XMPDINVP PD_B  PD   VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ drives four switch gates, about 10 fF
+XMPDINVN PD_B  PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPDST   START PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ holds START, XMS1 is off
+XMPDBN   VBN   PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ outruns XMP1's 20 uA while VBP rises
+XMPDBP   VBP   PD_B VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ lifts the gates of every VBP source
+XMPDBP2  VBP2  PD_B VDD  VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ lifts the stage-2 gates while XMN4 turns off
+XMPDLP   LOOP  PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ empties XCLOOP
+XMPDTS   TSTART PD_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ keeps XMS6 off
+
+* ---------------------------------------------------------------------------
 * Wire estimates
 * ---------------------------------------------------------------------------
 
@@ -93,5 +118,6 @@ CW6 VBN     VSS 5f
 CW7 VBP     VSS 5f
 CW8 VBP2    VSS 5f
 CW9 TSTART  VSS 2f
+CW10 PD_B   VSS 2f
 
 .ends cgm_bias

@@ -2,7 +2,7 @@
 * window_comp.spice  --  common-mode window comparator
 * ---------------------------------------------------------------------------
 
-.subckt window_comp VDD VSS OUTP OUTN VCM VBN ABOVE BELOW
+.subckt window_comp VDD VSS OUTP OUTN VCM VBN ABOVE BELOW PD
 
 * ---------------------------------------------------------------------------
 * Threshold resistors
@@ -168,6 +168,21 @@ XMBIASM    NBIAS       PBIAS       VDD       VDD       sky130_fd_pr__pfet_01v8 W
 XMBIASD    NBIAS       NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so the tails need little headroom
 
 * ---------------------------------------------------------------------------
+* Power-down
+* ---------------------------------------------------------------------------
+
+* VBN at VSS stops the mirrors and the current-source tails, but the
+* second preamplifiers have resistor tails that would conduct more with
+* their gates at VDD, so each tail gets a series switch. The mirror gates
+* are held at their rails and both gain nodes at VDD, so ABOVE and BELOW
+* are low. A gain node held at VSS instead would draw about 120 uA from the
+* mirror diode through both gain stage devices, whose gates sit at VDD.
+XMPDINVP   PD_B        PD          VDD       VDD       sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPDINVN   PD_B        PD          VSS       VSS       sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPDPB     PBIAS       PD_B        VDD       VDD       sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPDNB     NBIAS       PD          VSS       VSS       sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------------------
 * Upper comparator (ABOVE)
 * ---------------------------------------------------------------------------
 
@@ -190,7 +205,8 @@ XRHILOAD1R HI_PRE1R    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=30
 * load drop must exceed the mirror's Vsg less the gain stage pair's Vth, or
 * the mirror-side pair enters triode and pulls both thresholds inward. That
 * need is largest at 1.62 V and -40 C, where the mirror node sits near 0.4 V.
-XRHITAIL2  HI_TAIL2    VSS         VSS       sky130_fd_pr__res_high_po_0p69 l=30  $ about 40 uA
+XRHITAIL2  HI_TAIL2    HI_TAIL2S   VSS       sky130_fd_pr__res_high_po_0p69 l=30  $ about 40 uA
+XMHITAIL2S HI_TAIL2S   PD_B        VSS       VSS       sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ power-down switch, about 1 % of the tail resistor at ss_cold
 XMHIIN2L   HI_PRE2L    HI_PRE1L    HI_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um2, offset divided by the first gain
 XMHIIN2R   HI_PRE2R    HI_PRE1R    HI_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRHILOAD2L HI_PRE2L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=68  $ 31 kohm, drop of 0.48 to 0.9 V
@@ -207,6 +223,7 @@ XMHIMIRL   HI_GAIN     HI_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W
 XMHIMIRR   HI_MIRROR   HI_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output inverter
+XMHIPD     HI_GAIN     PD_B        VDD       VDD       sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ ABOVE low in power-down
 XMHIINVP   ABOVE       HI_GAIN     VDD       VDD       sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHIINVN   ABOVE       HI_GAIN     VSS       VSS       sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -225,7 +242,8 @@ XRLOLOAD1L LO_PRE1L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=30
 XRLOLOAD1R LO_PRE1R    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=30
 
 * preamplifier 2
-XRLOTAIL2  LO_TAIL2    VSS         VSS       sky130_fd_pr__res_high_po_0p69 l=30
+XRLOTAIL2  LO_TAIL2    LO_TAIL2S   VSS       sky130_fd_pr__res_high_po_0p69 l=30
+XMLOTAIL2S LO_TAIL2S   PD_B        VSS       VSS       sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLOIN2L   LO_PRE2L    LO_PRE1L    LO_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLOIN2R   LO_PRE2R    LO_PRE1R    LO_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRLOLOAD2L LO_PRE2L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=68
@@ -242,6 +260,7 @@ XMLOMIRL   LO_GAIN     LO_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W
 XMLOMIRR   LO_MIRROR   LO_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output inverter
+XMLOPD     LO_GAIN     PD_B        VDD       VDD       sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ BELOW low in power-down
 XMLOINVP   BELOW       LO_GAIN     VDD       VDD       sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLOINVN   BELOW       LO_GAIN     VSS       VSS       sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -272,5 +291,6 @@ CW20  LO_PRE2R    VSS 2f
 CW21  LO_TAIL3    VSS 2f
 CW22  LO_MIRROR   VSS 2f
 CW23  LO_GAIN     VSS 2f
+CW24  PD_B        VSS 2f
 
 .ends window_comp

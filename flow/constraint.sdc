@@ -33,10 +33,11 @@ set_load 0.010 $outputs
 # Asynchronous inputs
 # ---------------------------------------------------------------------------
 
-# RST_N, TEST and the window comparator outputs change at any time and
-# reach only synchronisers or the asynchronous clear. They are timed from
-# their pins with a 5 ns bound, and their hold and removal checks are cut.
-set async_inputs [get_ports {RST_N TEST ABOVE BELOW}]
+# RST_N, PD, TEST and the window comparator outputs change at any time and
+# reach only synchronisers. RST_N and PD reach the asynchronous clear of the
+# clear synchroniser alone. They are timed from their pins with a 5 ns
+# bound, and their hold and removal checks are cut.
+set async_inputs [get_ports {RST_N PD TEST ABOVE BELOW}]
 
 set_input_delay 0.0 -clock CLK $async_inputs
 set_max_delay 5.0 -ignore_clock_latency -from $async_inputs

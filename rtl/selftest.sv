@@ -8,6 +8,7 @@ module selftest (
     input  logic       TEST,
     input  logic       ABOVE,
     input  logic       BELOW,
+    input  logic       PD,
     output logic       CLAMP,
     output logic       BUSY,
     output logic       DONE,
@@ -36,6 +37,28 @@ module selftest (
     logic       window_last;
 
     // -----------------------------------------------------------------------
+    // Clear
+    // -----------------------------------------------------------------------
+
+    // RST_N low or PD high clears every register at once, with no clock.
+    // The clear is released through two flops, so that every register
+    // leaves it on the same rising edge of CLK.
+    logic       clear_request_n;
+    logic [1:0] clear_sync;
+    logic       clear_n;
+
+    assign clear_request_n = RST_N & ~PD;
+
+    always_ff @(posedge CLK or negedge clear_request_n) begin
+        if (!clear_request_n)
+            clear_sync <= '0;
+        else
+            clear_sync <= {clear_sync[0], 1'b1};
+    end
+
+    assign clear_n = clear_sync[1];
+
+    // -----------------------------------------------------------------------
     // Synchronisers and edge detector
     // -----------------------------------------------------------------------
 
@@ -45,8 +68,8 @@ module selftest (
     logic       test_rise;
     logic       window;
 
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge clear_n) begin
+        if (!clear_n) begin
             above_sync <= '0;
             below_sync <= '0;
             test_sync  <= '0;
@@ -69,8 +92,8 @@ module selftest (
     // confirms the window, so it includes two cycles of synchroniser and one
     // of confirmation. CLAMP is written in every state, so an unreset
     // register can hold it for at most one pass through HOLD.
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge clear_n) begin
+        if (!clear_n) begin
             state        <= IDLE;
             CLAMP        <= 1'b0;
             DONE         <= 1'b0;

@@ -6,16 +6,17 @@
 // one input and one output vector. Bits are listed MSB first on the d_cosim
 // instance.
 module selftest_cosim (
-    input  logic [4:0] digital_in,     // CLK RST_N TEST ABOVE BELOW
+    input  logic [5:0] digital_in,     // CLK RST_N TEST ABOVE BELOW PD
     output logic [9:0] digital_out     // CLAMP BUSY DONE PASS COUNT[5:0]
 );
 
     selftest sequencer (
-        .CLK   (digital_in[4]),
-        .RST_N (digital_in[3]),
-        .TEST  (digital_in[2]),
-        .ABOVE (digital_in[1]),
-        .BELOW (digital_in[0]),
+        .CLK   (digital_in[5]),
+        .RST_N (digital_in[4]),
+        .TEST  (digital_in[3]),
+        .ABOVE (digital_in[2]),
+        .BELOW (digital_in[1]),
+        .PD    (digital_in[0]),
         .CLAMP (digital_out[9]),
         .BUSY  (digital_out[8]),
         .DONE  (digital_out[7]),

@@ -17,6 +17,7 @@ endpackage
 
 module analog_top (
     input  logic CLAMP,
+    input  logic PD,
     output logic ABOVE,
     output logic BELOW
 );
@@ -49,8 +50,10 @@ module analog_top (
         clamp_last    = 1'b0;
     end
 
-    assign ABOVE = (region == HIGH);
-    assign BELOW = (region == LOW);
+    // The window comparator has no bias in power-down, so its outputs are
+    // driven unknown there to show that the sequencer ignores them.
+    assign ABOVE = (PD === 1'b0) ? (region == HIGH) : 1'bx;
+    assign BELOW = (PD === 1'b0) ? (region == LOW)  : 1'bx;
 
     task automatic part(input region_t rest);
         epoch         = epoch + 1;

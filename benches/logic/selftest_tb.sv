@@ -20,6 +20,7 @@ module selftest_tb;
     logic       CLK   = 1'b0;
     logic       RST_N = 1'b0;
     logic       TEST  = 1'b0;
+    logic       PD    = 1'b0;
     wire        ABOVE;
     wire        BELOW;
     wire        CLAMP;
@@ -28,7 +29,12 @@ module selftest_tb;
     wire        PASS;
     wire  [5:0] COUNT;
 
-    always #(PERIOD / 2) CLK = ~CLK;
+    // The clock can be stopped, keeping its phase, by clearing clock_on.
+    logic clock_on = 1'b1;
+
+    always #(PERIOD / 2)
+        if (clock_on)
+            CLK = ~CLK;
 
     selftest dut (
         .CLK   (CLK),
@@ -36,6 +42,7 @@ module selftest_tb;
         .TEST  (TEST),
         .ABOVE (ABOVE),
         .BELOW (BELOW),
+        .PD    (PD),
         .CLAMP (CLAMP),
         .BUSY  (BUSY),
         .DONE  (DONE),
@@ -45,6 +52,7 @@ module selftest_tb;
 
     analog_top analog (
         .CLAMP (CLAMP),
+        .PD    (PD),
         .ABOVE (ABOVE),
         .BELOW (BELOW)
     );
@@ -53,10 +61,11 @@ module selftest_tb;
     // Watchdog and monitors
     // -----------------------------------------------------------------------
 
-    int cycles       = 0;
-    int clamp_cycles = 0;
-    int busy_starts  = 0;
-    logic busy_last  = 1'b0;
+    int cycles         = 0;
+    int cycles_at_stop = 0;
+    int clamp_cycles   = 0;
+    int busy_starts    = 0;
+    logic busy_last    = 1'b0;
 
     always @(posedge CLK) begin
         cycles = cycles + 1;
@@ -141,6 +150,24 @@ module selftest_tb;
         RST_N = 1'b1;
         cycles_wait(1);
         expect_outputs({"reset released in ", state}, 1'b0, 1'b0, 1'b0, 1'b0, 6'd0);
+    endtask
+
+    // PD is raised a quarter cycle after a rising edge and checked before
+    // the next one, as reset is. The release is checked four cycles later,
+    // after the two cycles of the clear synchroniser.
+    task automatic power_down_now(input string state);
+        @(posedge CLK);
+        #(PERIOD / 4);
+        PD = 1'b1;
+        #(PERIOD / 8);
+        expect_outputs({"PD raised in ", state}, 1'b0, 1'b0, 1'b0, 1'b0, 6'd0);
+        repeat (4) begin
+            cycles_wait(1);
+            expect_outputs({"PD high in ", state}, 1'b0, 1'b0, 1'b0, 1'b0, 6'd0);
+        end
+        PD = 1'b0;
+        cycles_wait(4);
+        expect_outputs({"PD released in ", state}, 1'b0, 1'b0, 1'b0, 1'b0, 6'd0);
     endtask
 
     task automatic start_test(input int length = 2);
@@ -425,6 +452,88 @@ module selftest_tb;
         RST_N = 1'b1;
         cycles_wait(6);
         expect_outputs("after reset", 1'b0, 1'b0, 1'b0, 1'b0, 6'd0);
+        end_case();
+
+        // power-down in every state
+        begin_case("PD in IDLE after a fail");
+        good_part(360);
+        run_test(6'd8, 1'b0);
+        power_down_now("IDLE");
+        good_part(120);
+        run_test(6'd5, 1'b1);
+        end_case();
+
+        begin_case("PD after DONE with PASS high");
+        good_part(120);
+        run_test(6'd5, 1'b1);
+        power_down_now("IDLE after a pass");
+        run_test(6'd5, 1'b1);
+        end_case();
+
+        begin_case("PD in HOLD");
+        good_part(120);
+        start_test();
+        cycles_wait(2);
+        if (CLAMP !== 1'b1 || BUSY !== 1'b1)
+            miss("not in HOLD before PD");
+        power_down_now("HOLD");
+        good_part(120);
+        run_test(6'd5, 1'b1);
+        end_case();
+
+        begin_case("PD in MEASURE");
+        good_part(520);
+        start_test();
+        cycles_wait(8);
+        if (CLAMP !== 1'b0 || BUSY !== 1'b1)
+            miss("not in MEASURE before PD");
+        power_down_now("MEASURE");
+        good_part(200);
+        run_test(6'd6, 1'b1);
+        end_case();
+
+        // The clock stops high, a quarter cycle after its last rising edge,
+        // so nothing but the asynchronous clear can lower CLAMP.
+        begin_case("PD in HOLD with the clock stopped");
+        good_part(120);
+        start_test();
+        cycles_wait(2);
+        if (CLAMP !== 1'b1 || BUSY !== 1'b1)
+            miss("not in HOLD before PD");
+        @(posedge CLK);
+        #(PERIOD / 4);
+        clock_on       = 1'b0;
+        cycles_at_stop = cycles;
+        PD             = 1'b1;
+        #1;
+        expect_outputs("PD raised, clock stopped", 1'b0, 1'b0, 1'b0, 1'b0, 6'd0);
+        #(10 * PERIOD);
+        expect_outputs("PD held, clock stopped", 1'b0, 1'b0, 1'b0, 1'b0, 6'd0);
+        PD = 1'b0;
+        #(2 * PERIOD);
+        expect_outputs("PD released, clock stopped", 1'b0, 1'b0, 1'b0, 1'b0, 6'd0);
+        if (cycles != cycles_at_stop)
+            miss($sformatf("%0d clock edges while stopped", cycles - cycles_at_stop));
+        clock_on = 1'b1;
+        cycles_wait(4);
+        expect_outputs("clock restarted", 1'b0, 1'b0, 1'b0, 1'b0, 6'd0);
+        good_part(120);
+        run_test(6'd5, 1'b1);
+        end_case();
+
+        begin_case("TEST pulse inside power-down");
+        good_part(120);
+        run_test(6'd5, 1'b1);
+        busy_starts = 0;
+        @(negedge CLK);
+        PD = 1'b1;
+        pulse_test(2);
+        cycles_wait(1);
+        PD = 1'b0;
+        cycles_wait(6);
+        expect_outputs("after power-down", 1'b0, 1'b0, 1'b0, 1'b0, 6'd0);
+        if (busy_starts != 0)
+            miss($sformatf("%0d tests started, expected none", busy_starts));
         end_case();
 
         $display("result failures %0d of %0d cases", failures, cases);

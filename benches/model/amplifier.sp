@@ -29,15 +29,16 @@ Esn     sn     cmin  dm 0 -0.5
 Rsp     sp     inp   50 noisy=0
 Rsn     sn     inn   50 noisy=0
 Rclamp  clamp  0     1k
+Rpd     pd     0     1k
 
 * ---------------------------------------------------------------------------
 * Circuit with its loops broken at zero-volt probes
 * ---------------------------------------------------------------------------
 
-Xbias   vdd 0 vbp vbn vbp2 cgm_bias
+Xbias   vdd 0 vbp vbn vbp2 pd cgm_bias
 Xcore   vdd 0 inp inn outp outn vcm vbp vbp2 fbp fbn gp gn vctl vctl_in a1p a1n
 +       driver_core
-Xwin    vdd 0 outp outn vcm vbn above below window_comp
+Xwin    vdd 0 outp outn vcm vbn above below pd window_comp
 Xclamp  vdd 0 outp outn a1p a1n clamp out_clamp
 Xload   vddl 0 clk outp outn topp topn adc_load
 Xabove  above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1

@@ -32,12 +32,13 @@ Va1n    a1n    0  @VA1_REST@
 Vop     outp   0  pwl(0 @VO_REST@ 10n @VO_REST@ 60n @VO_TOP@)
 Von     outn   0  pwl(0 @VO_REST@ 10n @VO_REST@ 60n @VO_TOP@)
 Rclamp  clamp  0  1k
+Rpd     pd     0  1k
 
 * ---------------------------------------------------------------------------
 * Circuit and load
 * ---------------------------------------------------------------------------
 
-Xbias   vdd 0 vbp vbn vbp2 cgm_bias
+Xbias   vdd 0 vbp vbn vbp2 pd cgm_bias
 Xcore   vdd 0 in in op_core on_core vcm vbp vbp2 fbp fbn gp gn vctl vctl a1p a1n
 +       driver_core
 Xclamp  vdd 0 op_core on_core a1p a1n clamp out_clamp
