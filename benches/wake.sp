@@ -69,13 +69,15 @@ meas tran loop_pd  find v(xbias.loop) at=1.19u
 meas tran above_pd find v(above)      at=1.19u
 meas tran below_pd find v(below)      at=1.19u
 
-* bias current over one clock period, 300 ns after PD falls and at the end
+* Bias current over one clock period, in operation before PD and 300 ns
+* after PD falls. A bias that never restarts draws the same current 300 ns
+* and 700 ns after the wake, so the ratio is taken to the current before PD.
+let i_before = -1
 let i_early = -1
-let i_final = -1
-meas tran i_early avg i(vmbias) from=1.46u to=1.54u
-meas tran i_final avg i(vmbias) from=1.80u to=1.88u
+meas tran i_before avg i(vmbias) from=0.10u to=0.18u
+meas tran i_early  avg i(vmbias) from=1.46u to=1.54u
 
-if i_bias = 1 or i_final <= 0
+if i_bias = 1 or i_before <= 0
   echo "wake: a measure failed"
 else
   let pd_bias_ua  = abs(i_bias) * 1e6
@@ -83,7 +85,7 @@ else
   let pd_win_ua   = abs(i_win) * 1e6
   let pd_clamp_ua = abs(i_clamp) * 1e6
   let pd_current_ua = abs(i_bias + i_core + i_win + i_clamp) * 1e6
-  let ratio = i_early / i_final
+  let ratio = i_early / i_before
   echo "pd_current_ua = $&pd_current_ua"
   echo "pd_bias_ua = $&pd_bias_ua"
   echo "pd_core_ua = $&pd_core_ua"

@@ -4,6 +4,11 @@
 
 .subckt baikal_drive VDD VSS INP INN OUTP OUTN VCM CLAMP ABOVE BELOW PD
 
+* PD reaches the bias and the window comparator, and the core has no
+* switch of its own. With VBP and VBP2 at VDD, VCTL and the slow-path
+* capacitor rest where the VCTL diode sinks the error pair's leakage (0.3
+* to 0.5 V), and the loads hold A1P and A1N near VSS. The wake therefore
+* starts from the low-rail state, which holds no latch.
 XBIAS  VDD VSS VBP VBN VBP2 PD cgm_bias
 
 * loop-break pairs joined: FBP-GP, FBN-GN, VCTL_OUT-VCTL_IN

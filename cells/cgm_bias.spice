@@ -96,7 +96,7 @@ XMP4E VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd
 * therefore starts from the state of a supply ramp: START low with its
 * pull-up on, LOOP empty and VBP2 at VDD. Every switch only holds a node
 * whose sources are off, so each is near the minimum size.
-XMPDINVP PD_B  PD   VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ drives four switch gates, about 10 fF
+XMPDINVP PD_B  PD   VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ drives three switch gates, about 10 fF
 XMPDINVN PD_B  PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPDST   START PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ holds START, XMS1 is off
 XMPDBN   VBN   PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ outruns XMP1's 20 uA while VBP rises

@@ -22,6 +22,7 @@ from records import read_table  # noqa: E402
 from stab import read_probe  # noqa: E402
 
 STEP = 260e-9
+WAKE = 1.2e-6
 SIZE = (6.4, 3.6)
 DPI = 100
 
@@ -125,6 +126,27 @@ def cm_recovery(run, folder, corners=("tt", "ss_cold", "ff_cold")):
     save(figure, folder, "cm_recovery.png")
 
 
+# ---------------------------------------------------------------------------
+# Wake from power-down
+# ---------------------------------------------------------------------------
+
+def wake(run, folder, corners=("tt", "ss_cold")):
+    figure, axis = pyplot.subplots(figsize=SIZE)
+    for corner in corners:
+        data = numpy.array(read_table(os.path.join(run, "wake", corner, "wake_wave.txt"), 4, [0, 1, 3], 100))
+        keep = (data[:, 0] > WAKE - 100e-9) & (data[:, 0] < WAKE + 500e-9)
+        times = (data[keep, 0] - WAKE) * 1e9
+        line, = axis.plot(times, data[keep, 1], label=f"{corner}, output CM")
+        axis.plot(times, data[keep, 2], "--", color=line.get_color(), linewidth=0.8, label=f"{corner}, VCTL")
+    axis.axhspan(0.88, 0.92, color="green", alpha=0.1, label="0.9 V +- 20 mV")
+    axis.set_xlabel("time after PD falls (ns)")
+    axis.set_ylabel("voltage (V)")
+    axis.set_title("wake bench, 1 us of power-down, extracted core")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, folder, "wake.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off run")
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "baikal_drive", "spec"))
@@ -134,6 +156,7 @@ def main():
     loop_gain(options.run, options.out)
     model_spectrum(options.out)
     cm_recovery(options.run, options.out)
+    wake(options.run, options.out)
 
 
 if __name__ == "__main__":
