@@ -386,3 +386,69 @@ given in the following table.
 
 The DM phase margin is now lowest at ff_lowv_hot (79.6 degrees) and the CM
 phase margin at ss_cold_lowrc (60.6 degrees).
+
+6. Power-down benches
+=====================
+
+The power-down benches (``wake``, ``wake_ramp`` and ``selftest_wake``) were
+run at the five crossings with ``signoff sim crossings/crossings.toml wake
+wake_ramp selftest_wake`` on the sources of commit bc82bfc, and every row
+was met. The other benches were not rerun for this mode, because the
+drawn core is unchanged. The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff_lowv_hot
+     - sf_lowv_cold
+     - fs_lowv_cold
+     - ss_cold_lowrc
+     - ff_cold_highrc
+   * - Supply current in power-down (uA)
+     - at most 1, at tt
+     - 0.621
+     - 0.029
+     - 0.029
+     - 0.029
+     - 0.034
+   * - Wake recovery (ns)
+     - at most 300
+     - 179.5
+     - 179.5
+     - 179.5
+     - 179.5
+     - 179.5
+   * - Bias 300 ns after the wake (ratio)
+     - 0.95 to 1.05
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - Wake recovery, PD raised during a supply ramp (ns)
+     - at most 300
+     - 199.5
+     - 199.5
+     - 199.5
+     - 199.5
+     - 239.5
+   * - Self-test PASS 300 ns after the wake
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - COUNT of that test
+     - at most 7
+     - 4
+     - 5
+     - 5
+     - 5
+     - 5
+
+The power-down current at ff_lowv_hot is leakage, 0.35 uA of it in the
+window comparator and 0.14 uA in the output clamp's switches. The power-down
+row is held at tt only.

@@ -78,8 +78,9 @@ VCM           input      0.9 V CM reference, 100 ohm source
 CLAMP         input      high: both outputs clamped to VDD
 ABOVE         output     output CM above 0.915 V
 BELOW         output     output CM below 0.885 V
+PD            input      high: power-down of the analog top and the sequencer
 CLK           input      converter clock, 12.5 MHz
-RST_N         input      asynchronous reset, active low
+RST_N         input      reset, active low, asserted at once, released on CLK
 TEST          input      a rising edge starts a self-test
 BUSY          output     test in progress
 DONE          output     test finished, held until the next test

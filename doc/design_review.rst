@@ -263,6 +263,77 @@ other blocks on the schematic. The crossings are ``make crossings``
      - high
      - The clamp check takes only the third and fourth clamp clocks
        (doc/failure_clamp_check.rst).
-     - Row logic_bench (26 cases, among them the dead clamp with the CM
+     - Row logic_bench (32 cases, among them the dead clamp with the CM
        above the window until the clamp), and the fault
        tests/faults/pass_ignores_clamp.patch.
+
+4. Review of the power-down plan
+================================
+
+The plan for the power-down mode and the drawing of the other blocks was
+read against the landed circuit, with short operating-point runs on copies
+of the cells. The cases below were found there (P1 to P5). Figures named
+as ``wake`` come from that bench at the four sign-off corners and at ff,
+1.62 V, 125 C (``signoff sim``, extracted core, the other blocks on the
+schematic). The wake itself was found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With VBN at VSS the window comparator's second preamplifiers, on
+       resistor tails, conduct about 104 uA at tt with their gates lifted
+       to VDD.
+     - high
+     - PD reaches window_comp. Each resistor tail has a series NMOS switch
+       (W = 4, L = 0.15) on PD_B, the mirror gates are held at their rails
+       and the gain nodes at VDD (doc/failure_window_pd_gain_node.rst).
+       window_comp draws 0.011 to 0.042 uA in power-down.
+     - Row pd_current at tt, with the current of each block printed by the
+       ``wake`` bench at every corner. Rows review_window_threshold and
+       review_window_delay at every corner, with the switches in place.
+   * - P2
+     - Cutting XMT2 alone leaves LOOP near 0.72 V, and XMN4 keeps sinking
+       54 to 91 uA from VBP2.
+     - high
+     - In power-down LOOP is pulled to VSS and TSTART to VDD. The bias
+       block draws 0.007 to 0.015 uA in power-down.
+     - Row pd_current, and rows wake_recovery and wake_bias at every
+       corner, entered from operation.
+   * - P3
+     - The start-up pull-up XMS1 has its gate on VSS, so the switch that
+       holds START low in power-down carries 0.3 to 1.2 uA.
+     - high
+     - XMS1's gate is on PD. The hold-down switch stays, and the wake
+       starts from the pull-up as a supply ramp does.
+     - Row pd_current, and the fault tests/faults/startup_off_after_pd.patch
+       (hold-down on PD_B), caught by wake_recovery.
+   * - P4
+     - PD through a synchroniser leaves CLAMP high through power-down when
+       the clock is stopped in HOLD, and RF then carries about 2.2 mA.
+     - high
+     - PD clears the sequencer asynchronously, as RST_N does, and the
+       clear is released through two flops on CLK.
+     - Row logic_bench (32 cases, six with PD, one of them with the clock
+       stopped in HOLD), row logic_reset (a sequencer with PD high and no
+       clock), and row selftest_wake (PD raised in the clamp, then a test
+       300 ns after the wake).
+   * - P5
+     - Merging series resistor units of the window strings would move the
+       thresholds by -0.8 and -2.2 mV at tt and drop the lower threshold of
+       the mismatch run below 880 mV.
+     - high
+     - The extraction merges parallel MOS fingers only
+       (tools/merge_fingers.py), and resistor units stay as drawn.
+     - Not yet covered. It applies once the window comparator is drawn,
+       and its test of merged against unmerged thresholds comes with that
+       drawing.
+
+The output clamp's switches leak in power-down, 0.14 uA at ff, 1.62 V,
+125 C (``wake`` bench), and that bench prints them at every corner.
