@@ -201,7 +201,7 @@ Two repairs followed the first run. The stage-2 bias (VBP2) came up about
 90 ns after stage 1 at the cold, low-supply points, and the CMFB wound up
 meanwhile, so the VBP2 output branch of cgm_bias now carries 100 uA
 (doc/failure_ramp_recovery.rst). The input pair was widened to W = 720 at
-L = 0.22, which lowers its |Vgs| and gives the tail back its headroom
+L = 0.22, which lowers its \|Vgs\| and gives the tail back its headroom
 (doc/failure_tail_headroom_sf.rst). The window comparator's gain-stage pair
 had fallen into triode at 1.62 V and -40 C, and longer preamplifier loads
 keep it saturated (doc/failure_window_gain_triode.rst).

@@ -26,11 +26,10 @@ Every figure below names its run and its source. "Extracted core" means that
 driver_core is simulated from its layout extraction and the other blocks
 (bias, window comparator, clamps, sampling network) from their schematics.
 signoff labels such runs "on the schematic", because not every block is
-drawn. The reference run is ``make signoff`` on commit d8057b3, with every
-configuration in signoff/ at the four sign-off corners, in 45.4 sampled
-CPU-minutes. The CI run (``.ci/run`` on a clean clone of commit 4bd652b,
-with an empty HOME) gave the same figures in every row, in 54.2 sampled
-CPU-minutes and 10 minutes on 8 cores.
+drawn. The reference run is the CI run on a clean clone of commit 41717f3
+(``.ci/run`` with an empty HOME), which runs every configuration in
+signoff/ at the four sign-off corners. It took 63.9 sampled CPU-minutes
+and 10.6 minutes on 8 cores.
 
 2. Block diagram
 ================
@@ -119,14 +118,14 @@ worst corner.
 =======================================  ============  ========  ========  ========  ========  ==========
 Row                                      Limit         tt        ss_hot    ss_cold   ff_cold   Margin
 =======================================  ============  ========  ========  ========  ========  ==========
-Settling of a 1 V step to 0.1 % (ns)     at most 40    19.6      30.2      25.7      8.2       9.8 ns
-Sampled error after the step (%)         at most 0.1   0.0033    0.0075    0.0025    0.0003    13 x
+Settling of a 1 V step to 0.1 % (ns)     at most 40    19.6      30.3      25.7      8.2       9.7 ns
+Sampled error after the step (%)         at most 0.1   0.0033    0.0076    0.0030    0.0003    13 x
 DM loop phase margin (deg)               at least 55   86.5      84.3      91.4      88.2      29 deg
 CM loop phase margin (deg)               at least 50   68.7      68.8      70.0      68.2      18.2 deg
-Output CM error (mV)                     at most 20    1.95      1.03      0.62      2.74      17.3 mV
+Output CM error (mV)                     at most 20    1.95      1.02      0.62      2.74      17.3 mV
 CM recovery after the clamp (ns)         at most 300   118.9     118.8     158.8     78.9      141 ns
 CM recovery after a 1 us ramp (ns)       at most 300   19.5      19.5      99.5      19.5      200 ns
-THD, 1 Vpp at 0.977 MHz (dBc)            at most -60   -73.5     -65.9     -78.1     -75.7     5.9 dB
+THD, 1 Vpp at 0.977 MHz (dBc)            at most -60   -73.5     -65.9     -78.1     -75.8     5.9 dB
 Bias 300 ns after the ramp (ratio)       0.95 to 1.05  1.00      1.00      1.00      1.00      0.05
 Self-test PASS                           1             1         1         1         1         met
 Power at 1.8 V, 27 C (mW)                at most 8     6.60                                    1.40 mW
@@ -159,7 +158,123 @@ meeting the outputs at each track start.
 
 .. image:: cm_recovery.png
 
-6. Mismatch and crossings
+6. Power-down
+=============
+
+PD high stops every branch of the analog top. In cgm_bias it holds START
+low with the start-up pull-up off, pulls VBP and VBP2 to VDD and VBN to
+VSS, empties the loop capacitor of the threshold-referenced branch and
+holds its start-up off. The stage-1 tail, the stage-2 sources, the error
+amplifier and the window comparator's mirrors then carry no current. The
+window comparator opens a switch in each resistor tail and holds ABOVE and
+BELOW low. The drawn core has no switch of its own. Its outputs rest near
+0.15 V through RF and RSH from the 0.3 V input common mode, its first-stage
+outputs near VSS, and VCTL at 0.3 to 0.5 V, where the VCTL diode sinks the
+error pair's leakage. The converter may keep clocking.
+
+PD clears the sequencer at once, as RST_N does, without a clock edge. The
+clear is released on the second rising CLK edge after PD falls, and a test
+then starts from idle on the next rising TEST.
+
+The wake starts from the same pull-up as a supply ramp. The output CM comes
+within 20 mV of VCM once the stage-2 bias is up and the reference tap of
+the CMFB has recovered from the kick that it takes as the error amplifier's
+tail starts (doc/failure_wake_overshoot.rst).
+
+The power-down figures of the CI run are given in the following table.
+The supply current is the average over the last two clocks of 1 us of
+power-down, entered from operation, from the transient. The wake recovery
+is read at the clock edges after PD falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Supply current in power-down (uA)
+     - at most 1, at tt
+     - 0.033
+     - 0.078
+     - 0.029
+     - 0.037
+   * - Wake recovery, CM within 20 mV (ns)
+     - at most 300
+     - 179.5
+     - 219.5
+     - 219.5
+     - 139.5
+   * - Bias 300 ns after the wake, over its value before PD
+     - 0.95 to 1.05
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - Wake recovery, PD raised during a 1 us supply ramp (ns)
+     - at most 300
+     - 199.5
+     - 239.5
+     - 239.5
+     - 159.5
+   * - Self-test PASS, test started 300 ns after the wake
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - COUNT of that test
+     - at most 7
+     - 5
+     - 5
+     - 5
+     - 5
+
+At ff, 1.62 V, 125 C the wake recovery is 179.5 ns (row crossing_wake)
+and the power-down current 0.62 uA, which is leakage. In the self-test
+case PD rises in the middle of a clamp, and CLAMP is low 30 ns later,
+before the next rising clock edge. The test that follows the wake recovers from its clamp in
+the same time as the first test (118.9 ns at tt, 158.8 ns at ss_cold).
+
+The current of each block in power-down is given in the following table
+(``wake`` bench, same run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - cgm_bias (nA)
+     - 7.3
+     - 14.7
+     - 6.5
+     - 7.9
+   * - driver_core (nA)
+     - 9.1
+     - 13.8
+     - 9.6
+     - 16.2
+   * - window_comp (nA)
+     - 16.0
+     - 42.4
+     - 13.1
+     - 11.3
+   * - out_clamp (nA)
+     - 0.04
+     - 6.9
+     - 0.001
+     - 1.9
+
+The wake at tt and ss_cold is shown below.
+
+.. image:: wake.png
+
+7. Mismatch and crossings
 =========================
 
 Mismatch runs use 30 fixed-seed samples at tt (reference run). Their worst
@@ -168,11 +283,15 @@ figures are given in the following table.
 =================================================  ============  ========
 Row                                                Limit         Worst
 =================================================  ============  ========
-Output CM error (mV)                               at most 20    11.9
-Window threshold error (mV)                        at most 5     4.04
-Upper window threshold (mV)                        at most 920   916.3
-Lower window threshold (mV)                        at least 880  881.4
+Output CM error (mV)                               at most 20    7.68
+Window threshold error (mV)                        at most 5     3.68
+Upper window threshold (mV)                        at most 920   916.8
+Lower window threshold (mV)                        at least 880  882.0
 =================================================  ============  ========
+
+The devices added for the power-down mode change the order of the mismatch
+draws, so these samples differ from those of earlier runs, whose worst CM
+error was 11.9 mV.
 
 Five crossings inside the specification's ranges (ff at 1.62 V and 125 C, sf
 and fs at 1.62 V and -40 C, ss with low passives at -40 C, ff with high
@@ -181,10 +300,10 @@ Their last run (commit 731fe03, extracted core) met every row at every
 crossing, with the worst settling at 23.7 ns, the lowest DM phase margin at
 79.6 degrees, the lowest CM phase margin at 60.6 degrees and the lowest tail
 Vsd at 0.171 V (doc/crossings.rst). CI holds the crossing at ff, 1.62 V and
-125 C at every landing: CM error 5.16 mV, ramp recovery 19.5 ns and
-self-test PASS (reference run).
+125 C at every landing: CM error 5.14 mV, ramp recovery 19.5 ns, wake
+recovery 179.5 ns and self-test PASS (reference run).
 
-7. Model
+8. Model
 ========
 
 The Python model (model/, numpy and scipy) takes its parameters from block
@@ -214,9 +333,9 @@ of the settle bench, simulated again by the model bench.
 =======================================  ========  ========  ========  ========
 Figure                                   tt        ss_hot    ss_cold   ff_cold
 =======================================  ========  ========  ========  ========
-Transistor settling (ns)                 19.64     30.24     25.74     8.23
-Model settling (ns)                      20.59     33.79     27.96     11.12
-Difference, limit 15 % (%)               4.8       11.8      8.6       35.1
+Transistor settling (ns)                 19.64     30.26     25.72     8.23
+Model settling (ns)                      20.59     33.80     27.96     11.12
+Difference, limit 15 % (%)               4.9       11.7      8.7       35.1
 GBW (MHz)                                212       154       154       307
 Loop crossover (MHz)                     76.8      55.0      56.5      113.8
 Stage-1 slew, differential (V/ns)        0.174     0.156     0.102     0.202
@@ -250,7 +369,7 @@ them alone. The stage-1 tail current at ss_cold reads 0.37 mA, because the
 sweep holds the first-stage outputs at their rest voltage, where the pair
 nears triode at full steering.
 
-8. Self-test
+9. Self-test
 ============
 
 A rising TEST starts a test. CLAMP is asserted for four clocks, then
@@ -278,21 +397,21 @@ following table.
 ==============================================================  ===========  ==============
 Row                                                             Limit        Reference run
 ==============================================================  ===========  ==============
-Self-checking bench around a model of the analog top (cases)    0 failures   0 of 26
-Unknown output bits after reset, Icarus                         0            0 of 620
-Setup slack, slow (ss, 100 C, 1.60 V) and fast corner (ns)      at least 0   4.24 and 4.67
-Hold slack, slow and fast corner (ns)                           at least 0   0.63 and 0.15
+Self-checking bench around a model of the analog top (cases)    0 failures   0 of 32
+Unknown output bits after reset, Icarus                         0            0 of 1360
+Setup slack, slow (ss, 100 C, 1.60 V) and fast corner (ns)      at least 0   4.39 and 4.81
+Hold slack, slow and fast corner (ns)                           at least 0   0.32 and 0.12
 Violations after detailed routing                               0            0
 ==============================================================  ===========  ==============
 
 The flow is the stock OpenROAD flow on sky130hd (flow/run.py), with both
-corners' Liberty, a 5 % derate and an 80 ns clock. The design has 158
+corners' Liberty, a 5 % derate and an 80 ns clock. The design has 159
 cells on an 80 um by 80 um die. The logic bench found that the clamp check
 once accepted ABOVE samples taken before CLAMP rose, so a dead clamp could
 pass (doc/failure_clamp_check.rst).
 
-9. Layout
-=========
+10. Layout
+==========
 
 The core is drawn by layout/driver_core.tcl in Magic from the kit's
 device generators. It is 246 um by 204 um (50,267 um2), with the input and
@@ -303,7 +422,7 @@ signoff/driver_core.toml``, SIGNOFF PASS in the reference run).
 
 .. image:: driver_core_layout.png
 
-10. Planted faults
+11. Planted faults
 ==================
 
 Each fault is a patch that signoff applies to a copy of the project. The
@@ -319,6 +438,8 @@ miller_cap_small           Cc drawn 11.5 um a side instead of 36.2,    pm_dm, 8.
 input_pair_swap            gate of one input pair unit swapped in      LVS of the core
                            the layout script
 pass_ignores_clamp         PASS ignores the clamp check                logic bench, 4 failing cases
+startup_off_after_pd       hold-down of the bias start-up node on      wake_recovery, 659.5 ns (the whole record)
+                           PD_B, so it holds START low in operation    at every corner
 =========================  ==========================================  =================================================
 
 Under miller_cap_small, the model bench at tt reads a GBW of 1438 MHz and a
@@ -327,7 +448,13 @@ moves the model's figures as well. The transistor step then rings past the
 end of its track phase, so the model bench gives no settling figure
 (``signoff sim`` on a patched copy, extracted core).
 
-11. Figures not met
+A first choice for the start-up fault, the start-up pull-up's gate on PD_B,
+was not caught. That device (W = 0.5, L = 20) has a large gate, and its gate
+rising as PD falls kicked START high, which restarted the core. The wake
+took 139.5 ns at tt under it (``signoff sim`` on a patched copy). The
+hold-down slip is the one kept.
+
+12. Figures not met
 ===================
 
 Three figures are not met. They stand in signoff/pending with their
@@ -338,7 +465,10 @@ attempts.
   step lands faster than the small-signal loop allows, because the
   sampling capacitors meet the outputs 1.5 ns after the step. The same step
   taken 10 ns into track agrees within 8 %. Five model structures were
-  tried (doc/failure_model_ff_cold.rst).
+  tried (doc/failure_model_ff_cold.rst). The locked limits mark the row
+  out of reach with those five attempts, but signoff reads each entry of
+  that list as the name of a file and reports that there is no such file,
+  so the row stays open through signoff/pending alone.
 * Noise at 1 MHz, stretch row: 18.9 nV/rtHz against 8. The feedback
   resistors alone give 9.8 nV/rtHz at noise gain 3, and 8 nV/rtHz needs
   them near a third of their values with about three times the stage-2

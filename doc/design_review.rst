@@ -30,11 +30,11 @@ The findings are listed in the order in which they were raised.
      - Covered by
    * - R1
      - Summing nodes at 0.61 V leave the PMOS pair's tail out of saturation
-       at ss_cold, where |Vgs1| nears 1 V.
+       at ss_cold, where \|Vgs1\| nears 1 V.
      - high
      - RSH from each summing node to VSS. The summing nodes now sit at
        0.40 V (RSH = RF), lower than the 0.44 V of the plan, because the
-       L = 0.2 pair needs |Vgs1| of 1.04 V at ss_cold (schematic, ``op``
+       L = 0.2 pair needs \|Vgs1\| of 1.04 V at ss_cold (schematic, ``op``
        bench).
      - Row review_tail_headroom (``op`` bench, tail Vsd at rest and at the
        crest, every corner), and the settle and thd rows at ss_cold.

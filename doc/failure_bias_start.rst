@@ -1,6 +1,6 @@
-=========================================
+===========================================
 Slow start of the threshold-referenced bias
-=========================================
+===========================================
 
 1. Failure
 ==========

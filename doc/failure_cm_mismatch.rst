@@ -1,6 +1,6 @@
-==============================
+===============================
 Common mode in the mismatch run
-==============================
+===============================
 
 1. Failure
 ==========

@@ -1,6 +1,6 @@
-=====================================
+======================================
 Inner-net probe lost in the extraction
-=====================================
+======================================
 
 1. Failure
 ==========

@@ -1,6 +1,6 @@
-===================================
+=====================================
 CPU time of the finger-by-finger core
-===================================
+=====================================
 
 1. Failure
 ==========

@@ -1,12 +1,12 @@
-================================
+=================================
 Stage-1 tail in triode at ss_cold
-================================
+=================================
 
 1. Failure
 ==========
 
 With the summing nodes at 0.44 V and an L = 0.2 input pair of W = 160,
-the ``op`` bench (schematic) found |Vgs1| of 1.06 V at ss_cold, which left
+the ``op`` bench (schematic) found \|Vgs1\| of 1.06 V at ss_cold, which left
 the stage-1 tail 0.12 V, in triode. The common-mode loop gain at 100 kHz
 read by the ``stab`` bench fell there to 11, against about 120 at tt.
 

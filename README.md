@@ -1,6 +1,6 @@
 # baikal-drive
 
-baikal-drive is a fully differential ADC input driver in SKY130 for the receive path of a wireline modem. It drives a 1 V differential step into the switched 2 pF sampling capacitors of a 12.5 MS/s converter and holds its output common mode at 0.9 V by multi-path common-mode feedback, whose fast path alone sets the CM loop bandwidth while a slow path through an RC low-pass adds the load current that keeps the amplifier out of any latched state. A self-test sequencer clamps the outputs, releases them and counts clocks until a window comparator sees the common mode back between 0.885 and 0.915 V.
+baikal-drive is a fully differential ADC input driver in SKY130 for the receive path of a wireline modem. It drives a 1 V differential step into the switched 2 pF sampling capacitors of a 12.5 MS/s converter and holds its output common mode at 0.9 V by multi-path common-mode feedback, whose fast path alone sets the CM loop bandwidth while a slow path through an RC low-pass adds the load current that keeps the amplifier out of any latched state. A self-test sequencer clamps the outputs, releases them and counts clocks until a window comparator sees the common mode back between 0.885 and 0.915 V. A power-down pin PD stops every branch of the analog top and clears the sequencer.
 
 ```
  INP --RIN--+-- GP --|> stage 1 --A1P--|> stage 2 --+-- OUTP --> sampling switch, 2 pF
@@ -39,29 +39,29 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/baikal_drive.toml` (`make signoff`) on the sources of commit d8057b3, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn.
+The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean clone of commit 41717f3, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Sampled error after a 1 V step (%) | at most 0.1 | 0.0033 | 0.0075 | 0.0025 | 0.0003 | met |
-| Settling to 0.1 % into the sampling load (ns) | at most 40 | 19.6 | 30.2 | 25.7 | 8.2 | met |
+| Sampled error after a 1 V step (%) | at most 0.1 | 0.0033 | 0.0076 | 0.0030 | 0.0003 | met |
+| Settling to 0.1 % into the sampling load (ns) | at most 40 | 19.6 | 30.3 | 25.7 | 8.2 | met |
 | DM loop phase margin (deg) | at least 55 | 86.5 | 84.3 | 91.4 | 88.2 | met |
 | CM loop phase margin (deg) | at least 50 | 68.7 | 68.8 | 70.0 | 68.2 | met |
 | Bias start-up, 300 ns after a 1 us ramp (ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | met |
-| Output CM error (mV) | at most 20 | 1.95 | 1.03 | 0.62 | 2.74 | met |
-| Output CM error, worst of 30 mismatch samples at tt (mV) | at most 20 | 11.9 | | | | met |
+| Output CM error (mV) | at most 20 | 1.95 | 1.02 | 0.62 | 2.74 | met |
+| Output CM error, worst of 30 mismatch samples at tt (mV) | at most 20 | 7.68 | | | | met |
 | CM recovery after clamp release (ns) | at most 300 | 119 | 119 | 159 | 79 | met |
 | CM recovery after a 1 us supply ramp (ns) | at most 300 | 20 | 20 | 100 | 20 | met |
-| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -73.5 | -65.9 | -78.1 | -75.7 | met |
+| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -73.5 | -65.9 | -78.1 | -75.8 | met |
 | Power (mW) | at most 8, at tt | 6.60 | | | | met |
 | Self-test PASS, sequencer in d_cosim | 1 | 1 | 1 | 1 | 1 | met |
 | Input-referred noise at 1 MHz, from .noise (nV/rtHz) | at most 8, stretch | 18.9 | | | | missed |
-| Model 0.1 % settling against transistors (%) | at most 15 | 4.8 | 11.8 | 8.6 | 35.1 | missed at ff_cold |
+| Model 0.1 % settling against transistors (%) | at most 15 | 4.9 | 11.7 | 8.7 | 35.1 | missed at ff_cold |
 | Model SNDR, 4096 samples with kT/C (dB) | at least 66, stretch | 64.8 | 63.3 | 66.1 | 65.2 | missed |
-| Logic bench failures, 26 cases | 0 | 0 | | | | met |
+| Logic bench failures, 32 cases | 0 | 0 | | | | met |
 | Unknown output bits after reset, Icarus | 0 | 0 | | | | met |
-| Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 4.24 | | | | met |
-| Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.15 | | | | met |
+| Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 4.39 | | | | met |
+| Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.12 | | | | met |
 | Violations after detailed routing | 0 | 0 | | | | met |
 
 The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.003 V (ff_cold) to 1.020 V (ss_cold). Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (100 ns) is inside the design's own budget of 220 ns, since the stage-2 bias comes up with stage 1 (doc/failure_ramp_recovery.rst). Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason. The model's settling agrees with the transistors within 12 % at three corners and misses at ff_cold, where the transistor step lands faster than the small-signal loop allows because the sampling capacitors meet the outputs 1.5 ns after the step. Five model structures were tried (doc/failure_model_ff_cold.rst), and the row stands in signoff/pending. The model's SNDR is set by the driver's sampled noise. The logic, reset and flow rows come from command benches with no transistor corner, and signoff lists them at tt.
@@ -73,18 +73,24 @@ The project's own rows, from the same run, all met at every corner. They are lis
 | Input pair tail Vsd (V) | at least 0.15 | 0.212 | ss_cold |
 | CM loop gain at 10 Hz (dB) | at least 20 | 35.0 | ss_cold |
 | Window threshold error, nominal (mV) | at most 2 | 1.30 | ss_cold |
-| Window delay on a 0.5 mV/ns ramp (ns) | at most 10 | 7.78 | ss_cold |
-| Window threshold error, 30 mismatch samples (mV) | at most 5 | 4.04 | tt |
-| Upper window threshold, highest of 30 samples (mV) | at most 920 | 916.3 | tt |
-| Lower window threshold, lowest of 30 samples (mV) | at least 880 | 881.4 | tt |
+| Window delay on a 0.5 mV/ns ramp (ns) | at most 10 | 7.82 | ss_cold |
+| Window threshold error, 30 mismatch samples (mV) | at most 5 | 3.68 | tt |
+| Upper window threshold, highest of 30 samples (mV) | at most 920 | 916.8 | tt |
+| Lower window threshold, lowest of 30 samples (mV) | at least 880 | 882.0 | tt |
 | Bottom-plate switch resistance (ohm) | at most 300 | 83 | ss_hot |
 | Charge per track start (pC) | at least 1.6 | 1.67 | ff_cold |
 | Bias block start-up (ratio) | 0.95 to 1.05 | 1.00 | every corner |
-| Output CM error at ff, 1.62 V, 125 C (mV) | at most 20 | 5.16 | ff_cold crossing |
+| Output CM error at ff, 1.62 V, 125 C (mV) | at most 20 | 5.14 | ff_cold crossing |
 | Ramp recovery at ff, 1.62 V, 125 C (ns) | at most 300 | 20 | ff_cold crossing |
 | Self-test PASS at ff, 1.62 V, 125 C | 1 | 1 | ff_cold crossing |
+| Supply current after 1 us in power-down (uA) | at most 1, at tt | 0.033 | tt |
+| Output CM within 20 mV after PD falls (ns) | at most 300 | 219.5 | ss_hot, ss_cold |
+| Bias 300 ns after PD falls, over its value before PD (ratio) | 0.95 to 1.05 | 1.00 | every corner |
+| Output CM within 20 mV after PD falls, PD raised during a supply ramp (ns) | at most 300 | 239.5 | ss_hot, ss_cold |
+| Self-test PASS, test started 300 ns after PD falls | 1 | 1 | every corner |
+| Wake recovery at ff, 1.62 V, 125 C (ns) | at most 300 | 179.5 | ff_cold crossing |
 
-The stab bench also prints the low-frequency DM loop gain (32.6 dB at ss_hot to 38.0 dB at ss_cold) and the slow-path pole (3.4 MHz at ss_hot to 5.2 MHz at ff_cold). Its track cases join the sampling capacitors to the outputs directly, because an operating point cannot charge the switches' bootstrap, which had left them off at ss_cold (doc/failure_stab_track_load.rst). Every planted fault was caught: the slow path off by recover_clamp (998.9 ns), the Miller capacitors a tenth of their size by pm_dm (8.4 deg at ff_cold), the swapped input pair unit by LVS and the PASS that ignores the clamp check by the logic bench (4 failing cases). The run took 45.4 CPU-minutes by the sampled table that `make signoff` prints, of which the cm bench with its 30 mismatch samples took about 15 and the faults 4.8. The CI run (`.ci/run` on a clean clone of commit 4bd652b) gave the same figures in every row, in 54.2 sampled CPU-minutes and 10 minutes on 8 cores. Each bench was also run at five crossings inside the specification's ranges (`make crossings`, last on commit 731fe03, where every row was met), and doc/crossings.rst records the results. What is not met is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
+The stab bench also prints the low-frequency DM loop gain (32.6 dB at ss_hot to 38.0 dB at ss_cold) and the slow-path pole (3.4 MHz at ss_hot to 5.2 MHz at ff_cold). Its track cases join the sampling capacitors to the outputs directly, because an operating point cannot charge the switches' bootstrap, which had left them off at ss_cold (doc/failure_stab_track_load.rst). The power-down current is 0.029 to 0.078 uA at the four corners and 0.62 uA at ff, 1.62 V, 125 C, all of it leakage, and the wake bench prints it for each block. The wake is slowest at the slow corners, where the CMFB's reference tap takes a kick as the error amplifier's tail starts and returns with a time constant near 40 ns (doc/failure_wake_overshoot.rst). Every planted fault was caught: the slow path off by recover_clamp (998.9 ns), the Miller capacitors a tenth of their size by pm_dm (8.4 deg at ff_cold), the swapped input pair unit by LVS, the PASS that ignores the clamp check by the logic bench (4 failing cases) and the start-up held off after PD falls by wake_recovery (659.5 ns, the whole record). The run took 63.9 CPU-minutes by the sampled table that `make signoff` prints, and 10.6 minutes on 8 cores. The cm bench with its 30 mismatch samples took 15.1 of them, the three power-down benches 12.4 (wake 3.7, wake_ramp 3.2, selftest_wake 5.5) and the faults 8.5. The devices added for power-down change the order of the mismatch draws, so the mismatch samples differ from those of earlier runs (the worst CM error was 11.9 mV before). Each bench was also run at five crossings inside the specification's ranges (`make crossings`, last on commit 731fe03, where every row was met), and the power-down benches at the same crossings on commit bc82bfc, where every row was met too. doc/crossings.rst records the results. What is not met is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
 
 ## Layout
 
