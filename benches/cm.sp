@@ -23,17 +23,24 @@ Rsp     sp     inp   50
 Rsn     sn     inn   50
 Rclamp  clamp  0     1k
 Rpd     pd     0     1k
+Vgains  gains  0  0
+Rgain   gains  gain  1k
+
+* The mismatch run stays in the low range, because GAIN does not enter the
+* CM sense. The deck reads the kit's mismatch switch through this source.
+Vmm     mm     0  {MC_MM_SWITCH}
+Rmm     mm     0  1k
 
 * ---------------------------------------------------------------------------
 * Circuit and load
 * ---------------------------------------------------------------------------
 
-Xdut    vdd 0 inp inn outp outn vcm clamp above below pd baikal_drive
+Xdut    vdd 0 inp inn outp outn vcm clamp above below pd gain baikal_drive
 Xload   vddl 0 clk outp outn topp topn adc_load
 Xabove  above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
 Xbelow  below 0 0 vdd vdd below_buf sky130_fd_sc_hd__buf_1
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(mm)
 
 .control
 set num_threads=1
@@ -45,6 +52,19 @@ meas tran vocm_end find vocm at=939.5n
 let err_mv = abs(vocm_end - 0.9) * 1000
 echo "vocm_err_mv = $&err_mv"
 echo "vocm_v = $&vocm_end"
+
+* high range, outside the mismatch run
+meas tran mismatch find v(mm) at=1n
+if mismatch < 0.5
+  let supply = @vdd[dc]
+  alter vgains dc = $&supply
+  tran 100p 1u
+  let vocm = (v(outp) + v(outn)) / 2
+  meas tran vocm_end find vocm at=939.5n
+  let err_mv = abs(vocm_end - 0.9) * 1000
+  echo "vocm_err_high_mv = $&err_mv"
+  echo "vocm_high_v = $&vocm_end"
+end
 .endc
 
 .end

@@ -27,6 +27,7 @@ Vsp     sp     0     0.3
 Vsn     sn     0     0.3
 Rsp     sp     inp   50
 Rsn     sn     inn   50
+Rgain   gain   0     1k
 XCLP    outp   0     sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 XCLN    outn   0     sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 
@@ -35,7 +36,7 @@ XCLN    outn   0     sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 * ---------------------------------------------------------------------------
 
 Xcore   vdd 0 inp inn outp outn vcm vbp vbp2 fbp fbn fbp fbn vctl vctl a1p a1n
-+       driver_core
++       gain driver_core
 
 .save v(outp) v(outn)
 

@@ -13,7 +13,8 @@ noise: input-referred differential noise from .noise
 
 * One differential source drives both inputs, and the 50 ohm source
 * resistors are noiseless so that only the circuit's own noise is counted.
-* CLK is held high, so the sampling network is in track.
+* CLK is held high, so the sampling network is in track. The high range
+* repeats the analysis with GAIN high.
 Vdd     vdd    0  {vdd}
 Vddl    vddl   0  {vdd}
 Vclk    clks   0  {vdd}
@@ -28,12 +29,14 @@ Rsp     sp     inp   50 noisy=0
 Rsn     sn     inn   50 noisy=0
 Rclamp  clamp  0     1k
 Rpd     pd     0     1k
+Vgains  gains  0  0
+Rgain   gains  gain  1k
 
 * ---------------------------------------------------------------------------
 * Circuit and load
 * ---------------------------------------------------------------------------
 
-Xdut    vdd 0 inp inn outp outn vcm clamp above below pd baikal_drive
+Xdut    vdd 0 inp inn outp outn vcm clamp above below pd gain baikal_drive
 Xload   vddl 0 clk outp outn topp topn adc_load
 Xabove  above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
 Xbelow  below 0 0 vdd vdd below_buf sky130_fd_sc_hd__buf_1
@@ -46,6 +49,16 @@ let vn_nv = inoise_spectrum * 1e9
 let vout_nv = onoise_spectrum * 1e9
 echo "vn_nv = $&vn_nv"
 echo "vn_out_nv = $&vout_nv"
+
+* high range
+let supply = @vdd[dc]
+alter vgains dc = $&supply
+noise v(outp, outn) Vdm lin 1 1meg 1meg
+setplot noise3
+let vn_nv = inoise_spectrum * 1e9
+let vout_nv = onoise_spectrum * 1e9
+echo "vn_high_nv = $&vn_nv"
+echo "vn_out_high_nv = $&vout_nv"
 .endc
 
 .end

@@ -23,12 +23,13 @@ Rsp     sp     inp   50
 Rsn     sn     inn   50
 Rclamp  clamp  0     1k
 Rpd     pd     0     1k
+Rgain   gain   0     1k
 
 * ---------------------------------------------------------------------------
 * Circuit and load
 * ---------------------------------------------------------------------------
 
-Xdut    vdd 0 inp inn outp outn vcm clamp above below pd baikal_drive
+Xdut    vdd 0 inp inn outp outn vcm clamp above below pd gain baikal_drive
 Xload   vddl 0 clk outp outn topp topn adc_load
 Xabove  above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
 Xbelow  below 0 0 vdd vdd below_buf sky130_fd_sc_hd__buf_1

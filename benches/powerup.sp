@@ -24,6 +24,7 @@ Rsp     sp     inp   50
 Rsn     sn     inn   50
 Rclamp  clamp  0     1k
 Rpd     pd     0     1k
+Rgain   gain   0     1k
 
 * ---------------------------------------------------------------------------
 * Circuit, with the bias supply through an ammeter
@@ -32,7 +33,7 @@ Rpd     pd     0     1k
 Vbiasm  vdd    vdd_bias 0
 Xbias   vdd_bias 0 vbp vbn vbp2 pd cgm_bias
 Xcore   vdd 0 inp inn outp outn vcm vbp vbp2 fbp fbn fbp fbn vctl vctl
-+       a1p a1n driver_core
++       a1p a1n gain driver_core
 Xwin    vdd 0 outp outn vcm vbn above below pd window_comp
 Xclamp  vdd 0 outp outn a1p a1n clamp out_clamp
 Xload   vddl 0 clk outp outn topp topn adc_load

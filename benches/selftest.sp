@@ -29,12 +29,13 @@ Vtest   tests  0  pwl(0 0 210n 0 210.1n {vdd} 600n {vdd} 600.1n 0)
 Rreset  rsts   rst_n 1k
 Rtest   tests  test  1k
 Rpd     pd     0     1k
+Rgain   gain   0     1k
 
 * ---------------------------------------------------------------------------
 * Circuit, sequencer and load
 * ---------------------------------------------------------------------------
 
-Xdut    vdd 0 inp inn outp outn vcm clamp above below pd baikal_drive
+Xdut    vdd 0 inp inn outp outn vcm clamp above below pd gain baikal_drive
 Xseq    vdd 0 clk rst_n test above below pd clamp busy done pass
 +       count0 count1 count2 count3 count4 count5 sequencer
 Xload   vddl 0 clk outp outn topp topn adc_load

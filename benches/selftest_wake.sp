@@ -1,4 +1,4 @@
-selftest_wake: power-down raised during the clamp, then a test 300 ns after the wake
+selftest_wake: power-down during a clamp, a test 300 ns after the wake, a high-range test
 * ---------------------------------------------------------------------------
 * selftest_wake.sp  --  self-test after a power-down that cut a clamp
 * ---------------------------------------------------------------------------
@@ -14,7 +14,8 @@ selftest_wake: power-down raised during the clamp, then a test 300 ns after the 
 
 * The first test clamps from 500 to 820 ns. PD rises at 690 ns, in the
 * middle of that clamp, and falls at 1.09 us. The second test starts at
-* 1.39 us, 300 ns after the wake, and clamps from 1.62 to 1.94 us.
+* 1.39 us, 300 ns after the wake, and clamps from 1.62 to 1.94 us. GAIN
+* rises at 2.6 us with the third test, which clamps from 2.82 to 3.14 us.
 Vdd     vdd    0  {vdd}
 Vddl    vddl   0  {vdd}
 Vclk    clks   0  pulse(0 {vdd} 20n 100p 100p 39.9n 80n)
@@ -27,17 +28,20 @@ Rsp     sp     inp   50
 Rsn     sn     inn   50
 Vreset  rsts   0  pwl(0 0 100n 0 100.1n {vdd})
 Vtest   tests  0  pwl(0 0 210n 0 210.1n {vdd} 600n {vdd} 600.1n 0
-+                     1.39u 0 1.3901u {vdd} 1.8u {vdd} 1.8001u 0)
++                     1.39u 0 1.3901u {vdd} 1.8u {vdd} 1.8001u 0
++                     2.6u 0 2.6001u {vdd} 3.0u {vdd} 3.0001u 0)
 Vpds    pds    0  pwl(0 0 690n 0 690.1n {vdd} 1.09u {vdd} 1.0901u 0)
 Rreset  rsts   rst_n 1k
 Rtest   tests  test  1k
 Rpd     pds    pd    1k
+Vgains  gains  0  pwl(0 0 2.6u 0 2.6001u {vdd})
+Rgain   gains  gain  1k
 
 * ---------------------------------------------------------------------------
 * Circuit, sequencer and load
 * ---------------------------------------------------------------------------
 
-Xdut    vdd 0 inp inn outp outn vcm clamp above below pd baikal_drive
+Xdut    vdd 0 inp inn outp outn vcm clamp above below pd gain baikal_drive
 Xseq    vdd 0 clk rst_n test above below pd clamp busy done pass
 +       count0 count1 count2 count3 count4 count5 sequencer
 Xload   vddl 0 clk outp outn topp topn adc_load
@@ -47,7 +51,7 @@ Xload   vddl 0 clk outp outn topp topn adc_load
 
 .control
 set num_threads=1
-tran 100p 2.6u
+tran 100p 3.75u
 
 meas tran supply find v(vdd) at=1u
 let half = 0.5 * supply
@@ -101,6 +105,23 @@ let count_figure = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half)
 echo "pass = $&pass_figure"
 echo "done = $&done_figure"
 echo "count = $&count_figure"
+
+* sequencer result of the third test, in the high range
+meas tran pass_level find v(pass) at=3.7u
+meas tran done_level find v(done) at=3.7u
+meas tran bit0 find v(count0) at=3.7u
+meas tran bit1 find v(count1) at=3.7u
+meas tran bit2 find v(count2) at=3.7u
+meas tran bit3 find v(count3) at=3.7u
+meas tran bit4 find v(count4) at=3.7u
+meas tran bit5 find v(count5) at=3.7u
+let pass_figure  = pass_level gt half
+let done_figure  = done_level gt half
+let count_figure = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half)
++ + 8 * (bit3 gt half) + 16 * (bit4 gt half) + 32 * (bit5 gt half)
+echo "pass_high = $&pass_figure"
+echo "done_high = $&done_figure"
+echo "count_high = $&count_figure"
 echo "clamp_pd_v = $&clamp_pd"
 echo "wake_cm_mv = $&wake_cm_mv"
 .endc

@@ -72,13 +72,20 @@ def read_wave(path):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
+# record of each range and the suffix of its figures
+RANGES = (("wave.txt", ""), ("wave_high.txt", "_high"))
+
+
 def figures(folder):
-    values = settle_figures(*read_wave(os.path.join(folder, "wave.txt")))
-    return [
-        ("t_settle_ns", f"{values['t_settle_ns']:.3f}"),
-        ("sample_err_pct", f"{values['sample_err_pct']:.6f}"),
-        ("vstep_out_v", f"{values['vstep_out_v']:.5f}"),
-    ]
+    results = []
+    for name, suffix in RANGES:
+        values = settle_figures(*read_wave(os.path.join(folder, name)))
+        results += [
+            ("t_settle" + suffix + "_ns", f"{values['t_settle_ns']:.3f}"),
+            ("sample_err" + suffix + "_pct", f"{values['sample_err_pct']:.6f}"),
+            ("vstep_out" + suffix + "_v", f"{values['vstep_out_v']:.5f}"),
+        ]
+    return results
 
 
 if __name__ == "__main__":

@@ -14,7 +14,8 @@ settle: 1 V differential step into the sampling load
 * CLK rises at 20 ns + k * 80 ns (track) and falls 40 ns later (hold).
 * The step comes at the fourth track start, 260 ns. The input step is 3 %
 * above 0.5 V a side, because the closed-loop gain is 0.97 to 0.99 with the
-* 50 ohm sources, so the outputs step by 1 V within 2 %.
+* 50 ohm sources, so the outputs step by 1 V within 2 %. The high range
+* repeats the run with GAIN high and half the input step.
 Vdd     vdd    0  {vdd}
 Vddl    vddl   0  {vdd}
 Vclk    clks   0  pulse(0 {vdd} 20n 100p 100p 39.9n 80n)
@@ -27,12 +28,14 @@ Rsp     sp     inp   50
 Rsn     sn     inn   50
 Rclamp  clamp  0     1k
 Rpd     pd     0     1k
+Vgains  gains  0  0
+Rgain   gains  gain  1k
 
 * ---------------------------------------------------------------------------
 * Circuit and load
 * ---------------------------------------------------------------------------
 
-Xdut    vdd 0 inp inn outp outn vcm clamp above below pd baikal_drive
+Xdut    vdd 0 inp inn outp outn vcm clamp above below pd gain baikal_drive
 Xload   vddl 0 clk outp outn topp topn adc_load
 Xabove  above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
 Xbelow  below 0 0 vdd vdd below_buf sky130_fd_sc_hd__buf_1
@@ -49,6 +52,16 @@ tran 1n 500n
 let vd   = v(outp) - v(outn)
 let samp = v(topn) - v(topp)
 wrdata wave.txt vd samp
+
+* high range
+let supply = @vdd[dc]
+alter vgains dc = $&supply
+alter @vsp[pwl] = [ 0 0.42875 260n 0.42875 260.1n 0.17125 ]
+alter @vsn[pwl] = [ 0 0.17125 260n 0.17125 260.1n 0.42875 ]
+tran 1n 500n
+let vd   = v(outp) - v(outn)
+let samp = v(topn) - v(topp)
+wrdata wave_high.txt vd samp
 .endc
 
 .end

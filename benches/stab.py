@@ -86,10 +86,10 @@ def read_ratio(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def worst_case(folder, kind):
+def worst_case(folder, kind, prefix=""):
     """Worst margin, lowest crossover and lowest low-frequency gain (dB) of
     the cases of one loop."""
-    loops = [read_probe(path) for path in case_paths(folder, f"loop_{kind}_*.txt", f"{kind} probe")]
+    loops = [read_probe(path) for path in case_paths(folder, f"{prefix}loop_{kind}_*.txt", f"{prefix}{kind} probe")]
     results = [phase_margin(frequency, loop) for frequency, loop in loops]
     margin = min(pm for _, pm in results)
     crossover = min(fc for fc, _ in results)
@@ -97,24 +97,31 @@ def worst_case(folder, kind):
     return margin, crossover, gain
 
 
-def slowest_pole(folder):
-    paths = case_paths(folder, "slow_*.txt", "slow-path")
+def slowest_pole(folder, prefix=""):
+    paths = case_paths(folder, f"{prefix}slow_*.txt", f"{prefix}slow-path")
     return min(pole_frequency(*read_ratio(path)) for path in paths)
 
 
+# file prefix of each range and the suffix of its figures
+RANGES = (("", ""), ("high_", "_high"))
+
+
 def figures(folder):
-    pm_dm, fc_dm, gain_dm = worst_case(folder, "dm")
-    pm_cm, fc_cm, gain_cm = worst_case(folder, "cm")
-    slow = slowest_pole(folder)
-    return [
-        ("pm_dm_deg", f"{pm_dm:.2f}"),
-        ("pm_cm_deg", f"{pm_cm:.2f}"),
-        ("fc_dm_min_mhz", f"{fc_dm / 1e6:.2f}"),
-        ("fc_cm_min_mhz", f"{fc_cm / 1e6:.2f}"),
-        ("dm_lf_gain_db", f"{gain_dm:.2f}"),
-        ("cm_lf_gain_db", f"{gain_cm:.2f}"),
-        ("slow_pole_mhz", f"{slow / 1e6:.3f}"),
-    ]
+    results = []
+    for prefix, suffix in RANGES:
+        pm_dm, fc_dm, gain_dm = worst_case(folder, "dm", prefix)
+        pm_cm, fc_cm, gain_cm = worst_case(folder, "cm", prefix)
+        slow = slowest_pole(folder, prefix)
+        results += [
+            (f"pm_dm{suffix}_deg", f"{pm_dm:.2f}"),
+            (f"pm_cm{suffix}_deg", f"{pm_cm:.2f}"),
+            (f"fc_dm_min{suffix}_mhz", f"{fc_dm / 1e6:.2f}"),
+            (f"fc_cm_min{suffix}_mhz", f"{fc_cm / 1e6:.2f}"),
+            (f"dm_lf_gain{suffix}_db", f"{gain_dm:.2f}"),
+            (f"cm_lf_gain{suffix}_db", f"{gain_cm:.2f}"),
+            (f"slow_pole{suffix}_mhz", f"{slow / 1e6:.3f}"),
+        ]
+    return results
 
 
 if __name__ == "__main__":

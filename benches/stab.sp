@@ -27,6 +27,8 @@ Rsp     sp     inp   50
 Rsn     sn     inn   50
 Rclamp  clamp  0     1k
 Rpd     pd     0     1k
+Vgains  gains  0  0
+Rgain   gains  gain  1k
 
 * ---------------------------------------------------------------------------
 * Circuit with its loops broken
@@ -34,7 +36,7 @@ Rpd     pd     0     1k
 
 Xbias   vdd 0 vbp vbn vbp2 pd cgm_bias
 Xcore   vdd 0 inp inn outp outn vcm vbp vbp2 fbp fbn gp gn vctl vctl_in a1p a1n
-+       driver_core
++       gain driver_core
 Xwin    vdd 0 outp outn vcm vbn above below pd window_comp
 Xclamp  vdd 0 outp outn a1p a1n clamp out_clamp
 Xload   vddl 0 clk outp outn topp topn adc_load
@@ -64,56 +66,67 @@ Iprc    0      vctl    dc 0 ac 0
 .control
 set num_threads=1
 
-* Cases: track (clkv 1) and hold, at rest and at the +0.25 V crest. Each
-* case writes the four Tian probe responses to loop_KIND_CLKCREST.txt and
-* the slow-path transfer VCS/VCTL to slow_CLKCREST.txt, and stab.py computes
-* the loop gains and the slow-path pole.
-foreach clkv 1 0
-  foreach crest 0 1
-    let track_joint = 1e-3 + (1 - $clkv) * 1e12
-    alter Rtrkp = $&track_joint
-    alter Rtrkn = $&track_joint
-    alter Vsp dc = 0.3 - 0.25 * $crest
-    alter Vsn dc = 0.3 + 0.25 * $crest
+* Cases: track (clkv 1) and hold, at rest and at the +0.25 V output crest,
+* in the low range and then with GAIN high. Each case writes the four Tian
+* probe responses to loop_KIND_CLKCREST.txt and the slow-path transfer
+* VCS/VCTL to slow_CLKCREST.txt, with the prefix high_ in the high range,
+* and stab.py computes the loop gains and the slow-path pole.
+let supply = @vdd[dc]
+foreach range 0 1
+  let gain_level = $range * supply
+  alter Vgains dc = $&gain_level
+  if $range = 0
+    set prefix = ""
+  else
+    set prefix = "high_"
+  end
+  foreach clkv 1 0
+    foreach crest 0 1
+      let track_joint = 1e-3 + (1 - $clkv) * 1e12
+      alter Rtrkp = $&track_joint
+      alter Rtrkn = $&track_joint
+      alter Vsp dc = 0.3 - 0.25 * $crest / (1 + $range)
+      alter Vsn dc = 0.3 + 0.25 * $crest / (1 + $range)
 
-    * DM, voltage then current injection
-    alter Vprp acmag = 1
-    alter Vprn acmag = 1
-    alter Vprn acphase = 180
-    ac dec 40 10 10g
-    set vplot = $curplot
-    alter Vprp acmag = 0
-    alter Vprn acmag = 0
-    alter Iprp acmag = 1
-    alter Iprn acmag = 1
-    alter Iprn acphase = 180
-    ac dec 40 10 10g
-    alter Iprp acmag = 0
-    alter Iprn acmag = 0
-    let dm_a = ({$vplot}.i(vprp) - {$vplot}.i(vprn)) / 2
-    let dm_b = ({$vplot}.v(fbp) - {$vplot}.v(fbn)) / 2
-    let dm_c = (i(vprp) - i(vprn)) / 2
-    let dm_d = (v(fbp) - v(fbn)) / 2
-    set probe_file = "loop_dm_{$clkv}{$crest}.txt"
-    wrdata $probe_file dm_a dm_b dm_c dm_d
+      * DM, voltage then current injection
+      alter Vprp acmag = 1
+      alter Vprn acmag = 1
+      alter Vprn acphase = 180
+      ac dec 40 10 10g
+      set vplot = $curplot
+      alter Vprp acmag = 0
+      alter Vprn acmag = 0
+      alter Iprp acmag = 1
+      alter Iprn acmag = 1
+      alter Iprn acphase = 180
+      ac dec 40 10 10g
+      alter Iprp acmag = 0
+      alter Iprn acmag = 0
+      let dm_a = ({$vplot}.i(vprp) - {$vplot}.i(vprn)) / 2
+      let dm_b = ({$vplot}.v(fbp) - {$vplot}.v(fbn)) / 2
+      let dm_c = (i(vprp) - i(vprn)) / 2
+      let dm_d = (v(fbp) - v(fbn)) / 2
+      set probe_file = "{$prefix}loop_dm_{$clkv}{$crest}.txt"
+      wrdata $probe_file dm_a dm_b dm_c dm_d
 
-    * CM, voltage then current injection
-    alter Vprc acmag = 1
-    ac dec 40 10 10g
-    set vplot = $curplot
-    let slow = v(xcore.vcs) / v(vctl_in)
-    set slow_file = "slow_{$clkv}{$crest}.txt"
-    wrdata $slow_file slow
-    alter Vprc acmag = 0
-    alter Iprc acmag = 1
-    ac dec 40 10 10g
-    alter Iprc acmag = 0
-    let cm_a = {$vplot}.i(vprc)
-    let cm_b = {$vplot}.v(vctl)
-    let cm_c = i(vprc)
-    let cm_d = v(vctl)
-    set probe_file = "loop_cm_{$clkv}{$crest}.txt"
-    wrdata $probe_file cm_a cm_b cm_c cm_d
+      * CM, voltage then current injection
+      alter Vprc acmag = 1
+      ac dec 40 10 10g
+      set vplot = $curplot
+      let slow = v(xcore.vcs) / v(vctl_in)
+      set slow_file = "{$prefix}slow_{$clkv}{$crest}.txt"
+      wrdata $slow_file slow
+      alter Vprc acmag = 0
+      alter Iprc acmag = 1
+      ac dec 40 10 10g
+      alter Iprc acmag = 0
+      let cm_a = {$vplot}.i(vprc)
+      let cm_b = {$vplot}.v(vctl)
+      let cm_c = i(vprc)
+      let cm_d = v(vctl)
+      set probe_file = "{$prefix}loop_cm_{$clkv}{$crest}.txt"
+      wrdata $probe_file cm_a cm_b cm_c cm_d
+    end
   end
 end
 .endc

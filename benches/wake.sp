@@ -25,6 +25,7 @@ Rsn     sn     inn   50
 Rclamp  clamp  0     1k
 Vpds    pds    0  pwl(0 0 200n 0 200.1n {vdd} 1.2u {vdd} 1.2001u 0)
 Rpd     pds    pd    1k
+Rgain   gain   0     1k
 
 * ---------------------------------------------------------------------------
 * Circuit, each block's supply through its own ammeter
@@ -36,7 +37,7 @@ Vmwin   vdd    vdd_win   0
 Vmclamp vdd    vdd_clamp 0
 Xbias   vdd_bias 0 vbp vbn vbp2 pd cgm_bias
 Xcore   vdd_core 0 inp inn outp outn vcm vbp vbp2 fbp fbn fbp fbn vctl vctl
-+       a1p a1n driver_core
++       a1p a1n gain driver_core
 Xwin    vdd_win 0 outp outn vcm vbn above below pd window_comp
 Xclamp  vdd_clamp 0 outp outn a1p a1n clamp out_clamp
 Xload   vddl 0 clk outp outn topp topn adc_load

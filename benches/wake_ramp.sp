@@ -27,12 +27,13 @@ Rsn     sn     inn   50
 Rclamp  clamp  0     1k
 Vpds    pds    0  pwl(0 0 500n 0 500.1n {vdd} 1.5u {vdd} 1.5001u 0)
 Rpd     pds    pd    1k
+Rgain   gain   0     1k
 
 * ---------------------------------------------------------------------------
 * Circuit and load
 * ---------------------------------------------------------------------------
 
-Xdut    vdd 0 inp inn outp outn vcm clamp above below pd baikal_drive
+Xdut    vdd 0 inp inn outp outn vcm clamp above below pd gain baikal_drive
 Xload   vddl 0 clk outp outn topp topn adc_load
 
 .save v(outp) v(outn)

@@ -151,7 +151,7 @@ XCS   VCS   VSS    sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 * ---------------------------------------------------------------------------
 
 .subckt driver_core VDD VSS INP INN OUTP OUTN VCM VBP VBP2 FBP FBN GP GN
-+ VCTL_OUT VCTL_IN A1P A1N
++ VCTL_OUT VCTL_IN A1P A1N GAIN
 
 XOTA  VDD VSS GP GN A1P A1N OUTP OUTN VBP VBP2 VCTL_IN VCS ota
 XCMFB VDD VSS OUTP OUTN VCM VBP VCTL_OUT VCTL_IN VCS cmfb
@@ -173,5 +173,33 @@ XRDI1 VSS  VSS  VSS sky130_fd_pr__res_high_po_1p41 l=2.92
 XRDI2 VSS  VSS  VSS sky130_fd_pr__res_high_po_1p41 l=2.92
 XRDF1 VSS  VSS  VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 XRDF2 VSS  VSS  VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+
+* ---------------------------------------------------------------------------
+* High range
+* ---------------------------------------------------------------------------
+
+* RIN2 in parallel with RIN halves the input leg with the 50 ohm source,
+* (RIN || (RIN2 + Ron)) + 50 = RF / 2, so the gain is -2. The leg is a
+* little short of that, which makes up the lower loop gain at noise gain 4.
+XRIN2P INP  LEG2P VSS sky130_fd_pr__res_high_po_1p41 l=2.35
+XRIN2N INN  LEG2N VSS sky130_fd_pr__res_high_po_1p41 l=2.35
+XRDJ1  VSS  VSS   VSS sky130_fd_pr__res_high_po_1p41 l=2.35
+XRDJ2  VSS  VSS   VSS sky130_fd_pr__res_high_po_1p41 l=2.35
+
+* Leg switches at the summing nodes, where the source sits near 0.38 V, so
+* Ron barely moves with the signal. W = 40 keeps Ron near 20 ohm at ss_cold,
+* 2 % of the leg, and L = 0.15 keeps the gate and junction load on the
+* summing node to about 60 fF, with the summing node on the two inner
+* stripes. The leg's end of an open switch follows the input through RIN2,
+* so nothing floats in the low range.
+XMSWP FBP GAIN_ON LEG2P VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=11.16 ps=17.74
+XMSWN FBN GAIN_ON LEG2N VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=11.16 ps=17.74
+
+* GAIN buffer, two inverters, so the pin sees one small gate and the switch
+* gates get a sharp edge at every corner
+XMGBP GAIN_B  GAIN   VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGBN GAIN_B  GAIN   VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMGOP GAIN_ON GAIN_B VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=4 ad=0.58 as=0.87 pd=2.58 ps=4.45   $ drives 120 fF of switch gates
+XMGON GAIN_ON GAIN_B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=4 ad=0.29 as=0.435 pd=2.58 ps=4.45
 
 .ends driver_core

@@ -29,11 +29,18 @@ set mos {
     XMLSN  nfet   4     2      12   A1N       VCS       VSS
     XMD    nfet   4     2       8   VCTL_OUT  VCTL_OUT  VSS
     XMD2   nfet   4     2       8   ED2       ED2       VSS
+    XMSWP  nfet  10     0.15    4   FBP       GAIN_ON   LEG2P
+    XMSWN  nfet  10     0.15    4   FBN       GAIN_ON   LEG2N
+    XMGBP  pfet   1     0.15    1   GAIN_B    GAIN      VDD
+    XMGOP  pfet   1     0.15    4   GAIN_ON   GAIN_B    VDD
+    XMGBN  nfet   0.5   0.15    1   GAIN_B    GAIN      VSS
+    XMGON  nfet   0.5   0.15    4   GAIN_ON   GAIN_B    VSS
 }
 
 # resistors: device, length (um)
 set res {
     RIN    sky130_fd_pr__res_high_po_1p41   2.92
+    RIN2   sky130_fd_pr__res_high_po_1p41   2.35
     RF     sky130_fd_pr__res_high_po_1p41   3.14
     RZ     sky130_fd_pr__res_high_po_1p41   0.51
     RDIV   sky130_fd_pr__res_high_po_1p41  50
@@ -168,14 +175,19 @@ set amp_rows [list \
     vbp  [interleave {XMT XM3P XM3N XMET} 2] VDD \
     pair [centroid XM1 XM2 2] TAIL \
     cs   [interleave {XM5P XM5N} 1] VSS \
-    load [interleave {XMLFP XMLSP XMLFN XMLSN XMD XMD2} 2] VSS]
+    load [interleave {XMLFP XMLSP XMLFN XMLSN XMD XMD2} 2] VSS \
+    sw   [list [concat [lrepeat 4 XMSWP] [lrepeat 4 XMSWN]]] VSS \
+    gbn  [interleave {XMGBN XMGON} 1] VSS \
+    gbp  [interleave {XMGBP XMGOP} 1] VDD]
 set draw::column amp
 lassign [stack_mos $amp_rows east east 0 0] y amp_boxes
 
 lassign $rdev(RIN) d_in l_in
+lassign $rdev(RIN2) d_in2 l_in2
 lassign $rdev(RF) d_f l_f
 lassign $rdev(RZ) d_z l_z
 set fb_groups [list \
+    [list $d_in2 $l_in2 {d {XRIN2P INP LEG2P} {XRIN2N INN LEG2N} d}] \
     [list $d_in $l_in {d {XRINP INP FBP} {XRINN INN FBN} d}] \
     [list $d_f $l_f {d {XRFP OUTP FBP} {XRSHP VSS FBP} {XRSHN VSS FBN} {XRFN OUTN FBN} d}] \
     [list $d_z $l_z {d {XRZP A1P CZP} {XRZN A1N CZN} d}]]
@@ -196,7 +208,7 @@ foreach {name type w l nf d g s} $mos {
 foreach {name w l t b} $mim {
     if {$name in {XCCP XCCN}} { lappend amp_nets $t $b } else { lappend cm_nets $t $b }
 }
-lappend amp_nets INP INN FBP FBN OUTP OUTN A1P A1N CZP CZN VSS
+lappend amp_nets INP INN FBP FBN OUTP OUTN A1P A1N CZP CZN LEG2P LEG2N VSS
 lappend cm_nets VCM OUTP OUTN REF SENSE VCTL_IN VCS VSS
 set amp_nets [lsort -unique $amp_nets]
 set cm_nets [lsort -unique $cm_nets]
@@ -308,7 +320,7 @@ dict for {net yj} $join_y {
 }
 
 # ports, on their trunks
-foreach net {VDD VSS INP INN OUTP OUTN VCM VBP VBP2 FBP FBN GP GN VCTL_OUT VCTL_IN A1P A1N} {
+foreach net {VDD VSS INP INN OUTP OUTN VCM VBP VBP2 FBP FBN GP GN VCTL_OUT VCTL_IN A1P A1N GAIN} {
     lassign [dict get $trunk_top $net] x y1
     draw::port $net $x [expr {$y1 - 0.3}] m3
 }

@@ -74,10 +74,30 @@ def test_unsettled_window_fails():
 def test_script_prints_figures(tmp_path):
     wave = exponential_step(3e-9)
     write_wave(tmp_path / "wave.txt", wave, wave)
+    write_wave(tmp_path / "wave_high.txt", wave, wave)
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 0
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["t_settle_ns", "sample_err_pct", "vstep_out_v"]
+    assert names == ["t_settle_ns", "sample_err_pct", "vstep_out_v",
+                     "t_settle_high_ns", "sample_err_high_pct", "vstep_out_high_v"]
+
+
+def test_script_keeps_the_ranges_apart(tmp_path):
+    write_wave(tmp_path / "wave.txt", exponential_step(3e-9), exponential_step(3e-9))
+    write_wave(tmp_path / "wave_high.txt", exponential_step(6e-9), exponential_step(6e-9))
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["t_settle_ns"]) == pytest.approx(3 * math.log(1e3), abs=0.05)
+    assert float(values["t_settle_high_ns"]) == pytest.approx(6 * math.log(1e3), abs=0.05)
+
+
+def test_missing_high_range_fails(tmp_path):
+    wave = exponential_step(3e-9)
+    write_wave(tmp_path / "wave.txt", wave, wave)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "t_settle_high_ns" not in result.stdout
 
 
 def test_garbled_wave_fails(tmp_path):

@@ -49,12 +49,17 @@ def write_ratio(path, ratio):
     numpy.savetxt(path, numpy.column_stack([FREQUENCY, ratio.real, ratio.imag]))
 
 
-def write_folder(folder, dm_gain=60.0, cm_gain=100.0, slow_pole=2.7e6):
+def write_folder(folder, dm_gain=60.0, cm_gain=100.0, slow_pole=2.7e6, prefix=""):
     for k in range(4):
         case = f"{k // 2}{k % 2}"
-        write_probe(folder / f"loop_dm_{case}.txt", two_pole(dm_gain, 1e6, 3e8))
-        write_probe(folder / f"loop_cm_{case}.txt", -two_pole(cm_gain, 1e5, 3e8))
-        write_ratio(folder / f"slow_{case}.txt", low_pass(slow_pole, 0.98))
+        write_probe(folder / f"{prefix}loop_dm_{case}.txt", two_pole(dm_gain, 1e6, 3e8))
+        write_probe(folder / f"{prefix}loop_cm_{case}.txt", -two_pole(cm_gain, 1e5, 3e8))
+        write_ratio(folder / f"{prefix}slow_{case}.txt", low_pass(slow_pole, 0.98))
+
+
+def write_both_ranges(folder):
+    write_folder(folder)
+    write_folder(folder, dm_gain=45.0, cm_gain=200.0, slow_pole=1.5e6, prefix="high_")
 
 
 def analytic_margin(gain, pole1, pole2):
@@ -156,13 +161,24 @@ def test_slowest_pole_in_both_orders(tmp_path, order):
 
 
 def test_script_prints_every_figure(tmp_path):
-    write_folder(tmp_path)
+    write_both_ranges(tmp_path)
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 0
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(printed["dm_lf_gain_db"]) == pytest.approx(35.56, abs=0.02)
     assert float(printed["cm_lf_gain_db"]) == pytest.approx(40.0, abs=0.02)
     assert float(printed["slow_pole_mhz"]) == pytest.approx(2.7, rel=0.01)
+    assert float(printed["dm_lf_gain_high_db"]) == pytest.approx(20 * math.log10(45.0), abs=0.02)
+    assert float(printed["cm_lf_gain_high_db"]) == pytest.approx(20 * math.log10(200.0), abs=0.02)
+    assert float(printed["slow_pole_high_mhz"]) == pytest.approx(1.5, rel=0.01)
+    assert float(printed["pm_dm_high_deg"]) > float(printed["pm_dm_deg"])
+
+
+def test_missing_high_range_fails(tmp_path):
+    write_folder(tmp_path)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "pm_dm_deg" not in result.stdout
 
 
 # Bad input
@@ -186,7 +202,7 @@ def test_garbled_file_fails(tmp_path):
 
 
 def test_missing_slow_file_fails(tmp_path):
-    write_folder(tmp_path)
+    write_both_ranges(tmp_path)
     (tmp_path / "slow_10.txt").unlink()
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0

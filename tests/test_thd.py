@@ -93,10 +93,72 @@ def test_record_without_tone_fails():
         thd.thd_dbc(numpy.zeros(64))
 
 
+def write_range_change(folder, rise=140e-9, fall=5.82e-6, up=100e-9, down=220e-9):
+    """Edge instants whose common mode is 60 mV off for the given time after
+    each change of GAIN."""
+    times = (19.5 + 40 * numpy.arange(162)) * 1e-9
+    levels = numpy.full(len(times), 0.9)
+    levels[(times > rise) & (times < rise + up)] = 0.96
+    levels[(times > fall) & (times < fall + down)] = 0.84
+    (folder / "range_edges.txt").write_text(
+        "".join(f"{t:.6e} {t:.6e} {t:.6e} {v:.6e}\n" for t, v in zip(times, levels)))
+    (folder / "range_changes.txt").write_text(f"0 {rise:.6e}\n1 {fall:.6e}\n")
+
+
+def write_folder(folder):
+    write_record(folder / "samples.txt", tone(-70, -80))
+    write_record(folder / "samples_high.txt", 2 * tone(-60, -400))
+    write_range_change(folder)
+
+
 def test_script_prints_figure(tmp_path):
-    write_record(tmp_path / "samples.txt", tone(-70, -80))
+    write_folder(tmp_path)
     result = run_on_case(tmp_path)
     assert result.returncode == 0
-    name, value = result.stdout.strip().split(" = ")
-    assert name == "thd_dbc"
-    assert float(value) == pytest.approx(-69.59, abs=0.01)
+    printed = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert list(printed) == ["thd_dbc", "tone_vpp", "thd_high_dbc", "tone_high_vpp",
+                             "t_range_up_ns", "t_range_down_ns"]
+    assert float(printed["thd_dbc"]) == pytest.approx(-69.59, abs=0.01)
+    assert float(printed["thd_high_dbc"]) == pytest.approx(-60.0, abs=0.01)
+    assert float(printed["tone_vpp"]) == pytest.approx(1.0, abs=1e-3)
+    assert float(printed["tone_high_vpp"]) == pytest.approx(2.0, abs=2e-3)
+
+
+# Range change
+
+def test_tone_amplitude():
+    n = numpy.arange(64)
+    record = 0.3 + 0.25 * numpy.sin(2 * numpy.pi * 5 * n / 64 + 0.4)
+    assert thd.tone_vpp(record) == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("up, down", [(100e-9, 220e-9), (220e-9, 100e-9)])
+def test_each_change_has_its_own_recovery(tmp_path, up, down):
+    write_range_change(tmp_path, up=up, down=down)
+    rise_time, fall_time = thd.range_changes(str(tmp_path))
+    # first in-band edge after each change, on the 40 ns grid of the edges
+    assert rise_time == pytest.approx(up, abs=40e-9)
+    assert fall_time == pytest.approx(down, abs=40e-9)
+    assert (rise_time < fall_time) == (up < down)
+
+
+def test_missing_range_files_fail(tmp_path):
+    write_record(tmp_path / "samples.txt", tone(-70, -80))
+    write_record(tmp_path / "samples_high.txt", tone(-70, -80))
+    result = run_on_case(tmp_path)
+    assert result.returncode != 0
+    assert "thd_dbc" not in result.stdout
+
+
+def test_changes_out_of_order_fail(tmp_path):
+    write_range_change(tmp_path)
+    (tmp_path / "range_changes.txt").write_text("0 5.82e-06\n1 1.4e-07\n")
+    with pytest.raises(ValueError):
+        thd.range_changes(str(tmp_path))
+
+
+def test_missing_high_record_fails(tmp_path):
+    write_folder(tmp_path)
+    (tmp_path / "samples_high.txt").unlink()
+    result = run_on_case(tmp_path)
+    assert result.returncode != 0
