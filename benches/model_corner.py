@@ -13,7 +13,7 @@ sys.path.insert(0, ROOT)
 
 import model_fit  # noqa: E402
 from model import parameters  # noqa: E402
-from model.report import figures as model_figures  # noqa: E402
+from model.report import figures as model_figures, high_figures  # noqa: E402
 from settle import read_wave, settle_figures  # noqa: E402
 
 DECKS = os.path.join(ROOT, "benches", "model")
@@ -76,6 +76,17 @@ def simulate(deck, folder, outputs):
             raise RuntimeError(f"{deck} wrote no {output}")
 
 
+def settle_time_ns(path):
+    return settle_figures(*read_wave(path))["t_settle_ns"]
+
+
+def difference_pct(model, transistor):
+    """Model settling against the transistors', as a share of theirs."""
+    if not transistor > 0:
+        raise ValueError(f"transistor settling of {transistor} ns")
+    return abs(model - transistor) / transistor * 100
+
+
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
@@ -88,30 +99,46 @@ def main():
     # block simulations
     deck = write_deck(os.path.join(DECKS, "amplifier.sp"), folder, "amplifier.sp", {})
     simulate(deck, folder, ["op.txt", "noise.txt", "loop_dm.txt", "forward.txt",
-                            "slow.txt", "loop_cm.txt", "closed.txt", "transfer.txt"])
+                            "slow.txt", "loop_cm.txt", "closed.txt", "transfer.txt",
+                            "op_high.txt", "loop_dm_high.txt", "forward_high.txt",
+                            "slow_high.txt", "loop_cm_high.txt", "closed_high.txt"])
     rest = model_fit.rest_voltages(folder)
     deck = write_deck(os.path.join(DECKS, "stages.sp"), folder, "stages.sp", rest)
     simulate(deck, folder, ["stage1.txt", "stage2.txt", "load.txt", "sample.txt"])
     values, residuals = model_fit.parameters(folder, temp_c)
+    high, high_residuals = model_fit.loop_parameters(folder, model_fit.HIGH)
     parameters.save(os.path.join(folder, "parameters.json"), values, corner,
                     "written by benches/model_corner.py from amplifier.sp and stages.sp "
-                    f"at {corner}")
+                    f"at {corner}", high)
 
-    # transistor step
+    # transistor steps of both ranges
     deck = settle_deck(folder)
-    simulate(deck, folder, ["wave.txt"])
-    transistor = settle_figures(*read_wave(os.path.join(folder, "wave.txt")))["t_settle_ns"]
+    simulate(deck, folder, ["wave.txt", "wave_high.txt"])
+    transistor = settle_time_ns(os.path.join(folder, "wave.txt"))
+    transistor_high = settle_time_ns(os.path.join(folder, "wave_high.txt"))
 
     # model
     figures = model_figures(values)
     model = dict((name, value) for name, value, _ in figures)["settle_model_ns"]
-    error = abs(model - transistor) / transistor * 100
+    error = difference_pct(model, transistor)
     print(f"settle_transistor_ns = {transistor:.3f}")
     print(f"settle_err_pct = {error:.2f}")
     for name, value, form in figures:
         print(f"{name} = {form.format(value)}")
     print(f"fit_dm_residual = {residuals['dm_loop']:.3f}")
     print(f"fit_cm_residual = {residuals['cm_loop']:.3f}")
+
+    # high range, printed only
+    figures = high_figures(dict(values, **high))
+    model = dict((name, value) for name, value, _ in figures)["settle_high_model_ns"]
+    error = difference_pct(model, transistor_high)
+    print(f"settle_high_transistor_ns = {transistor_high:.3f}")
+    print(f"settle_high_err_pct = {error:.2f}")
+    for name, value, form in figures:
+        print(f"{name} = {form.format(value)}")
+    print(f"fit_dm_high_residual = {high_residuals['dm_loop']:.3f}")
+    print(f"fit_cm_high_residual = {high_residuals['cm_loop']:.3f}")
+
 
 if __name__ == "__main__":
     main()

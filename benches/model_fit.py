@@ -199,8 +199,8 @@ SWEEP_START = 100e-9     # stage-1 sweep in stages.sp, 40 ns after its start
 SWING = 0.25             # V, output rise of one side in the settle step
 
 
-def rest_voltages(folder):
-    values = read_printed(os.path.join(folder, "op.txt"))
+def rest_voltages(folder, suffix=""):
+    values = read_printed(os.path.join(folder, f"op{suffix}.txt"))
     output = (values["v(outp)"] + values["v(outn)"]) / 2
     return {
         "vg_rest": (values["v(gp)"] + values["v(gn)"]) / 2,
@@ -210,22 +210,45 @@ def rest_voltages(folder):
     }
 
 
+HIGH = "_high"           # suffix of the high range's records
+
+
+def loop_parameters(folder, suffix=""):
+    """Rest output, both loops, feedback factor and ideal gain from the
+    records of amplifier.sp of one gain range, "" for the low range and
+    HIGH for the high range. Returns the values and the worst fit
+    residuals."""
+    def path(name):
+        return os.path.join(folder, f"{name}{suffix}.txt")
+
+    values = {"output_cm_v": rest_voltages(folder, suffix)["vo_rest"]}
+
+    # DM loop, feedback factor and ideal gain
+    loop, loop_residual = fit_loop(*read_probe(path("loop_dm")))
+    values.update(loop)
+    forward = complex_column(read_columns(path("forward"), 3), 0)
+    values["feedback"] = feedback_factor(loop["loop_dc"], forward[0].real / 2)
+    closed = complex_column(read_columns(path("closed"), 3), 0)
+    values["gain"] = abs(closed[0]) * (1 + loop["loop_dc"]) / loop["loop_dc"]
+
+    # CM loop and its slow path
+    slow = read_columns(path("slow"), 3)
+    slow_hz = pole_frequency(slow[:, 0], complex_column(slow, 0))
+    cm_loop, cm_residual = fit_cm_loop(*read_probe(path("loop_cm")), slow_hz)
+    values.update(cm_loop)
+    values["cm_crossover_hz"] = common_mode.crossover_hz(values)
+    return values, {"dm_loop": loop_residual, "cm_loop": cm_residual}
+
+
 def parameters(folder, temp_c, amplitude=0.5):
-    """Every model parameter from the results of amplifier.sp and stages.sp
-    in folder. Returns the values and the worst fit residuals."""
+    """Every model parameter of the low range from the results of
+    amplifier.sp and stages.sp in folder. Returns the values and the worst
+    fit residuals."""
     def path(name):
         return os.path.join(folder, name)
 
-    values = {"temp_c": temp_c}
-    values["output_cm_v"] = rest_voltages(folder)["vo_rest"]
-
-    # DM loop, feedback factor and ideal gain
-    loop, loop_residual = fit_loop(*read_probe(path("loop_dm.txt")))
-    values.update(loop)
-    forward = complex_column(read_columns(path("forward.txt"), 3), 0)
-    values["feedback"] = feedback_factor(loop["loop_dc"], forward[0].real / 2)
-    closed = complex_column(read_columns(path("closed.txt"), 3), 0)
-    values["gain"] = abs(closed[0]) * (1 + loop["loop_dc"]) / loop["loop_dc"]
+    values, residuals = loop_parameters(folder)
+    values["temp_c"] = temp_c
 
     # stages and loads
     sweep = read_columns(path("stage1.txt"), 4)
@@ -242,11 +265,4 @@ def parameters(folder, temp_c, amplitude=0.5):
     # noise
     noise = read_columns(path("noise.txt"), 4)
     values["noise_white_v2hz"], values["noise_corner_hz"] = fit_noise(noise[:, 0], noise[:, 1])
-
-    # CM loop and its slow path
-    slow = read_columns(path("slow.txt"), 3)
-    slow_hz = pole_frequency(slow[:, 0], complex_column(slow, 0))
-    cm_loop, cm_residual = fit_cm_loop(*read_probe(path("loop_cm.txt")), slow_hz)
-    values.update(cm_loop)
-    values["cm_crossover_hz"] = common_mode.crossover_hz(values)
-    return values, {"dm_loop": loop_residual, "cm_loop": cm_residual}
+    return values, residuals

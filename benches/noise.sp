@@ -54,7 +54,6 @@ echo "vn_out_nv = $&vout_nv"
 let supply = @vdd[dc]
 alter vgains dc = $&supply
 noise v(outp, outn) Vdm lin 1 1meg 1meg
-setplot noise3
 let vn_nv = inoise_spectrum * 1e9
 let vout_nv = onoise_spectrum * 1e9
 echo "vn_high_nv = $&vn_nv"

@@ -6,7 +6,7 @@ import argparse
 import sys
 
 from . import parameters
-from .report import figures
+from .report import figures, high_figures
 
 
 def main(argv=None):
@@ -19,10 +19,12 @@ def main(argv=None):
     path = options.parameters or parameters.corner_path(options.corner)
     try:
         values = parameters.load(path)
+        high = parameters.load_high(path)
     except (OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value, form in figures(values):
+    printed = figures(values) + (high_figures(high) if high else [])
+    for name, value, form in printed:
         print(f"{name} = {form.format(value)}")
     return 0
 

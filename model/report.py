@@ -25,3 +25,14 @@ def figures(values):
         ("driver_noise_uv", sampled["driver_noise_uv"], "{:.1f}"),
         ("ktc_noise_uv", sampled["ktc_noise_uv"], "{:.1f}"),
     ]
+
+
+def high_figures(values):
+    """Loop and step of the high range, whose noise and static transfer the
+    model does not hold."""
+    return [
+        ("settle_high_model_ns", amplifier.model_settle_time(values) * 1e9, "{:.3f}"),
+        ("feedback_high", values["feedback"], "{:.4f}"),
+        ("gbw_high_mhz", amplifier.gbw_hz(values) / 1e6, "{:.1f}"),
+        ("crossover_high_mhz", amplifier.crossover_hz(values) / 1e6, "{:.1f}"),
+    ]

@@ -199,6 +199,89 @@ def test_harmonics_of_a_known_cubic():
     assert (a1, a2, a3) == pytest.approx((-0.98, 0.01, 0.003), rel=1e-6)
 
 
+# ---------------------------------------------------------------------------
+# Records of one gain range
+# ---------------------------------------------------------------------------
+
+FREQUENCY = numpy.logspace(3, 10, 141)
+
+
+def write_vectors(path, *vectors):
+    """A wrdata file: scale, real and imaginary part of each vector."""
+    columns = []
+    for vector in vectors:
+        columns += [FREQUENCY, numpy.real(vector), numpy.imag(vector)]
+    numpy.savetxt(path, numpy.column_stack(columns))
+
+
+def write_probe(path, loop):
+    # voltage-probe response alone, whose Tian ratio is the loop
+    zero = numpy.zeros_like(FREQUENCY)
+    write_vectors(path, zero, loop / (1 + loop), zero, zero)
+
+
+def write_range(folder, suffix, known, output_cm=0.9):
+    """The records that amplifier.sp writes for one range, made from known
+    parameters."""
+    with open(os.path.join(folder, f"op{suffix}.txt"), "w") as handle:
+        for node, value in (("outp", output_cm), ("outn", output_cm), ("gp", 0.4),
+                            ("gn", 0.4), ("a1p", 0.8), ("a1n", 0.8)):
+            handle.write(f"v({node}) = {value}\n")
+    held = known["loop_dc"] / (1 + known["loop_dc"])
+    flat = numpy.ones_like(FREQUENCY)
+    write_probe(os.path.join(folder, f"loop_dm{suffix}.txt"), amplifier.loop_gain(known, FREQUENCY))
+    write_vectors(os.path.join(folder, f"forward{suffix}.txt"), 2 * held / known["feedback"] * flat)
+    write_vectors(os.path.join(folder, f"closed{suffix}.txt"), -known["gain"] * held * flat)
+    write_vectors(os.path.join(folder, f"slow{suffix}.txt"),
+                  0.98 / (1 + 1j * FREQUENCY / known["slow_pole_hz"]))
+    write_probe(os.path.join(folder, f"loop_cm{suffix}.txt"), common_mode.loop_gain(known, FREQUENCY))
+
+
+def low_and_high(folder):
+    low = single_pole(70e6)
+    low.update(loop_dc=66.0, pole1_hz=1.06e6, pole2_hz=4e8, pole3_hz=1.5e9, zero_hz=2e8)
+    high = dict(low, loop_dc=45.0, pole1_hz=1.15e6, feedback=0.25, gain=2.0,
+                cm_fast_dc=76.0, cm_slow_dc=110.0, cm_rhp_pole_hz=3.6e5)
+    write_range(folder, "", low)
+    write_range(folder, model_fit.HIGH, high, output_cm=0.897)
+    return low, high
+
+
+def test_each_range_reads_its_own_records(tmp_path):
+    low, high = low_and_high(str(tmp_path))
+    for suffix, known in (("", low), (model_fit.HIGH, high)):
+        values, residuals = model_fit.loop_parameters(str(tmp_path), suffix)
+        assert residuals["dm_loop"] < 1e-3
+        for name in ("loop_dc", "pole1_hz", "feedback", "gain", "cm_fast_dc"):
+            assert values[name] == pytest.approx(known[name], rel=1e-3)
+        assert values["slow_pole_hz"] == pytest.approx(known["slow_pole_hz"], rel=0.01)
+    assert values["output_cm_v"] == pytest.approx(0.897)
+
+
+def test_high_range_crossover_falls_with_its_loop_gain(tmp_path):
+    low, high = low_and_high(str(tmp_path))
+    fitted = model_fit.loop_parameters(str(tmp_path), model_fit.HIGH)[0]
+    ratio = amplifier.crossover_hz(dict(low, **fitted)) / amplifier.crossover_hz(low)
+    assert ratio == pytest.approx(45.0 * 1.15 / (66.0 * 1.06), rel=0.03)
+
+
+def test_missing_high_record_fails(tmp_path):
+    low_and_high(str(tmp_path))
+    os.remove(tmp_path / "forward_high.txt")
+    model_fit.loop_parameters(str(tmp_path))
+    with pytest.raises(OSError):
+        model_fit.loop_parameters(str(tmp_path), model_fit.HIGH)
+
+
+def test_garbled_high_record_fails(tmp_path):
+    low_and_high(str(tmp_path))
+    lines = (tmp_path / "loop_dm_high.txt").read_text().splitlines()
+    lines[5] = lines[5].rsplit(" ", 2)[0]
+    (tmp_path / "loop_dm_high.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        model_fit.loop_parameters(str(tmp_path), model_fit.HIGH)
+
+
 def test_garbled_wrdata_file_is_refused(tmp_path):
     path = tmp_path / "loop.txt"
     path.write_text("1e3 1 2 3\n1e4 1 2\n")
@@ -222,6 +305,56 @@ def test_bad_parameter_file_fails(case, capsys):
     with pytest.raises(ValueError):
         parameters.load(os.path.join(CASES, case))
     assert main(["--parameters", os.path.join(CASES, case)]) == 1
+
+
+def high_section(values):
+    return {name: values[name] for name in parameters.HIGH_FIELDS}
+
+
+def test_high_section_is_laid_over_the_low_range(tmp_path):
+    path = str(tmp_path / "tt.json")
+    low = single_pole(50e6)
+    high = high_section(dict(low, feedback=0.25, gain=2.0))
+    parameters.save(path, low, "tt", "test", high)
+    assert parameters.load(path)["feedback"] == pytest.approx(1 / 3)
+    merged = parameters.load_high(path)
+    assert merged["feedback"] == 0.25
+    assert merged["gm1_s"] == low["gm1_s"]
+
+
+def test_file_without_high_section_prints_the_low_range_alone(tmp_path, capsys):
+    path = str(tmp_path / "tt.json")
+    parameters.save(path, single_pole(50e6), "tt", "test")
+    assert parameters.load_high(path) is None
+    assert main(["--parameters", path]) == 0
+    printed = capsys.readouterr().out
+    assert "settle_model_ns = " in printed
+    assert "settle_high_model_ns" not in printed
+
+
+def test_file_with_high_section_prints_both_ranges(tmp_path, capsys):
+    path = str(tmp_path / "tt.json")
+    low = single_pole(50e6)
+    parameters.save(path, low, "tt", "test", high_section(dict(low, feedback=0.25)))
+    assert main(["--parameters", path]) == 0
+    printed = capsys.readouterr().out
+    assert "feedback_high = 0.2500" in printed
+
+
+@pytest.mark.parametrize("change", [{"feedback": "0.25"}, {"feedback": -0.25}, {"a1": -2.0}, None])
+def test_bad_high_section_fails(tmp_path, change):
+    path = str(tmp_path / "tt.json")
+    low = single_pole(50e6)
+    parameters.save(path, low, "tt", "test", high_section(low))
+    content = json.load(open(path))
+    if change is None:
+        del content["high"]["feedback"]
+    else:
+        content["high"].update(change)
+    json.dump(content, open(path, "w"))
+    with pytest.raises(ValueError):
+        parameters.load_high(path)
+    assert main(["--parameters", path]) == 1
 
 
 def test_missing_parameter_file_fails():
@@ -268,3 +401,17 @@ def test_settle_deck_takes_the_run_netlist(monkeypatch, tmp_path):
     assert "cells/driver_core.spice" not in text
     assert str(tmp_path / "header.spice") in text
     assert "$ROOT" not in text
+
+
+# ---------------------------------------------------------------------------
+# Model against transistors
+# ---------------------------------------------------------------------------
+
+def test_difference_is_a_share_of_the_transistor_settling():
+    assert model_corner.difference_pct(17.0, 15.0) == pytest.approx(13.333, rel=1e-4)
+    assert model_corner.difference_pct(15.0, 17.0) == pytest.approx(11.765, rel=1e-4)
+
+
+def test_difference_refuses_a_transistor_step_with_no_settling():
+    with pytest.raises(ValueError):
+        model_corner.difference_pct(17.0, 0.0)

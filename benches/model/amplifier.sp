@@ -16,6 +16,11 @@ amplifier: loop gain, closed-loop transfer and noise for the model
 * that only the circuit's own noise is counted. CLK is held low and each
 * output is joined to its four sampling units directly, as in track,
 * because an operating point cannot charge the switches' bootstrap.
+*
+* GAIN is held low for the low range and raised to VDD at the end for the
+* high range by a current source into Rgain. A voltage source there would
+* change the low range's matrix, and that doubled the time of its DC sweep
+* at ss_hot through gmin stepping.
 Vdd     vdd    0  {vdd}
 Vddl    vddl   0  {vdd}
 Vclk    clks   0  0
@@ -30,6 +35,8 @@ Rsp     sp     inp   50 noisy=0
 Rsn     sn     inn   50 noisy=0
 Rclamp  clamp  0     1k
 Rpd     pd     0     1k
+Rgain   gain   0     1k
+Igain   0      gain  0
 
 * ---------------------------------------------------------------------------
 * Circuit with its loops broken at zero-volt probes
@@ -37,7 +44,7 @@ Rpd     pd     0     1k
 
 Xbias   vdd 0 vbp vbn vbp2 pd cgm_bias
 Xcore   vdd 0 inp inn outp outn vcm vbp vbp2 fbp fbn gp gn vctl vctl_in a1p a1n
-+       driver_core
++       gain driver_core
 Xwin    vdd 0 outp outn vcm vbn above below pd window_comp
 Xclamp  vdd 0 outp outn a1p a1n clamp out_clamp
 Xload   vddl 0 clk outp outn topp topn adc_load
@@ -123,6 +130,53 @@ wrdata closed.txt gain
 dc Vdm -0.6 0.6 0.04
 let vod = v(outp) - v(outn)
 wrdata transfer.txt vod
+
+* high range: rest point, both loops and the closed-loop transfer
+let lift = @vdd[dc] / @rgain[resistance]
+alter igain dc = $&lift
+alter Vdm acmag = 0
+op
+print v(outp) v(outn) v(gp) v(gn) v(a1p) v(a1n) > op_high.txt
+
+* Vprn and Iprn keep their phase of 180 degrees from the low range.
+alter Vprp acmag = 1
+alter Vprn acmag = 1
+ac dec 20 1k 10g
+set vplot = $curplot
+alter Vprp acmag = 0
+alter Vprn acmag = 0
+alter Iprp acmag = 1
+alter Iprn acmag = 1
+ac dec 20 1k 10g
+alter Iprp acmag = 0
+alter Iprn acmag = 0
+let dm_a = ({$vplot}.i(vprp) - {$vplot}.i(vprn)) / 2
+let dm_b = ({$vplot}.v(fbp) - {$vplot}.v(fbn)) / 2
+let dm_c = (i(vprp) - i(vprn)) / 2
+let dm_d = (v(fbp) - v(fbn)) / 2
+wrdata loop_dm_high.txt dm_a dm_b dm_c dm_d
+let forward = {$vplot}.v(outp) - {$vplot}.v(outn)
+wrdata forward_high.txt forward
+
+alter Vprc acmag = 1
+ac dec 20 1k 10g
+set vplot = $curplot
+let slow = v(xcore.vcs) / v(vctl_in)
+wrdata slow_high.txt slow
+alter Vprc acmag = 0
+alter Iprc acmag = 1
+ac dec 20 1k 10g
+alter Iprc acmag = 0
+let cm_a = {$vplot}.i(vprc)
+let cm_b = {$vplot}.v(vctl)
+let cm_c = i(vprc)
+let cm_d = v(vctl)
+wrdata loop_cm_high.txt cm_a cm_b cm_c cm_d
+
+alter Vdm acmag = 1
+ac dec 20 1k 10g
+let gain = v(outp) - v(outn)
+wrdata closed_high.txt gain
 .endc
 
 .end

@@ -33,6 +33,7 @@ Vop     outp   0  pwl(0 @VO_REST@ 10n @VO_REST@ 60n @VO_TOP@)
 Von     outn   0  pwl(0 @VO_REST@ 10n @VO_REST@ 60n @VO_TOP@)
 Rclamp  clamp  0  1k
 Rpd     pd     0  1k
+Rgain   gain   0     1k
 
 * ---------------------------------------------------------------------------
 * Circuit and load
@@ -40,7 +41,7 @@ Rpd     pd     0  1k
 
 Xbias   vdd 0 vbp vbn vbp2 pd cgm_bias
 Xcore   vdd 0 in in op_core on_core vcm vbp vbp2 fbp fbn gp gn vctl vctl a1p a1n
-+       driver_core
++       gain driver_core
 Xclamp  vdd 0 op_core on_core a1p a1n clamp out_clamp
 Xload   vddl 0 clk op_core on_core topp topn adc_load
 Vmp     outp   op_core  0
