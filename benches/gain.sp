@@ -47,7 +47,7 @@ set num_threads=1
 * Each analysis opens a new plot, so results are kept as variables.
 * low range
 op
-let supply = v(vdd)
+let supply = @vdd[dc]
 set supply = $&supply
 let sum_node = v(xdut.fbp)
 set sum_low = $&sum_node
