@@ -147,6 +147,32 @@ def wake(run, folder, corners=("tt", "ss_cold")):
     save(figure, folder, "wake.png")
 
 
+# ---------------------------------------------------------------------------
+# Range change
+# ---------------------------------------------------------------------------
+
+RANGE_WINDOWS = ((0.0, 800e-9, "GAIN rises at 140 ns"), (5.7e-6, 6.5e-6, "GAIN falls at 5.82 us"))
+
+
+def range_change(run, folder, corner="tt"):
+    data = numpy.array(read_table(os.path.join(run, "thd", corner, "range_wave.txt"), 8, [0, 1, 3, 5, 7], 100))
+    figure, axes = pyplot.subplots(1, 2, figsize=(8.0, 3.6), sharey=True)
+    for axis, (start, stop, title) in zip(axes, RANGE_WINDOWS):
+        keep = (data[:, 0] >= start) & (data[:, 0] <= stop)
+        times = data[keep, 0] * 1e9
+        axis.plot(times, data[keep, 2], linewidth=0.8, label="OUTP")
+        axis.plot(times, data[keep, 3], linewidth=0.8, label="OUTN")
+        axis.plot(times, data[keep, 1], linewidth=1.2, label="output CM")
+        axis.plot(times, data[keep, 4] / 4, ":", color="gray", label="GAIN / 4")
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("time (ns)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("voltage (V)")
+    axes[1].legend(fontsize=7)
+    figure.suptitle(f"thd bench, 0.977 MHz tone of 0.515 Vpp differential at the input, {corner}, extracted core", fontsize=9)
+    save(figure, folder, "range_change.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off run")
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "baikal_drive", "spec"))
@@ -157,6 +183,7 @@ def main():
     model_spectrum(options.out)
     cm_recovery(options.run, options.out)
     wake(options.run, options.out)
+    range_change(options.run, options.out)
 
 
 if __name__ == "__main__":
