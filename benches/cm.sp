@@ -53,14 +53,15 @@ let err_mv = abs(vocm_end - 0.9) * 1000
 echo "vocm_err_mv = $&err_mv"
 echo "vocm_v = $&vocm_end"
 
-* high range, outside the mismatch run
+* High range, outside the mismatch run. It starts from its own operating
+* point and is read at the end of the sixth track phase.
 meas tran mismatch find v(mm) at=1n
 if mismatch < 0.5
   let supply = @vdd[dc]
   alter vgains dc = $&supply
-  tran 100p 1u
+  tran 100p 0.5u
   let vocm = (v(outp) + v(outn)) / 2
-  meas tran vocm_end find vocm at=939.5n
+  meas tran vocm_end find vocm at=459.5n
   let err_mv = abs(vocm_end - 0.9) * 1000
   echo "vocm_err_high_mv = $&err_mv"
   echo "vocm_high_v = $&vocm_end"

@@ -452,3 +452,54 @@ drawn core is unchanged. The figures are given in the following table.
 The power-down current at ff_lowv_hot is leakage, 0.35 uA of it in the
 window comparator and 0.14 uA in the output clamp's switches. The power-down
 row is held at tt only.
+
+7. High range
+=============
+
+The gain and settle benches, which run both ranges, were run at three
+crossings with ``signoff sim crossings/crossings.toml gain settle`` on the
+sources of commit 5c02537, and every row was met. The figures are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff_lowv_hot
+     - ss_cold_lowrc
+     - ff_cold_highrc
+   * - Gain ratio, high over low range, at 1 MHz
+     - 1.94 to 2.06
+     - 1.958
+     - 1.966
+     - 2.027
+   * - Gain of the low and high range
+     -
+     - 0.961, 1.882
+     - 0.976, 1.919
+     - 0.990, 2.006
+   * - Input resistance a side, low and high range (ohm)
+     -
+     - 870, 420
+     - 795, 380
+     - 1069, 502
+   * - Settling, low range (ns)
+     - at most 40
+     - 19.1
+     - 13.1
+     - 23.6
+   * - Settling, high range (ns)
+     - at most 40
+     - 20.7
+     - 15.6
+     - 30.6
+   * - Settled output step, high range (V)
+     -
+     - 0.967
+     - 0.988
+     - 1.032
+
+The gain ratio moves with the passives, because the 50 ohm source is fixed
+while RIN and RIN2 follow the sheet resistance. It is lowest with low
+passives and hot (ff_lowv_hot), 2.1 % under 2.

@@ -337,3 +337,59 @@ schematic). The wake itself was found sound.
 
 The output clamp's switches leak in power-down, 0.14 uA at ff, 1.62 V,
 125 C (``wake`` bench), and that bench prints them at every corner.
+
+5. Review of the plan for the second gain range
+===============================================
+
+The plan for the high range (GAIN high, gain -2) was read against the
+landed circuit, with short schematic benches on copies of the cells and a
+first-cut leg. The cases below were found there (G1 to G3). Figures named
+as ``gain``, ``settle``, ``stab`` or ``thd`` come from those benches at the
+four sign-off corners (``signoff sim``, extracted core with the leg and its
+switches drawn, commit 5193c6c), and the CI run named in the README holds
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Run as separate benches, the high range repeats the whole-circuit
+       transients and the stability sweeps at every corner, and with its
+       own CM mismatch run takes CI near 95 CPU-minutes.
+     - high
+     - The settle, stab, cm, thd and noise benches run both ranges in one
+       ngspice session, changing GAIN in the control block. The cm bench
+       reads the kit's mismatch switch and runs the high range only outside
+       the mismatch run, and the start-up bench stays in the low range.
+     - The CPU table that CI prints, with the high range's share stated in
+       the README.
+   * - G2
+     - 0.5 V at the input gives about 0.96 V out in the high range at
+       ff_cold, because the fixed 50 ohm source takes the gain low.
+     - medium
+     - Every high-range bench sets its input for a 1 V output step or a
+       1 Vpp output tone at a gain of 2 (0.515 V and 0.515 Vpp
+       differential) and prints what it reached: the settled step is
+       1.02 V at ss_cold and the tone 1.00 Vpp at tt.
+     - settle prints vstep_out_high_v and thd prints tone_high_vpp at every
+       corner.
+   * - G3
+     - The crossover falls by 30 to 37 % in the high range, so a model given
+       a feedback factor of 1/4 would be wrong.
+     - low
+     - The model bench runs the Tian probe with GAIN high in the same
+       session and fits the high range's loop, feedback factor and
+       crossover from it.
+     - The model bench prints settle_high_model_ns beside the transistors'
+       step at every corner, and stab prints fc_dm_min_high_mhz.
+
+The leg is RIN2 (res_high_po, l = 2.35) with an NMOS switch (W = 40,
+L = 0.15, four fingers) at the summing node. The gain ratio reads 1.992 to
+2.006 at the four corners and 1.958 to 2.027 at three crossings
+(doc/crossings.rst), against 2 within 3 %.
