@@ -196,10 +196,12 @@ XMSWP FBP GAIN_ON LEG2P VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8
 XMSWN FBN GAIN_ON LEG2N VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=11.16 ps=17.74
 
 * GAIN buffer, two inverters, so the pin sees one small gate and the switch
-* gates get a sharp edge at every corner
-XMGBP GAIN_B  GAIN   VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGBN GAIN_B  GAIN   VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMGOP GAIN_ON GAIN_B VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=4 ad=0.58 as=0.87 pd=2.58 ps=4.45   $ drives 120 fF of switch gates
-XMGON GAIN_ON GAIN_B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=4 ad=0.29 as=0.435 pd=2.58 ps=4.45
+* gates get a sharp edge at every corner. L = 0.5 because at L = 0.15 the
+* off devices leaked 0.40 uA at ff, 1.62 V, 125 C, which power-down left as
+* the largest current of the macro.
+XMGBP GAIN_B  GAIN   VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGBN GAIN_B  GAIN   VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMGOP GAIN_ON GAIN_B VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=4 ad=0.58 as=0.87 pd=2.58 ps=4.45   $ drives 120 fF of switch gates
+XMGON GAIN_ON GAIN_B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=4 ad=0.29 as=0.435 pd=2.58 ps=4.45
 
 .ends driver_core

@@ -31,10 +31,10 @@ set mos {
     XMD2   nfet   4     2       8   ED2       ED2       VSS
     XMSWP  nfet  10     0.15    4   FBP       GAIN_ON   LEG2P
     XMSWN  nfet  10     0.15    4   FBN       GAIN_ON   LEG2N
-    XMGBP  pfet   1     0.15    1   GAIN_B    GAIN      VDD
-    XMGOP  pfet   1     0.15    4   GAIN_ON   GAIN_B    VDD
-    XMGBN  nfet   0.5   0.15    1   GAIN_B    GAIN      VSS
-    XMGON  nfet   0.5   0.15    4   GAIN_ON   GAIN_B    VSS
+    XMGBP  pfet   1     0.5     1   GAIN_B    GAIN      VDD
+    XMGOP  pfet   1     0.5     4   GAIN_ON   GAIN_B    VDD
+    XMGBN  nfet   0.5   0.5     1   GAIN_B    GAIN      VSS
+    XMGON  nfet   0.5   0.5     4   GAIN_ON   GAIN_B    VSS
 }
 
 # resistors: device, length (um)
