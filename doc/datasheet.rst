@@ -10,7 +10,9 @@ for the receive path of a wireline modem. It buffers the line signal into
 the bottom-plate sampling network of a 12.5 MS/s converter (2 pF a side)
 and settles a 1 V differential step to 0.1 % within 40 ns. The amplifier is
 a two-stage PMOS-input Miller amplifier with nulling resistors and
-resistive feedback (RIN + 50 ohm source = RF = RSH, noise gain 3).
+resistive feedback (RIN + 50 ohm source = RF = RSH, noise gain 3). A pin
+GAIN selects a second range with a gain of -2, in which a second input leg
+RIN2 is switched in parallel with RIN.
 
 The output common mode is held at VCM (0.9 V) by multi-path common-mode
 feedback. One error amplifier compares the averaged outputs with VCM and
@@ -26,10 +28,10 @@ Every figure below names its run and its source. "Extracted core" means that
 driver_core is simulated from its layout extraction and the other blocks
 (bias, window comparator, clamps, sampling network) from their schematics.
 signoff labels such runs "on the schematic", because not every block is
-drawn. The reference run is the CI run on a clean clone of commit 41717f3
+drawn. The reference run is the CI run on a clean clone of commit bc45c3b
 (``.ci/run`` with an empty HOME), which runs every configuration in
-signoff/ at the four sign-off corners. It took 63.9 sampled CPU-minutes
-and 10.6 minutes on 8 cores.
+signoff/ at the four sign-off corners. It took 84.7 sampled CPU-minutes
+and 14.8 minutes on 8 cores.
 
 2. Block diagram
 ================
@@ -39,7 +41,9 @@ The signal path of one side is shown below. The other side is mirrored.
 ::
 
    INP --RIN--+-- GP --|> stage 1 --A1P--|> stage 2 --+-- OUTP --> switch, 2 pF
-              |          PMOS pair       Cc + Rz      |
+       |      |          PMOS pair       Cc + Rz      |
+       RIN2--SW (GAIN)                                |
+              |                                       |
              RSH                                      |
               +----------------RF---------------------+
 
@@ -54,7 +58,7 @@ The blocks are listed in the following table, one SPICE subcircuit each.
 Block            Contents
 ===============  ==========================================================
 cgm_bias         constant-gm core with start-up, and the stage-2 branch
-driver_core      amplifier, CMFB and feedback resistors, drawn in Magic
+driver_core      amplifier, CMFB, feedback resistors and the high-range leg, drawn in Magic
 window_comp      two comparators on divided levels of the CM and VCM
 out_clamp        transmission gates to VDD and first-stage pull-downs
 selftest         SystemVerilog sequencer with input synchronisers
@@ -78,6 +82,7 @@ CLAMP         input      high: both outputs clamped to VDD
 ABOVE         output     output CM above 0.915 V
 BELOW         output     output CM below 0.885 V
 PD            input      high: power-down of the analog top and the sequencer
+GAIN          input      high: gain of -2, low: gain of -1
 CLK           input      converter clock, 12.5 MHz
 RST_N         input      reset, active low, asserted at once, released on CLK
 TEST          input      a rising edge starts a self-test
@@ -112,20 +117,20 @@ switches.
 =============================
 
 The following table gives every row of the specification at every corner
-from the reference run, on the extracted core. The margin is taken at the
-worst corner.
+from the reference run, on the extracted core, in the low range (GAIN
+low). The margin is taken at the worst corner.
 
 =======================================  ============  ========  ========  ========  ========  ==========
 Row                                      Limit         tt        ss_hot    ss_cold   ff_cold   Margin
 =======================================  ============  ========  ========  ========  ========  ==========
-Settling of a 1 V step to 0.1 % (ns)     at most 40    19.6      30.3      25.7      8.2       9.7 ns
-Sampled error after the step (%)         at most 0.1   0.0033    0.0076    0.0030    0.0003    13 x
-DM loop phase margin (deg)               at least 55   86.5      84.3      91.4      88.2      29 deg
-CM loop phase margin (deg)               at least 50   68.7      68.8      70.0      68.2      18.2 deg
-Output CM error (mV)                     at most 20    1.95      1.02      0.62      2.74      17.3 mV
+Settling of a 1 V step to 0.1 % (ns)     at most 40    19.7      30.3      25.6      7.8       9.7 ns
+Sampled error after the step (%)         at most 0.1   0.0034    0.0075    0.0030    0.0001    13 x
+DM loop phase margin (deg)               at least 55   86.0      83.9      91.0      87.7      28.9 deg
+CM loop phase margin (deg)               at least 50   68.6      68.7      69.9      68.2      18.2 deg
+Output CM error (mV)                     at most 20    1.95      1.03      0.63      2.75      17.3 mV
 CM recovery after the clamp (ns)         at most 300   118.9     118.8     158.8     78.9      141 ns
 CM recovery after a 1 us ramp (ns)       at most 300   19.5      19.5      99.5      19.5      200 ns
-THD, 1 Vpp at 0.977 MHz (dBc)            at most -60   -73.5     -65.9     -78.1     -75.8     5.9 dB
+THD, 1 Vpp at 0.977 MHz (dBc)            at most -60   -73.5     -65.9     -78.0     -75.7     5.9 dB
 Bias 300 ns after the ramp (ratio)       0.95 to 1.05  1.00      1.00      1.00      1.00      0.05
 Self-test PASS                           1             1         1         1         1         met
 Power at 1.8 V, 27 C (mW)                at most 8     6.60                                    1.40 mW
@@ -198,9 +203,9 @@ is read at the clock edges after PD falls.
    * - Supply current in power-down (uA)
      - at most 1, at tt
      - 0.033
-     - 0.078
-     - 0.029
-     - 0.037
+     - 0.079
+     - 0.030
+     - 0.038
    * - Wake recovery, CM within 20 mV (ns)
      - at most 300
      - 179.5
@@ -235,8 +240,9 @@ is read at the clock edges after PD falls.
 At ff, 1.62 V, 125 C the wake recovery is 179.5 ns (row crossing_wake)
 and the power-down current 0.62 uA, which is leakage. In the self-test
 case PD rises in the middle of a clamp, and CLAMP is low 30 ns later,
-before the next rising clock edge. The test that follows the wake recovers from its clamp in
-the same time as the first test (118.9 ns at tt, 158.8 ns at ss_cold).
+before the next rising clock edge. The test that follows the wake
+recovers from its clamp in the same time as the first test (118.9 ns at
+tt, 158.8 ns at ss_cold).
 
 The current of each block in power-down is given in the following table
 (``wake`` bench, same run).
@@ -255,10 +261,10 @@ The current of each block in power-down is given in the following table
      - 6.5
      - 7.9
    * - driver_core (nA)
-     - 9.1
-     - 13.8
-     - 9.6
-     - 16.2
+     - 9.8
+     - 14.7
+     - 10.1
+     - 16.6
    * - window_comp (nA)
      - 16.0
      - 42.4
@@ -274,7 +280,160 @@ The wake at tt and ss_cold is shown below.
 
 .. image:: wake.png
 
-7. Mismatch and crossings
+7. High range
+=============
+
+GAIN high switches a second input leg into each side. RIN2 (res_high_po,
+l = 2.35, in the same array as RIN, RF and RSH) runs from the input to an
+NMOS switch (W = 40, L = 0.15) at the summing node, in parallel with RIN,
+so (RIN || (RIN2 + Ron)) + 50 ohm = RF / 2 and the gain is -2. RF and RSH
+are not switched, so the noise gain is 4 and the summing nodes sit at
+0.374 V instead of 0.399 V. The switch sits at the summing node, a
+virtual ground, so its on-resistance barely moves with the signal. It
+adds a gain error, which the leg's length takes up. Two inverters
+buffer GAIN for the switch gates. The range may change at any time, with
+the converter clock running or stopped. In the low range the open switch's
+leg follows the input through RIN2, so no node is left floating.
+
+The high-range figures of the reference run are given in the following
+table. The settle, stab, cm and thd benches run both ranges in one ngspice
+session, and each high-range input is set for a 1 V output step or a
+1 Vpp output tone at a gain of 2 (0.515 V and 0.515 Vpp differential).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (high range)
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain ratio, high over low range, at 1 MHz
+     - 1.94 to 2.06
+     - 1.9977
+     - 1.9945
+     - 2.0063
+     - 1.9923
+   * - Settling of a 1 V output step to 0.1 % (ns)
+     - at most 40
+     - 15.8
+     - 31.5
+     - 33.4
+     - 15.6
+   * - DM loop phase margin (deg)
+     - at least 55
+     - 88.7
+     - 87.0
+     - 92.1
+     - 90.5
+   * - CM loop phase margin (deg)
+     - at least 50
+     - 69.8
+     - 70.0
+     - 72.0
+     - 69.3
+   * - Output CM error (mV)
+     - at most 20
+     - 2.83
+     - 2.07
+     - 2.07
+     - 3.49
+   * - THD, 1 Vpp output at 0.977 MHz (dBc)
+     - at most -60
+     - -70.0
+     - -62.4
+     - -74.1
+     - -72.5
+   * - CM within 20 mV after GAIN rises, tone (ns)
+     - at most 300
+     - 39.5
+     - 39.5
+     - 39.5
+     - 39.5
+   * - CM within 20 mV after GAIN falls, tone (ns)
+     - at most 300
+     - 39.5
+     - 39.5
+     - 39.5
+     - 39.5
+   * - Self-test PASS (COUNT 5 at every corner)
+     - 1, at tt
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Power (mW)
+     - at most 8, at tt
+     - 6.60
+     -
+     -
+     -
+   * - DM loop crossover, lowest case (MHz)
+     - 
+     - 51.1
+     - 35.3
+     - 38.1
+     - 76.8
+
+The settled output step reached 0.999 to 1.023 V in the high range and the tone
+0.990 to 1.015 Vpp. The range-change rows are read at the clock edges during the tone,
+and the CM never left its 20 mV band at the first edge after either
+change. With the clock stopped (``gain`` bench), the CM moved by at most
+15.3 mV after a change, so it never left the band. The model's settling of the high range, with the loop fitted to
+the high range's own Tian probe, is given beside the transistors' in
+section 9.
+
+The input resistance a side (differential drive, ``gain`` bench) and the
+input-referred noise (``.noise``, an estimate, because ngspice has no
+periodic noise analysis) are given in the following table. The source sees
+half the input resistance in the high range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain, low range
+     - 0.982
+     - 0.984
+     - 0.991
+     - 0.975
+   * - Gain, high range
+     - 1.961
+     - 1.962
+     - 1.988
+     - 1.942
+   * - Input resistance a side, low range (ohm)
+     - 957
+     - 1131
+     - 1052
+     - 808
+   * - Input resistance a side, high range (ohm)
+     - 454
+     - 542
+     - 499
+     - 381
+   * - Input noise at 1 MHz, low range (nV/rtHz)
+     - 18.9
+     -
+     -
+     -
+   * - Input noise at 1 MHz, high range (nV/rtHz)
+     - 12.1
+     -
+     -
+     -
+
+The range change at tt is shown below. The dips every 80 ns are the
+sampling capacitors meeting the outputs at each track start.
+
+.. image:: range_change.png
+
+8. Mismatch and crossings
 =========================
 
 Mismatch runs use 30 fixed-seed samples at tt (reference run). Their worst
@@ -283,15 +442,15 @@ figures are given in the following table.
 =================================================  ============  ========
 Row                                                Limit         Worst
 =================================================  ============  ========
-Output CM error (mV)                               at most 20    7.68
+Output CM error (mV)                               at most 20    8.57
 Window threshold error (mV)                        at most 5     3.68
 Upper window threshold (mV)                        at most 920   916.8
 Lower window threshold (mV)                        at least 880  882.0
 =================================================  ============  ========
 
-The devices added for the power-down mode change the order of the mismatch
-draws, so these samples differ from those of earlier runs, whose worst CM
-error was 11.9 mV.
+The devices added for the power-down mode and the high range change the
+order of the mismatch draws, so these samples differ from those of earlier
+runs, whose worst CM error was 11.9 mV.
 
 Five crossings inside the specification's ranges (ff at 1.62 V and 125 C, sf
 and fs at 1.62 V and -40 C, ss with low passives at -40 C, ff with high
@@ -301,9 +460,11 @@ crossing, with the worst settling at 23.7 ns, the lowest DM phase margin at
 79.6 degrees, the lowest CM phase margin at 60.6 degrees and the lowest tail
 Vsd at 0.171 V (doc/crossings.rst). CI holds the crossing at ff, 1.62 V and
 125 C at every landing: CM error 5.14 mV, ramp recovery 19.5 ns, wake
-recovery 179.5 ns and self-test PASS (reference run).
+recovery 179.5 ns and self-test PASS (reference run). The gain and settle
+benches ran at three crossings in both ranges, where the gain ratio read
+1.958 to 2.027 (doc/crossings.rst).
 
-8. Model
+9. Model
 ========
 
 The Python model (model/, numpy and scipy) takes its parameters from block
@@ -333,23 +494,28 @@ of the settle bench, simulated again by the model bench.
 =======================================  ========  ========  ========  ========
 Figure                                   tt        ss_hot    ss_cold   ff_cold
 =======================================  ========  ========  ========  ========
-Transistor settling (ns)                 19.64     30.26     25.72     8.23
-Model settling (ns)                      20.59     33.80     27.96     11.12
-Difference, limit 15 % (%)               4.9       11.7      8.7       35.1
-GBW (MHz)                                212       154       154       307
-Loop crossover (MHz)                     76.8      55.0      56.5      113.8
-Stage-1 slew, differential (V/ns)        0.174     0.156     0.102     0.202
-Stage-2 slew, differential (V/ns)        0.161     0.110     0.151     0.227
+Transistor settling (ns)                 19.71     30.27     25.60     7.77
+Model settling (ns)                      20.70     33.92     27.96     10.89
+Difference, limit 15 % (%)               5.0       12.0      9.2       40.1
+GBW (MHz)                                211       154       154       307
+Loop crossover (MHz)                     76.8      55.1      56.6      113.7
+Stage-1 slew, differential (V/ns)        0.174     0.155     0.102     0.202
+Stage-2 slew, differential (V/ns)        0.161     0.109     0.151     0.227
 Static gain error (%)                    1.49      1.91      1.12      1.34
 White noise, input (nV/rtHz)             16.9      21.4      16.7      13.4
 Flicker corner (kHz)                     208       140       230       275
-Slowest CM closed-loop pole (MHz)        18.6      13.9      2.0       25.0
+Slowest CM closed-loop pole (MHz)        18.5      13.8      1.9       24.9
 Share of a CM step in that pole          0.57      0.56      0.01      0.58
 SNDR, stretch 66 dB (dB)                 64.8      63.3      66.1      65.2
 SNR (dB)                                 65.2      64.5      66.4      65.6
 THD (dB)                                 -75.5     -69.4     -78.5     -75.6
 Driver noise, sampled (uV rms)           189       202       165       180
 kT/C noise, differential (uV rms)        64.6      70.1      53.6      60.7
+High range: transistor settling (ns)     15.76     31.52     33.38     15.60
+High range: model settling (ns)          17.36     35.25     34.46     16.27
+High range: difference (%)               10.1      11.8      3.3       4.3
+High range: feedback factor              0.249     0.248     0.249     0.251
+High range: loop crossover (MHz)         54.9      39.2      40.3      81.6
 =======================================  ========  ========  ========  ========
 
 SNDR comes from a 4096-sample coherent record at 12.5 MS/s (331 cycles,
@@ -369,8 +535,8 @@ them alone. The stage-1 tail current at ss_cold reads 0.37 mA, because the
 sweep holds the first-stage outputs at their rest voltage, where the pair
 nears triode at full steering.
 
-9. Self-test
-============
+10. Self-test
+=============
 
 A rising TEST starts a test. CLAMP is asserted for four clocks, then
 released, and the clocks are counted until ABOVE and BELOW, each through a
@@ -410,11 +576,11 @@ cells on an 80 um by 80 um die. The logic bench found that the clamp check
 once accepted ABOVE samples taken before CLAMP rose, so a dead clamp could
 pass (doc/failure_clamp_check.rst).
 
-10. Layout
+11. Layout
 ==========
 
 The core is drawn by layout/driver_core.tcl in Magic from the kit's
-device generators. It is 246 um by 204 um (50,267 um2), with the input and
+device generators. It is 251 um by 244 um (61,185 um2), with the input and
 error pairs as common-centroid arrays, interdigitated mirrors and loads,
 dummies at every row end and guard rings around every row. The KLayout and
 Magic DRC are clean and LVS matches (``signoff run
@@ -422,7 +588,7 @@ signoff/driver_core.toml``, SIGNOFF PASS in the reference run).
 
 .. image:: driver_core_layout.png
 
-11. Planted faults
+12. Planted faults
 ==================
 
 Each fault is a patch that signoff applies to a copy of the project. The
@@ -433,13 +599,15 @@ Fault                      Slip                                        Caught by
 =========================  ==========================================  =================================================
 slow_path_off              slow halves of the loads on VSS,            recover_clamp, 998.9 ns at tt
                            schematic and layout script
-miller_cap_small           Cc drawn 11.5 um a side instead of 36.2,    pm_dm, 8.4 to 16.5 deg, worst at ff_cold
+miller_cap_small           Cc drawn 11.5 um a side instead of 36.2,    pm_dm, 7.9 to 15.8 deg, worst at ff_cold
                            schematic and layout script
 input_pair_swap            gate of one input pair unit swapped in      LVS of the core
                            the layout script
 pass_ignores_clamp         PASS ignores the clamp check                logic bench, 4 failing cases
 startup_off_after_pd       hold-down of the bias start-up node on      wake_recovery, 659.5 ns (the whole record)
                            PD_B, so it holds START low in operation    at every corner
+gain_switch_inverted       leg switch gates on GAIN_B, schematic       gain_ratio, 0.498 to 0.502
+                           and layout script
 =========================  ==========================================  =================================================
 
 Under miller_cap_small, the model bench at tt reads a GBW of 1438 MHz and a
@@ -454,14 +622,15 @@ rising as PD falls kicked START high, which restarted the core. The wake
 took 139.5 ns at tt under it (``signoff sim`` on a patched copy). The
 hold-down slip is the one kept.
 
-12. Figures not met
+13. Figures not met
 ===================
 
 Three figures are not met. They stand in signoff/pending with their
 attempts.
 
-* Model settling against transistors at ff_cold: 35.1 % against 15 %. The
-  model agrees within 12 % at the other corners. At ff_cold the transistor
+* Model settling against transistors at ff_cold: 40.15 % against 15 %
+  (35.1 % before the leg switches added their capacitance at the summing
+  nodes). The model agrees within 12 % at the other corners. At ff_cold the transistor
   step lands faster than the small-signal loop allows, because the
   sampling capacitors meet the outputs 1.5 ns after the step. The same step
   taken 10 ns into track agrees within 8 %. Five model structures were

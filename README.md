@@ -1,6 +1,6 @@
 # baikal-drive
 
-baikal-drive is a fully differential ADC input driver in SKY130 for the receive path of a wireline modem. It drives a 1 V differential step into the switched 2 pF sampling capacitors of a 12.5 MS/s converter and holds its output common mode at 0.9 V by multi-path common-mode feedback, whose fast path alone sets the CM loop bandwidth while a slow path through an RC low-pass adds the load current that keeps the amplifier out of any latched state. A self-test sequencer clamps the outputs, releases them and counts clocks until a window comparator sees the common mode back between 0.885 and 0.915 V. A power-down pin PD stops every branch of the analog top and clears the sequencer.
+baikal-drive is a fully differential ADC input driver in SKY130 for the receive path of a wireline modem. It drives a 1 V differential step into the switched 2 pF sampling capacitors of a 12.5 MS/s converter and holds its output common mode at 0.9 V by multi-path common-mode feedback, whose fast path alone sets the CM loop bandwidth while a slow path through an RC low-pass adds the load current that keeps the amplifier out of any latched state. A self-test sequencer clamps the outputs, releases them and counts clocks until a window comparator sees the common mode back between 0.885 and 0.915 V. A power-down pin PD stops every branch of the analog top and clears the sequencer, and a pin GAIN selects a second range with a gain of -2.
 
 ```
  INP --RIN--+-- GP --|> stage 1 --A1P--|> stage 2 --+-- OUTP --> sampling switch, 2 pF
@@ -39,32 +39,32 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean clone of commit 41717f3, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn.
+The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean clone of commit b87ae4f, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn. The last column gives the worst corner of the same row in the high range (GAIN high, gain -2), whose own rows are listed further below.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| Sampled error after a 1 V step (%) | at most 0.1 | 0.0033 | 0.0076 | 0.0030 | 0.0003 | met |
-| Settling to 0.1 % into the sampling load (ns) | at most 40 | 19.6 | 30.3 | 25.7 | 8.2 | met |
-| DM loop phase margin (deg) | at least 55 | 86.5 | 84.3 | 91.4 | 88.2 | met |
-| CM loop phase margin (deg) | at least 50 | 68.7 | 68.8 | 70.0 | 68.2 | met |
-| Bias start-up, 300 ns after a 1 us ramp (ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | met |
-| Output CM error (mV) | at most 20 | 1.95 | 1.02 | 0.62 | 2.74 | met |
-| Output CM error, worst of 30 mismatch samples at tt (mV) | at most 20 | 7.68 | | | | met |
-| CM recovery after clamp release (ns) | at most 300 | 119 | 119 | 159 | 79 | met |
-| CM recovery after a 1 us supply ramp (ns) | at most 300 | 20 | 20 | 100 | 20 | met |
-| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -73.5 | -65.9 | -78.1 | -75.8 | met |
-| Power (mW) | at most 8, at tt | 6.60 | | | | met |
-| Self-test PASS, sequencer in d_cosim | 1 | 1 | 1 | 1 | 1 | met |
-| Input-referred noise at 1 MHz, from .noise (nV/rtHz) | at most 8, stretch | 18.9 | | | | missed |
-| Model 0.1 % settling against transistors (%) | at most 15 | 4.9 | 11.7 | 8.7 | 35.1 | missed at ff_cold |
-| Model SNDR, 4096 samples with kT/C (dB) | at least 66, stretch | 64.8 | 63.3 | 66.1 | 65.2 | missed |
-| Logic bench failures, 32 cases | 0 | 0 | | | | met |
-| Unknown output bits after reset, Icarus | 0 | 0 | | | | met |
-| Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 4.39 | | | | met |
-| Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.12 | | | | met |
-| Violations after detailed routing | 0 | 0 | | | | met |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | High range, worst | Status |
+|---|---|---|---|---|---|---|---|
+| Sampled error after a 1 V step (%) | at most 0.1 | 0.0034 | 0.0075 | 0.0030 | 0.0001 | 0.026 (ss_cold) | met |
+| Settling to 0.1 % into the sampling load (ns) | at most 40 | 19.7 | 30.3 | 25.6 | 7.8 | 33.4 (ss_cold) | met |
+| DM loop phase margin (deg) | at least 55 | 86.0 | 83.9 | 91.0 | 87.7 | 87.0 (ss_hot) | met |
+| CM loop phase margin (deg) | at least 50 | 68.6 | 68.7 | 69.9 | 68.2 | 69.3 (ff_cold) | met |
+| Bias start-up, 300 ns after a 1 us ramp (ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | | met |
+| Output CM error (mV) | at most 20 | 1.95 | 1.03 | 0.63 | 2.75 | 3.49 (ff_cold) | met |
+| Output CM error, worst of 30 mismatch samples at tt (mV) | at most 20 | 8.57 | | | | | met |
+| CM recovery after clamp release (ns) | at most 300 | 119 | 119 | 159 | 79 | | met |
+| CM recovery after a 1 us supply ramp (ns) | at most 300 | 20 | 20 | 100 | 20 | | met |
+| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -73.5 | -65.9 | -78.0 | -75.7 | -62.4 (ss_hot) | met |
+| Power (mW) | at most 8, at tt | 6.60 | | | | 6.60 (tt) | met |
+| Self-test PASS, sequencer in d_cosim | 1 | 1 | 1 | 1 | 1 | 1 (every corner) | met |
+| Input-referred noise at 1 MHz, from .noise (nV/rtHz) | at most 8, stretch | 18.9 | | | | 12.1 (tt) | missed |
+| Model 0.1 % settling against transistors (%) | at most 15 | 5.0 | 12.0 | 9.2 | 40.2 | 11.8 (ss_hot), printed | missed at ff_cold |
+| Model SNDR, 4096 samples with kT/C (dB) | at least 66, stretch | 64.8 | 63.3 | 66.1 | 65.2 | | missed |
+| Logic bench failures, 32 cases | 0 | 0 | | | | | met |
+| Unknown output bits after reset, Icarus | 0 | 0 | | | | | met |
+| Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 4.39 | | | | | met |
+| Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.12 | | | | | met |
+| Violations after detailed routing | 0 | 0 | | | | | met |
 
-The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.003 V (ff_cold) to 1.020 V (ss_cold). Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (100 ns) is inside the design's own budget of 220 ns, since the stage-2 bias comes up with stage 1 (doc/failure_ramp_recovery.rst). Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason. The model's settling agrees with the transistors within 12 % at three corners and misses at ff_cold, where the transistor step lands faster than the small-signal loop allows because the sampling capacitors meet the outputs 1.5 ns after the step. Five model structures were tried (doc/failure_model_ff_cold.rst), and the row stands in signoff/pending. The model's SNDR is set by the driver's sampled noise. The logic, reset and flow rows come from command benches with no transistor corner, and signoff lists them at tt.
+The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.003 V (ff_cold) to 1.020 V (ss_cold) in the low range and 0.999 V to 1.023 V in the high range. Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (100 ns) is inside the design's own budget of 220 ns, since the stage-2 bias comes up with stage 1 (doc/failure_ramp_recovery.rst). Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason. The model's settling agrees with the transistors within 12 % at three corners and misses at ff_cold (40.2 %, and 35.1 % before the leg switches added their capacitance at the summing nodes), where the transistor step lands faster than the small-signal loop allows because the sampling capacitors meet the outputs 1.5 ns after the step. Five model structures were tried (doc/failure_model_ff_cold.rst), and the row stands in signoff/pending. The model's SNDR is set by the driver's sampled noise. The logic, reset and flow rows come from command benches with no transistor corner, and signoff lists them at tt.
 
 The project's own rows, from the same run, all met at every corner. They are listed below.
 
@@ -89,22 +89,25 @@ The project's own rows, from the same run, all met at every corner. They are lis
 | Output CM within 20 mV after PD falls, PD raised during a supply ramp (ns) | at most 300 | 239.5 | ss_hot, ss_cold |
 | Self-test PASS, test started 300 ns after PD falls | 1 | 1 | every corner |
 | Wake recovery at ff, 1.62 V, 125 C (ns) | at most 300 | 179.5 | ff_cold crossing |
+| Gain ratio, high over low range, at 1 MHz | 1.94 to 2.06 | 1.9923 to 2.0063 | ff_cold, ss_cold |
+| High range: output CM within 20 mV after GAIN rises, during a tone (ns) | at most 300 | 39.5 | every corner |
+| High range: output CM within 20 mV after GAIN falls, during a tone (ns) | at most 300 | 39.5 | every corner |
 
-The stab bench also prints the low-frequency DM loop gain (32.6 dB at ss_hot to 38.0 dB at ss_cold) and the slow-path pole (3.4 MHz at ss_hot to 5.2 MHz at ff_cold). Its track cases join the sampling capacitors to the outputs directly, because an operating point cannot charge the switches' bootstrap, which had left them off at ss_cold (doc/failure_stab_track_load.rst). The power-down current is 0.029 to 0.078 uA at the four corners and 0.62 uA at ff, 1.62 V, 125 C, all of it leakage, and the wake bench prints it for each block. The wake is slowest at the slow corners, where the CMFB's reference tap takes a kick as the error amplifier's tail starts and returns with a time constant near 40 ns (doc/failure_wake_overshoot.rst). Every planted fault was caught: the slow path off by recover_clamp (998.9 ns), the Miller capacitors a tenth of their size by pm_dm (8.4 deg at ff_cold), the swapped input pair unit by LVS, the PASS that ignores the clamp check by the logic bench (4 failing cases) and the start-up held off after PD falls by wake_recovery (659.5 ns, the whole record). The run took 63.9 CPU-minutes by the sampled table that `make signoff` prints, and 10.6 minutes on 8 cores. The cm bench with its 30 mismatch samples took 15.1 of them, the three power-down benches 12.4 (wake 3.7, wake_ramp 3.2, selftest_wake 5.5) and the faults 8.5. The devices added for power-down change the order of the mismatch draws, so the mismatch samples differ from those of earlier runs (the worst CM error was 11.9 mV before). Each bench was also run at five crossings inside the specification's ranges (`make crossings`, last on commit 731fe03, where every row was met), and the power-down benches at the same crossings on commit bc82bfc, where every row was met too. doc/crossings.rst records the results. What is not met is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
+The stab bench also prints the low-frequency DM loop gain (32.6 dB at ss_hot to 38.0 dB at ss_cold) and the slow-path pole (3.4 MHz at ss_hot to 5.2 MHz at ff_cold). Its track cases join the sampling capacitors to the outputs directly, because an operating point cannot charge the switches' bootstrap, which had left them off at ss_cold (doc/failure_stab_track_load.rst). The input resistance a side is 957 ohm in the low range and 454 ohm in the high range at tt (808 to 1131 and 381 to 542 ohm over the corners), and the high range's input-referred noise at 1 MHz is 12.1 nV/rtHz at tt (an estimate from `.noise`). The range-change rows are read at the clock edges during a tone, and with the converter clock stopped the common mode moved by 15.3 mV at most after a change (gain bench). The power-down current is 0.030 to 0.079 uA at the four corners and 0.62 uA at ff, 1.62 V, 125 C, all of it leakage, and the wake bench prints it for each block. The wake is slowest at the slow corners, where the CMFB's reference tap takes a kick as the error amplifier's tail starts and returns with a time constant near 40 ns (doc/failure_wake_overshoot.rst). Every planted fault was caught: the slow path off by recover_clamp (998.9 ns), the Miller capacitors a tenth of their size by pm_dm (7.9 deg at ff_cold), the swapped input pair unit by LVS, the PASS that ignores the clamp check by the logic bench (4 failing cases) the start-up held off after PD falls by wake_recovery (659.5 ns, the whole record) and the leg switches on the complement of GAIN by gain_ratio (0.498 to 0.502). The run took 84.7 CPU-minutes by the sampled table that `make signoff` prints, and 14.8 minutes on 8 cores. The thd bench took 21.0 of them, the cm bench with its 30 mismatch samples 15.4, the power-down benches 15.9 (wake 4.0, wake_ramp 3.4, selftest_wake 8.4 with its high-range test) and the faults 10.9. The high range's share is about 20 CPU-minutes against the run before it (CI run of commit 41717f3, 63.9 CPU-minutes): thd 11.4 for its second record, the high-range self-test 2.9, the gain bench and its fault 3.3, and the second range of the settle, stab, cm and model benches about 2.4. The devices added for power-down and the high range change the order of the mismatch draws, so the mismatch samples differ from those of earlier runs (the worst CM error was 11.9 mV before). Each bench was also run at five crossings inside the specification's ranges (`make crossings`, last on commit 731fe03, where every row was met), the power-down benches at the same crossings on commit bc82bfc, and the gain and settle benches in both ranges at three of them on commit 5c02537, where every row was met too. doc/crossings.rst records the results. What is not met is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
 
 ## Layout
 
-The core (driver_core) is drawn by `layout/driver_core.tcl` in Magic from the kit's device generators, and `make layout` writes it to `build/layout/`. Every device size stands in one table at the top of the script, and the rows are stacked from their computed sizes, so a resize is a one-line edit. The amplifier's rows stand west of a channel of m3 trunks and the CMFB's rows east of it. Each row has its own guard ring, dummies at its ends, and m2 rails for its gates above and its sources and drains below. The input pair and the error pair are common-centroid arrays (ABBA over BAAB), the VBP and VBP2 sources, the split loads with the VCTL diodes and the stage-2 devices are interdigitated, and the divider units are placed so that the upper and lower parts of each divider share one centroid. The compensation capacitors stand west of the amplifier and the CMFB capacitors east of the CMFB, each joined to its trunks on m4. The picture is `doc/driver_core_layout.png` (`make layout-picture`).
+The core (driver_core) is drawn by `layout/driver_core.tcl` in Magic from the kit's device generators, and `make layout` writes it to `build/layout/`. Every device size stands in one table at the top of the script, and the rows are stacked from their computed sizes, so a resize is a one-line edit. The amplifier's rows stand west of a channel of m3 trunks and the CMFB's rows east of it. Each row has its own guard ring, dummies at its ends, and m2 rails for its gates above and its sources and drains below. The input pair and the error pair are common-centroid arrays (ABBA over BAAB), the VBP and VBP2 sources, the split loads with the VCTL diodes and the stage-2 devices are interdigitated, and the divider units are placed so that the upper and lower parts of each divider share one centroid. The compensation capacitors stand west of the amplifier and the CMFB capacitors east of the CMFB, each joined to its trunks on m4. The high range's RIN2 units stand in the feedback resistor row beside RIN, RF and RSH with their own dummies, and the leg switches and the GAIN buffer have rows of their own below the amplifier's loads, next to that row. The leg switches have no dummies, because a dummy must share the row's guard-ring net and both switch terminals are signal nets. The picture is `doc/driver_core_layout.png` (`make layout-picture`).
 
 `signoff/driver_core.toml` signs off the drawn core alone, and `signoff/baikal_drive.toml` simulates its extracted netlist in every bench. Magic's extraction writes every finger as a device of its own, which made the benches about three times slower than the schematic's, so `make extracted` merges each group of parallel fingers into one device of nf fingers with its junction areas summed (`tools/merge_fingers.py`) and keeps every wire capacitor. The figures below come from the same run as the results above, the core alone from `signoff run signoff/driver_core.toml` in it.
 
 | Figure | Value | Run |
 |---|---|---|
-| Size | 246 um by 204 um, 50,267 um2 | `signoff run signoff/driver_core.toml` |
+| Size | 251 um by 244 um, 61,185 um2 | `signoff run signoff/driver_core.toml` |
 | DRC (KLayout deck and Magic's full rules), LVS | clean, matched | `signoff run signoff/driver_core.toml` |
-| Extracted devices | 334 pfet_01v8, 86 nfet_01v8, 52 res_high_po, 6 MIM and 285 wire capacitors; 26 transistors and 10 resistors are dummies | `signoff extract signoff/driver_core.toml driver_core` |
-| Devices after merging | 420 fingers in 23 transistors | `make extracted` |
-| Output CM error, core alone on bench bias (mV) | 1.67 (tt), 2.13 (ss_cold), 2.55 (ff_cold) | core bench, extracted |
+| Extracted devices | 342 pfet_01v8, 102 nfet_01v8, 56 res_high_po, 6 MIM and 353 wire capacitors; 32 transistors and 12 resistors are dummies | `signoff extract signoff/driver_core.toml driver_core` |
+| Devices after merging | 444 fingers in 31 transistors | `make extracted` |
+| Output CM error, core alone on bench bias (mV) | 1.67 (tt), 2.13 (ss_cold), 2.55 (ff_cold), in the low range | core bench, extracted |
 
 ## Files
 
