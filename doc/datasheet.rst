@@ -28,7 +28,7 @@ Every figure below names its run and its source. "Extracted core" means that
 driver_core is simulated from its layout extraction and the other blocks
 (bias, window comparator, clamps, sampling network) from their schematics.
 signoff labels such runs "on the schematic", because not every block is
-drawn. The reference run is the CI run on a clean clone of commit bc45c3b
+drawn. The reference run is the CI run on a clean clone of commit b87ae4f
 (``.ci/run`` with an empty HOME), which runs every configuration in
 signoff/ at the four sign-off corners. It took 84.7 sampled CPU-minutes
 and 14.8 minutes on 8 cores.

@@ -6,10 +6,10 @@ Leakage of the GAIN buffer
 ==========
 
 With the high range added, the ``wake`` bench at ff, 1.62 V, 125 C read
-1.02 uA of supply current in power-down, 0.41 uA of it in driver_core,
-against 0.014 uA in driver_core before (CI run of commit 561995e, extracted
-core). The power-down row holds 1 uA at tt only, where the core drew
-0.011 uA, so no row failed.
+1.02 uA of supply current in power-down, 0.41 uA of it in driver_core (CI
+run of commit 561995e, extracted core). The CI run of commit 41717f3,
+before the high range, read 0.014 uA in driver_core there. The power-down
+row holds 1 uA at tt only, where the core drew 0.011 uA, so no row failed.
 
 2. Cause
 ========
