@@ -87,6 +87,18 @@ def difference_pct(model, transistor):
     return abs(model - transistor) / transistor * 100
 
 
+def report_range(figures, transistor, residuals, suffix):
+    """Prints one range's settling against the transistors' step, its model
+    figures and its fit residuals."""
+    model = dict((name, value) for name, value, _ in figures)[f"settle{suffix}_model_ns"]
+    print(f"settle{suffix}_transistor_ns = {transistor:.3f}")
+    print(f"settle{suffix}_err_pct = {difference_pct(model, transistor):.2f}")
+    for name, value, form in figures:
+        print(f"{name} = {form.format(value)}")
+    print(f"fit_dm{suffix}_residual = {residuals['dm_loop']:.3f}")
+    print(f"fit_cm{suffix}_residual = {residuals['cm_loop']:.3f}")
+
+
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
@@ -117,28 +129,9 @@ def main():
     transistor = settle_time_ns(os.path.join(folder, "wave.txt"))
     transistor_high = settle_time_ns(os.path.join(folder, "wave_high.txt"))
 
-    # model
-    figures = model_figures(values)
-    model = dict((name, value) for name, value, _ in figures)["settle_model_ns"]
-    error = difference_pct(model, transistor)
-    print(f"settle_transistor_ns = {transistor:.3f}")
-    print(f"settle_err_pct = {error:.2f}")
-    for name, value, form in figures:
-        print(f"{name} = {form.format(value)}")
-    print(f"fit_dm_residual = {residuals['dm_loop']:.3f}")
-    print(f"fit_cm_residual = {residuals['cm_loop']:.3f}")
-
-    # high range, printed only
-    figures = high_figures(dict(values, **high))
-    model = dict((name, value) for name, value, _ in figures)["settle_high_model_ns"]
-    error = difference_pct(model, transistor_high)
-    print(f"settle_high_transistor_ns = {transistor_high:.3f}")
-    print(f"settle_high_err_pct = {error:.2f}")
-    for name, value, form in figures:
-        print(f"{name} = {form.format(value)}")
-    print(f"fit_dm_high_residual = {high_residuals['dm_loop']:.3f}")
-    print(f"fit_cm_high_residual = {high_residuals['cm_loop']:.3f}")
-
+    # model, then the high range, printed only
+    report_range(model_figures(values), transistor, residuals, "")
+    report_range(high_figures(dict(values, **high)), transistor_high, high_residuals, "_high")
 
 if __name__ == "__main__":
     main()

@@ -274,8 +274,9 @@ The plan for the power-down mode and the drawing of the other blocks was
 read against the landed circuit, with short operating-point runs on copies
 of the cells. The cases below were found there (P1 to P5). Figures named
 as ``wake`` come from that bench at the four sign-off corners and at ff,
-1.62 V, 125 C (``signoff sim``, extracted core, the other blocks on the
-schematic). The wake itself was found sound.
+1.62 V, 125 C (``signoff sim`` on the sources of commit 5e2b89e, extracted
+core, the other blocks on the schematic), and the CI run named in the
+README gave the same figures. The wake itself was found sound.
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,8 @@ Output overshoot after the wake
 1. Failure
 ==========
 
-The first ``wake`` run at ss_cold (extracted core, the other blocks on the
+The first ``wake`` run at ss_cold (``signoff sim`` on the sources of commit
+5e2b89e with XMS6 at W = 1, extracted core, the other blocks on the
 schematic) met the wake row with 219.5 ns, but the output common mode ran
 to 1.36 V about 155 ns after PD fell, close to the 1.62 V supply.
 
@@ -45,7 +46,8 @@ charges while the supply rises.
 XMS6 is now W = 4, L = 0.5. LOOP reaches its level about 20 ns after TSTART
 falls instead of 65 ns, and the peak common mode at ss_cold is 0.99 V. In
 operation TSTART sits at VDD, so the larger pull-up carries no current. The
-variants below were run on the same deck at ss_cold.
+variants below were run on the same deck at ss_cold, re-run by hand with
+the run's own start-up file and XMS6 set to each width.
 
 .. list-table::
    :header-rows: 1

@@ -107,6 +107,16 @@ def model_spectrum(folder):
 # CM recovery
 # ---------------------------------------------------------------------------
 
+def finish_cm_plot(figure, axis, folder, name, xlabel, ylabel, title):
+    axis.axhspan(0.88, 0.92, color="green", alpha=0.1, label="0.9 V +- 20 mV")
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, folder, name)
+
+
 def cm_recovery(run, folder, corners=("tt", "ss_cold", "ff_cold")):
     figure, axis = pyplot.subplots(figsize=SIZE)
     for corner in corners:
@@ -117,13 +127,8 @@ def cm_recovery(run, folder, corners=("tt", "ss_cold", "ff_cold")):
         start = data[release[0], 0]
         keep = (data[:, 0] > start - 100e-9) & (data[:, 0] < start + 400e-9)
         axis.plot((data[keep, 0] - start) * 1e9, data[keep, 1], label=corner)
-    axis.axhspan(0.88, 0.92, color="green", alpha=0.1, label="0.9 V +- 20 mV")
-    axis.set_xlabel("time after the clamp release (ns)")
-    axis.set_ylabel("output CM (V)")
-    axis.set_title("self-test bench, extracted core")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    save(figure, folder, "cm_recovery.png")
+    finish_cm_plot(figure, axis, folder, "cm_recovery.png", "time after the clamp release (ns)",
+                   "output CM (V)", "self-test bench, extracted core")
 
 
 # ---------------------------------------------------------------------------
@@ -138,13 +143,8 @@ def wake(run, folder, corners=("tt", "ss_cold")):
         times = (data[keep, 0] - WAKE) * 1e9
         line, = axis.plot(times, data[keep, 1], label=f"{corner}, output CM")
         axis.plot(times, data[keep, 2], "--", color=line.get_color(), linewidth=0.8, label=f"{corner}, VCTL")
-    axis.axhspan(0.88, 0.92, color="green", alpha=0.1, label="0.9 V +- 20 mV")
-    axis.set_xlabel("time after PD falls (ns)")
-    axis.set_ylabel("voltage (V)")
-    axis.set_title("wake bench, 1 us of power-down, extracted core")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    save(figure, folder, "wake.png")
+    finish_cm_plot(figure, axis, folder, "wake.png", "time after PD falls (ns)",
+                   "voltage (V)", "wake bench, 1 us of power-down, extracted core")
 
 
 # ---------------------------------------------------------------------------
