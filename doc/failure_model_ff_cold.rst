@@ -31,55 +31,26 @@ holds only as a charge share at one instant.
 3. Attempts
 ===========
 
-The following table lists the recorded attempts at ff_cold. Attempts 3 to 5
-were run offline on the block results of one model bench run, scored with
-the settle bench's own measure. Attempt 2 gave 32.5 % before the direct
-track load (doc/failure_stab_track_load.rst) and gives 35.1 % with it.
+Five model structures were tried. Each has its own record, with what was
+tried, its figure at each corner and the run that made it. The following
+table gives the best figure of each at ff_cold.
 
-=====  ==========================================================  ===========
-No.    Model                                                       ff_cold
-=====  ==========================================================  ===========
-1      stage-2 current at rest, poles behind the integrator         63.7 %
-2      stage-2 current at the top of the swing, kick at track       32.5 %
-       start, second pole at the summing nodes
-3      zero and poles moved between forward and feedback path,      20 to 77 %
-       kick delayed by 0.5 to 2 ns with and without its DM share
-4      each output apart, with its own Miller integrator, a rise    47 to 95 %
-       limit that falls with the output voltage, the CM loop on
-       both outputs and the kick per side
-5      two nodes a side: first-stage node (C1, g1), Rz and Cc,      46 to 123 %
-       gm5 with cut-off and the source current against the
-       output voltage, the switch closing 1.2 to 2.5 ns after
-       CLK through 190 to 360 ohm, CM current into both
-       first-stage nodes
-=====  ==========================================================  ===========
+=====  ============================================  ===========  =======================================
+No.    Model                                         ff_cold      Record
+=====  ============================================  ===========  =======================================
+1      stage-2 current at rest, no kick              63.7 %       failure_model_ff_cold_attempt_1.rst
+2      crest current, kick at track start            32.5 %       failure_model_ff_cold_attempt_2.rst
+3      zero and poles moved, kick delayed            20 to 77 %   failure_model_ff_cold_attempt_3.rst
+4      each output apart, rise limit per side        47 to 95 %   failure_model_ff_cold_attempt_4.rst
+5      two-node macromodel a side                    46 to 123 %  failure_model_ff_cold_attempt_5.rst
+=====  ============================================  ===========  =======================================
 
-Attempt 5 took five more block figures (gm5, the first-stage node
-admittance, the output node in hold, and the sampling switch's closing time
-and peak current), and gave 26, 1, 36 and 123 % at tt, ss_hot, ss_cold and
-ff_cold, because its falling output then settled on the CM loop, which it
-held only as a transconductance at the CM crossover. With the CMFB's
-measured current against the output CM (fast and slow halves) and the output
-conductance measured at rest, it gave 16, -8, 28 and 106 %, and with Rz
-swept from 1/gm5 to the value of the fitted zero, 46 to 123 % at ff_cold. As
-the first-stage current falls near the end of the step, the voltage across
-Rz falls with it and pulls the output back, so the macromodel's landing
-stays slower than the transistors'.
-
-Every setting of attempt 3 that brings ff_cold nearer moves tt or ss_cold
-past 15 %, because the 0.1 % time of a step that overshoots near the band
-jumps with small changes of the landing. In attempt 4 the last part of the
-step still settles on the small-signal loop, because the input pair leaves
-its limit about 30 % short of the final value. On transistors the rising
-output is held by the first-stage current of its own side (Itail / 2Cc,
-0.10 V/ns) until 1 to 2 % of the step, and then lands as its first-stage
-node returns to its final value within about 1 ns. Attempt 2 is kept, and
-the row stays in signoff/pending with its figure.
+Attempt 2 is kept in model/amplifier.py, because it is the only one that
+holds tt, ss_hot and ss_cold within 15 %.
 
 4. Fix
 ======
 
-None yet. The two-node macromodel of attempt 5 is the nearest to the
-circuit, but no block figure tried so far gives the transistors' landing
-at ff_cold. The row stays in signoff/pending with its figure from the
-reference run of doc/datasheet.rst (35.1 %).
+None. The locked limits mark the row as out of reach with these five
+records, so signoff prints it as unmet with its figure, and it stays in
+signoff/pending.
