@@ -14,7 +14,7 @@ sys.path.insert(0, ROOT)
 import model_fit  # noqa: E402
 from model import parameters  # noqa: E402
 from model.report import figures as model_figures, high_figures  # noqa: E402
-from settle import read_wave, settle_figures  # noqa: E402
+from settle import range_figures  # noqa: E402
 
 DECKS = os.path.join(ROOT, "benches", "model")
 NGSPICE_SECONDS = 1800
@@ -76,8 +76,8 @@ def simulate(deck, folder, outputs):
             raise RuntimeError(f"{deck} wrote no {output}")
 
 
-def settle_time_ns(path):
-    return settle_figures(*read_wave(path))["t_settle_ns"]
+def settle_time_ns(folder, wave, final):
+    return range_figures(folder, wave, final)["t_settle_ns"]
 
 
 def difference_pct(model, transistor):
@@ -125,9 +125,9 @@ def main():
 
     # transistor steps of both ranges
     deck = settle_deck(folder)
-    simulate(deck, folder, ["wave.txt", "wave_high.txt"])
-    transistor = settle_time_ns(os.path.join(folder, "wave.txt"))
-    transistor_high = settle_time_ns(os.path.join(folder, "wave_high.txt"))
+    simulate(deck, folder, ["wave.txt", "final.txt", "wave_high.txt", "final_high.txt"])
+    transistor = settle_time_ns(folder, "wave.txt", "final.txt")
+    transistor_high = settle_time_ns(folder, "wave_high.txt", "final_high.txt")
 
     # model, then the high range, printed only
     report_range(model_figures(values), transistor, residuals, "")

@@ -35,18 +35,28 @@ def last_exit(times, error, start, stop, band):
         return start
     k = outside[-1]
     if k == len(t) - 1:
-        raise ValueError("still outside the band at the end of the window")
+        raise ValueError(f"still outside the band at the end of the window, "
+                         f"{e[k] / band * BAND * 100:.3f} % of the step off")
     share = (e[k] - band) / (e[k] - e[k + 1])
     return t[k] + share * (t[k + 1] - t[k])
 
 
-def settle_figures(times, differential, sampled):
+def settle_figures(times, differential, sampled, final):
+    """Settling time, sampled error and output step of one record, read
+    against final, the differential output of the operating point at the
+    stepped input."""
     times = numpy.asarray(times, dtype=float)
     differential = numpy.asarray(differential, dtype=float)
+    sampled = numpy.asarray(sampled, dtype=float)
+    if not (numpy.all(numpy.isfinite(differential)) and numpy.all(numpy.isfinite(sampled))
+            and numpy.isfinite(final)):
+        raise ValueError("record or final value is not a number")
     before = value_at(times, differential, STEP - 0.5e-9 - PERIOD / 2)
-    final = value_at(times, differential, TRACK_END + 2 * PERIOD - 0.5e-9)
+    late = value_at(times, differential, TRACK_END + 2 * PERIOD - 0.5e-9)
     error = numpy.abs(differential - final)
     band = BAND * abs(final - before)
+    if not band > 0:
+        raise ValueError("no output step")
 
     # after the top plates open the output counts only if it was not settled
     if value_at(times, error, TRACK_END - 0.5e-9) < band:
@@ -54,16 +64,22 @@ def settle_figures(times, differential, sampled):
     else:
         exit_time = last_exit(times, error, STEP, NEXT_TRACK - 1e-9, band)
 
+    # The top plates hold a scaled, offset copy of the outputs. The scale is
+    # read from the samples before the step and two periods after it, and a
+    # fully settled output would give the late sample moved by the scaled
+    # gap between the final and the late output.
     sample_before = value_at(times, sampled, STEP - PERIOD / 2 + READ_DELAY)
     sample_step = value_at(times, sampled, TRACK_END + READ_DELAY)
-    sample_final = value_at(times, sampled, TRACK_END + 2 * PERIOD + READ_DELAY)
-    step = sample_final - sample_before
-    if abs(step) < 0.1:
+    sample_late = value_at(times, sampled, TRACK_END + 2 * PERIOD + READ_DELAY)
+    if abs(sample_late - sample_before) < 0.1 or abs(late - before) < 0.1:
         raise ValueError("no step in the samples")
+    scale = (sample_late - sample_before) / (late - before)
+    sample_final = sample_late + scale * (final - late)
     return {
         "t_settle_ns": (exit_time - STEP) * 1e9,
-        "sample_err_pct": abs(sample_step - sample_final) / abs(step) * 100,
+        "sample_err_pct": abs(sample_step - sample_final) / abs(sample_final - sample_before) * 100,
         "vstep_out_v": final - before,
+        "late_gap_pct": abs(late - final) / abs(final - before) * 100,
     }
 
 
@@ -72,18 +88,34 @@ def read_wave(path):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
-# record of each range and the suffix of its figures
-RANGES = (("wave.txt", ""), ("wave_high.txt", "_high"))
+def read_final(path):
+    """Differential output of the operating point, the second number of the
+    one row that wrdata writes. More rows mean that the operating point
+    failed and the transient's vector was written instead."""
+    rows = read_table(path, 2, [1], 1)
+    if len(rows) != 1:
+        raise ValueError(f"{path}: {len(rows)} rows, one operating point expected")
+    return rows[0][0]
+
+
+def range_figures(folder, wave, final):
+    return settle_figures(*read_wave(os.path.join(folder, wave)),
+                          read_final(os.path.join(folder, final)))
+
+
+# records of each range and the suffix of its figures
+RANGES = (("wave.txt", "final.txt", ""), ("wave_high.txt", "final_high.txt", "_high"))
 
 
 def figures(folder):
     results = []
-    for name, suffix in RANGES:
-        values = settle_figures(*read_wave(os.path.join(folder, name)))
+    for wave, final, suffix in RANGES:
+        values = range_figures(folder, wave, final)
         results += [
             ("t_settle" + suffix + "_ns", f"{values['t_settle_ns']:.3f}"),
             ("sample_err" + suffix + "_pct", f"{values['sample_err_pct']:.6f}"),
             ("vstep_out" + suffix + "_v", f"{values['vstep_out_v']:.5f}"),
+            ("late_gap" + suffix + "_pct", f"{values['late_gap_pct']:.6f}"),
         ]
     return results
 

@@ -53,6 +53,20 @@ let vd   = v(outp) - v(outn)
 let samp = v(topn) - v(topp)
 wrdata wave.txt vd samp
 
+* The final value is the operating point at the stepped input, so a slow
+* tail of any time constant counts against the band. The operating point
+* sees CLK low (hold), with the top plates at VDD, the bottom plates at VSS
+* and the bottom switches off, so the load draws no DC current, as in a
+* settled track. It lacks the recharge of the bottom plates from VSS at each
+* track start, so whatever that kick leaves at the end of track counts as
+* settling error. settle.py prints the late gap of the transient to the
+* operating point as late_gap_pct.
+alter @vsp[pwl] = [ 0 0.0425 260n 0.0425 260.1n 0.0425 ]
+alter @vsn[pwl] = [ 0 0.5575 260n 0.5575 260.1n 0.5575 ]
+op
+let vd = v(outp) - v(outn)
+wrdata final.txt vd
+
 * high range
 let supply = @vdd[dc]
 alter vgains dc = $&supply
@@ -62,6 +76,13 @@ tran 1n 500n
 let vd   = v(outp) - v(outn)
 let samp = v(topn) - v(topp)
 wrdata wave_high.txt vd samp
+
+* final value, high range
+alter @vsp[pwl] = [ 0 0.17125 260n 0.17125 260.1n 0.17125 ]
+alter @vsn[pwl] = [ 0 0.42875 260n 0.42875 260.1n 0.42875 ]
+op
+let vd = v(outp) - v(outn)
+wrdata final_high.txt vd
 .endc
 
 .end

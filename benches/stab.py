@@ -13,6 +13,7 @@ import numpy
 from records import read_table, report
 
 CASES = 4
+TONE = 5.859375e6      # 15 cycles in 32 samples at 12.5 MS/s
 
 
 def tian(a, b, c, d):
@@ -47,6 +48,20 @@ def low_frequency_gain_db(loop):
     if not numpy.isfinite(magnitude) or magnitude == 0.0:
         raise ValueError("no loop gain at the lowest frequency")
     return 20.0 * math.log10(magnitude)
+
+
+def gain_at_db(frequency, loop, at):
+    """|loop| at one frequency in dB, interpolated on log axes."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    magnitude = numpy.abs(loop)
+    if not (numpy.all(numpy.isfinite(magnitude)) and numpy.all(magnitude > 0)):
+        raise ValueError("loop gain is not a finite, non-zero number")
+    if not numpy.all(numpy.diff(frequency) > 0):
+        raise ValueError("frequencies do not rise")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"{at:.4g} Hz lies outside the sweep")
+    log_magnitude = numpy.interp(math.log(at), numpy.log(frequency), numpy.log10(magnitude))
+    return 20.0 * float(log_magnitude)
 
 
 def pole_frequency(frequency, ratio):
@@ -97,6 +112,12 @@ def worst_case(folder, kind, prefix=""):
     return margin, crossover, gain
 
 
+def lowest_gain_db(folder, kind, at, prefix=""):
+    """Lowest loop gain (dB) at one frequency over the cases of one loop."""
+    paths = case_paths(folder, f"{prefix}loop_{kind}_*.txt", f"{prefix}{kind} probe")
+    return min(gain_at_db(*read_probe(path), at) for path in paths)
+
+
 def slowest_pole(folder, prefix=""):
     paths = case_paths(folder, f"{prefix}slow_*.txt", f"{prefix}slow-path")
     return min(pole_frequency(*read_ratio(path)) for path in paths)
@@ -111,6 +132,7 @@ def figures(folder):
     for prefix, suffix in RANGES:
         pm_dm, fc_dm, gain_dm = worst_case(folder, "dm", prefix)
         pm_cm, fc_cm, gain_cm = worst_case(folder, "cm", prefix)
+        gain_tone = lowest_gain_db(folder, "dm", TONE, prefix)
         slow = slowest_pole(folder, prefix)
         results += [
             (f"pm_dm{suffix}_deg", f"{pm_dm:.2f}"),
@@ -119,6 +141,7 @@ def figures(folder):
             (f"fc_cm_min{suffix}_mhz", f"{fc_cm / 1e6:.2f}"),
             (f"dm_lf_gain{suffix}_db", f"{gain_dm:.2f}"),
             (f"cm_lf_gain{suffix}_db", f"{gain_cm:.2f}"),
+            (f"dm_gain_5m86{suffix}_db", f"{gain_tone:.2f}"),
             (f"slow_pole{suffix}_mhz", f"{slow / 1e6:.3f}"),
         ]
     return results

@@ -115,6 +115,48 @@ def test_low_frequency_gain_below_one_is_negative():
     assert stab.low_frequency_gain_db(two_pole(0.1, 1e6, 3e8)) == pytest.approx(-20.0, abs=0.01)
 
 
+def single_pole(gain, pole, frequency=FREQUENCY):
+    return gain / (1 + 1j * frequency / pole)
+
+
+def test_gain_at_the_tone_of_a_single_pole():
+    # 60 dB with its pole at 100 kHz falls by 10 log10(1 + 58.59375^2) at the tone
+    loop = single_pole(1000.0, 1e5)
+    assert stab.gain_at_db(FREQUENCY, loop, stab.TONE) == pytest.approx(24.642, abs=0.02)
+
+
+def test_gain_at_the_tone_follows_the_pole():
+    low = stab.gain_at_db(FREQUENCY, single_pole(1000.0, 5e4), stab.TONE)
+    high = stab.gain_at_db(FREQUENCY, single_pole(1000.0, 1e5), stab.TONE)
+    assert high - low == pytest.approx(20 * math.log10(2.0), abs=0.02)
+
+
+def test_gain_at_the_tone_ignores_the_sign():
+    loop = single_pole(1000.0, 1e5)
+    assert stab.gain_at_db(FREQUENCY, -loop, stab.TONE) == pytest.approx(
+        stab.gain_at_db(FREQUENCY, loop, stab.TONE), abs=1e-9)
+
+
+def test_gain_of_a_garbled_loop_fails():
+    loop = single_pole(1000.0, 1e5)
+    loop[200] = numpy.nan
+    with pytest.raises(ValueError):
+        stab.gain_at_db(FREQUENCY, loop, stab.TONE)
+
+
+def test_gain_outside_the_sweep_fails():
+    short = FREQUENCY[FREQUENCY < 5e6]
+    with pytest.raises(ValueError):
+        stab.gain_at_db(short, single_pole(1000.0, 1e5, short), stab.TONE)
+
+
+def test_gain_of_a_shuffled_sweep_fails():
+    frequency = FREQUENCY.copy()
+    frequency[[100, 300]] = frequency[[300, 100]]
+    with pytest.raises(ValueError):
+        stab.gain_at_db(frequency, single_pole(1000.0, 1e5, frequency), stab.TONE)
+
+
 def test_pole_of_low_pass():
     assert stab.pole_frequency(FREQUENCY, low_pass(2.7e6, 0.98)) == pytest.approx(2.7e6, rel=0.01)
 
@@ -152,6 +194,15 @@ def test_lowest_loop_gain_in_both_orders(tmp_path, order):
     assert lowest == pytest.approx(20 * math.log10(20.0), abs=0.01)
 
 
+@pytest.mark.parametrize("order", [(1e5, 5e4), (5e4, 1e5)])
+def test_lowest_gain_at_the_tone_in_both_orders(tmp_path, order):
+    poles = [order[0], order[1], 1e5, 1e5]
+    for k, pole in enumerate(poles):
+        write_probe(tmp_path / f"loop_dm_{k // 2}{k % 2}.txt", single_pole(1000.0, pole))
+    lowest = stab.lowest_gain_db(str(tmp_path), "dm", stab.TONE)
+    assert lowest == pytest.approx(24.642 - 20 * math.log10(2.0), abs=0.02)
+
+
 @pytest.mark.parametrize("order", [(2.7e6, 1.2e6), (1.2e6, 2.7e6)])
 def test_slowest_pole_in_both_orders(tmp_path, order):
     poles = [order[0], order[1], 2.7e6, 2.7e6]
@@ -171,6 +222,10 @@ def test_script_prints_every_figure(tmp_path):
     assert float(printed["dm_lf_gain_high_db"]) == pytest.approx(20 * math.log10(45.0), abs=0.02)
     assert float(printed["cm_lf_gain_high_db"]) == pytest.approx(20 * math.log10(200.0), abs=0.02)
     assert float(printed["slow_pole_high_mhz"]) == pytest.approx(1.5, rel=0.01)
+    tone = {gain: 20 * math.log10(abs(two_pole(gain, 1e6, 3e8, numpy.array([stab.TONE]))[0]))
+            for gain in (60.0, 45.0)}
+    assert float(printed["dm_gain_5m86_db"]) == pytest.approx(tone[60.0], abs=0.02)
+    assert float(printed["dm_gain_5m86_high_db"]) == pytest.approx(tone[45.0], abs=0.02)
     assert float(printed["pm_dm_high_deg"]) > float(printed["pm_dm_deg"])
 
 
