@@ -66,10 +66,17 @@ XMS6  LOOP  TSTART VDD  VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd
 * VBP2 output
 * The output diode sits outside the loop, so the large gate load of the
 * stage-2 sources on VBP2 does not add a pole to it. The branch carries
-* 100 uA so that VBP2 falls to its level within about 15 ns of LOOP. At
-* 20 uA it slewed the 1.3 pF of the stage-2 gates for 90 ns after the ramp,
-* while stage 1 and the CMFB already ran, and the outputs overshot to 1.5 V.
-XMN4A VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ ten units of XMT3, 100 uA
+* about 100 uA so that VBP2 falls to its level within about 15 ns of LOOP.
+* At 20 uA it slewed the 1.3 pF of the stage-2 gates for 90 ns after the
+* ramp, while stage 1 and the CMFB already ran, and the outputs overshot
+* to 1.5 V.
+*
+* The branch mixes the threshold-referenced current, which falls by a fifth
+* from tt to ss_hot, with a constant-gm share, which holds there and falls
+* at ss_cold, where the threshold current holds. With the threshold current
+* alone the stage-2 NMOS kept 0.27 mA at the +0.25 V crest at ss_hot, and
+* its third harmonic gave -57 dBc at 5.86 MHz.
+XMN4A VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ eight units of XMT3, 73 uA at tt
 XMN4B VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4C VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4D VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -77,9 +84,9 @@ XMN4E VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4
 XMN4F VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4G VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4H VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN4I VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN4J VBP2  LOOP VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP4A VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ five 8 um fingers, 20 uA each as in the sources
+XMN6A VBP2  VBN  VSS    VSS sky130_fd_pr__nfet_01v8 W=3.5 L=1 ad=1.015 as=1.015 pd=7.58 ps=7.58   $ 0.875 of XMN1 each, 34 uA in all at tt
+XMN6B VBP2  VBN  VSS    VSS sky130_fd_pr__nfet_01v8 W=3.5 L=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMP4A VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ five 8 um fingers, 1:13 to the sources
 XMP4B VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP4C VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP4D VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
