@@ -11,11 +11,14 @@ import numpy
 from records import read_table, report
 from recovery import recovery_time
 
+# samples and tone cycles of each record
 RECORD_LENGTH = 64
 TONE_CYCLES = 5
+NYQUIST_LENGTH = 32
+NYQUIST_CYCLES = 15
 
-# Harmonics 2 to 9 fold onto bins that are clear of DC and the tone in a
-# 64-sample record with 5 cycles; 11 and above fold back near the tone.
+# Harmonics 2 to 9 fold onto bins clear of DC and the tone in both records
+# (5 cycles in 64 samples, 15 in 32). Above 11 some land beside them.
 HARMONICS = range(2, 10)
 
 
@@ -24,26 +27,44 @@ def folded_bin(harmonic, cycles, length):
     return min(index, length - index)
 
 
-def thd_dbc(samples, cycles=TONE_CYCLES):
+def power_spectrum(samples, cycles):
     record = numpy.asarray(samples, dtype=float)
     length = len(record)
-    if length < 4 * cycles or not numpy.all(numpy.isfinite(record)):
-        raise ValueError("record too short or not finite")
+    if not 0 < cycles < length / 2 or not numpy.all(numpy.isfinite(record)):
+        raise ValueError("record too short for its tone or not finite")
     spectrum = numpy.abs(numpy.fft.rfft(record - record.mean())) ** 2
-    tone = spectrum[cycles]
-    if tone <= 0.0:
+    if spectrum[cycles] <= 0.0:
         raise ValueError("no tone in the record")
+    return spectrum
+
+
+def harmonic_bins(cycles, length):
     bins = {folded_bin(h, cycles, length) for h in HARMONICS}
     if cycles in bins or 0 in bins:
         raise ValueError("a harmonic folds onto the tone or DC")
+    return bins
+
+
+def thd_dbc(samples, cycles=TONE_CYCLES):
+    spectrum = power_spectrum(samples, cycles)
+    bins = harmonic_bins(cycles, len(samples))
     distortion = sum(spectrum[b] for b in bins)
-    return 10.0 * numpy.log10(distortion / tone)
+    return 10.0 * numpy.log10(distortion / spectrum[cycles])
 
 
-def read_record(path):
+def harmonic_dbc(samples, harmonic, cycles=TONE_CYCLES):
+    """One harmonic over the tone, read in the bin it folds onto."""
+    spectrum = power_spectrum(samples, cycles)
+    index = folded_bin(harmonic, cycles, len(samples))
+    if index in (0, cycles):
+        raise ValueError(f"harmonic {harmonic} folds onto the tone or DC")
+    return 10.0 * numpy.log10(spectrum[index] / spectrum[cycles])
+
+
+def read_record(path, length=RECORD_LENGTH):
     values = [row[0] for row in read_table(path, 2, [1])]
-    if len(values) != RECORD_LENGTH:
-        raise ValueError(f"{path}: {len(values)} samples, {RECORD_LENGTH} expected")
+    if len(values) != length:
+        raise ValueError(f"{path}: {len(values)} samples, {length} expected")
     return values
 
 
@@ -67,8 +88,11 @@ def range_changes(folder):
     return up, down
 
 
-# record of each range and the suffix of its figures
+# record of each range at 0.977 MHz and the suffix of its figures
 RANGES = (("samples.txt", ""), ("samples_high.txt", "_high"))
+
+# record of each range at 5.86 MHz and the suffix of its figures
+NYQUIST_RANGES = (("samples_nyq.txt", "_nyq"), ("samples_nyq_high.txt", "_nyq_high"))
 
 
 def figures(folder):
@@ -78,6 +102,13 @@ def figures(folder):
         results += [
             (f"thd{suffix}_dbc", f"{thd_dbc(record):.2f}"),
             (f"tone{suffix}_vpp", f"{tone_vpp(record):.4f}"),
+        ]
+    for name, suffix in NYQUIST_RANGES:
+        record = read_record(os.path.join(folder, name), NYQUIST_LENGTH)
+        results += [
+            (f"thd{suffix}_dbc", f"{thd_dbc(record, NYQUIST_CYCLES):.2f}"),
+            (f"hd3{suffix}_dbc", f"{harmonic_dbc(record, 3, NYQUIST_CYCLES):.2f}"),
+            (f"tone{suffix}_vpp", f"{tone_vpp(record, NYQUIST_CYCLES):.4f}"),
         ]
     up, down = range_changes(folder)
     results += [

@@ -108,6 +108,8 @@ def write_range_change(folder, rise=140e-9, fall=5.82e-6, up=100e-9, down=220e-9
 def write_folder(folder):
     write_record(folder / "samples.txt", tone(-70, -80))
     write_record(folder / "samples_high.txt", 2 * tone(-60, -400))
+    write_record(folder / "samples_nyq.txt", tone(-75, -63, length=32, cycles=15))
+    write_record(folder / "samples_nyq_high.txt", 2 * tone(-63, -75, length=32, cycles=15))
     write_range_change(folder)
 
 
@@ -117,11 +119,84 @@ def test_script_prints_figure(tmp_path):
     assert result.returncode == 0
     printed = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
     assert list(printed) == ["thd_dbc", "tone_vpp", "thd_high_dbc", "tone_high_vpp",
+                             "thd_nyq_dbc", "hd3_nyq_dbc", "tone_nyq_vpp",
+                             "thd_nyq_high_dbc", "hd3_nyq_high_dbc", "tone_nyq_high_vpp",
                              "t_range_up_ns", "t_range_down_ns"]
     assert float(printed["thd_dbc"]) == pytest.approx(-69.59, abs=0.01)
     assert float(printed["thd_high_dbc"]) == pytest.approx(-60.0, abs=0.01)
     assert float(printed["tone_vpp"]) == pytest.approx(1.0, abs=1e-3)
     assert float(printed["tone_high_vpp"]) == pytest.approx(2.0, abs=2e-3)
+    assert float(printed["thd_nyq_dbc"]) == pytest.approx(-62.73, abs=0.01)
+    assert float(printed["hd3_nyq_dbc"]) == pytest.approx(-63.0, abs=0.01)
+    assert float(printed["thd_nyq_high_dbc"]) == pytest.approx(-62.73, abs=0.01)
+    assert float(printed["hd3_nyq_high_dbc"]) == pytest.approx(-75.0, abs=0.01)
+    assert float(printed["tone_nyq_vpp"]) == pytest.approx(1.0, abs=1e-3)
+    assert float(printed["tone_nyq_high_vpp"]) == pytest.approx(2.0, abs=2e-3)
+
+
+# Record near Nyquist
+
+def nyquist_tone(hd2_dbc, hd3_dbc, phase=0.3):
+    return tone(hd2_dbc, hd3_dbc, phase=phase, length=32, cycles=15)
+
+
+def test_nyquist_harmonics_fold_onto_clear_bins():
+    bins = [thd.folded_bin(h, 15, 32) for h in thd.HARMONICS]
+    assert bins == [2, 13, 4, 11, 6, 9, 8, 7]
+
+
+def test_nyquist_third_harmonic_alone():
+    record = nyquist_tone(-72, -63)
+    assert thd.harmonic_dbc(record, 3, 15) == pytest.approx(-63.0, abs=0.1)
+    assert thd.harmonic_dbc(record, 2, 15) == pytest.approx(-72.0, abs=0.1)
+    expected = 10 * numpy.log10(10 ** -7.2 + 10 ** -6.3)
+    assert thd.thd_dbc(record, 15) == pytest.approx(expected, abs=0.1)
+
+
+def test_nyquist_harmonics_are_not_swapped():
+    record = nyquist_tone(-63, -72)
+    assert thd.harmonic_dbc(record, 3, 15) == pytest.approx(-72.0, abs=0.1)
+
+
+def test_nyquist_harmonic_nine_is_counted():
+    # harmonic 9 folds from bin 135 to bin 7
+    n = numpy.arange(32)
+    angle = 2 * numpy.pi * 15 * n / 32
+    record = numpy.sin(angle) + 1e-3 * numpy.sin(9 * angle)
+    assert thd.thd_dbc(record, 15) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_harmonic_on_the_tone_is_refused():
+    # 8 cycles in 32 samples: harmonic 4 folds onto DC
+    n = numpy.arange(32)
+    record = numpy.sin(2 * numpy.pi * 8 * n / 32)
+    with pytest.raises(ValueError):
+        thd.thd_dbc(record, 8)
+    with pytest.raises(ValueError):
+        thd.harmonic_dbc(record, 4, 8)
+
+
+def test_nyquist_record_of_wrong_length_fails(tmp_path):
+    write_folder(tmp_path)
+    write_record(tmp_path / "samples_nyq.txt", tone(-75, -63))
+    result = run_on_case(tmp_path)
+    assert result.returncode != 0
+    assert "thd_nyq_dbc" not in result.stdout
+
+
+def test_nyquist_garbled_file_fails(tmp_path):
+    write_folder(tmp_path)
+    shutil.copy(CASES / "thd_garbled.txt", tmp_path / "samples_nyq_high.txt")
+    result = run_on_case(tmp_path)
+    assert result.returncode != 0
+    assert "thd_nyq_high_dbc" not in result.stdout
+
+
+def test_missing_nyquist_record_fails(tmp_path):
+    write_folder(tmp_path)
+    (tmp_path / "samples_nyq.txt").unlink()
+    result = run_on_case(tmp_path)
+    assert result.returncode != 0
 
 
 # Range change
