@@ -91,7 +91,7 @@ def range_changes(folder):
 # record of each range at 0.977 MHz and the suffix of its figures
 RANGES = (("samples.txt", ""), ("samples_high.txt", "_high"))
 
-# record of each range at 5.86 MHz and the suffix of its figures
+# record of each range at 5.86 MHz (thd_nyq bench) and the suffix of its figures
 NYQUIST_RANGES = (("samples_nyq.txt", "_nyq"), ("samples_nyq_high.txt", "_nyq_high"))
 
 
@@ -103,6 +103,16 @@ def figures(folder):
             (f"thd{suffix}_dbc", f"{thd_dbc(record):.2f}"),
             (f"tone{suffix}_vpp", f"{tone_vpp(record):.4f}"),
         ]
+    up, down = range_changes(folder)
+    results += [
+        ("t_range_up_ns", f"{up * 1e9:.1f}"),
+        ("t_range_down_ns", f"{down * 1e9:.1f}"),
+    ]
+    return results
+
+
+def nyquist_figures(folder):
+    results = []
     for name, suffix in NYQUIST_RANGES:
         record = read_record(os.path.join(folder, name), NYQUIST_LENGTH)
         results += [
@@ -110,11 +120,6 @@ def figures(folder):
             (f"hd3{suffix}_dbc", f"{harmonic_dbc(record, 3, NYQUIST_CYCLES):.2f}"),
             (f"tone{suffix}_vpp", f"{tone_vpp(record, NYQUIST_CYCLES):.4f}"),
         ]
-    up, down = range_changes(folder)
-    results += [
-        ("t_range_up_ns", f"{up * 1e9:.1f}"),
-        ("t_range_down_ns", f"{down * 1e9:.1f}"),
-    ]
     return results
 
 

@@ -1,4 +1,4 @@
-thd: coherent samples of a 1 Vpp differential tone at 0.977 and 5.86 MHz
+thd: 64 coherent samples of a 1 Vpp differential tone
 * ---------------------------------------------------------------------------
 * thd.sp  --  sampled distortion and supply power
 * ---------------------------------------------------------------------------
@@ -111,46 +111,6 @@ let change_time[1] = 5.82e-6
 wrdata range_changes.txt change_time
 setplot $tran_plot
 wrdata range_wave.txt vocm v(outp) v(outn) v(gain)
-
-* ---------------------------------------------------------------------------
-* Near Nyquist
-* ---------------------------------------------------------------------------
-
-* 15 cycles in 32 samples at 12.5 MS/s: 5.859375 MHz, one run a range with
-* GAIN held from the start, each ending at its last sample. The sampled tone
-* at 5.86 MHz is 0.2 to 1 % below the one at 1 MHz for the same input, so
-* the amplitudes are set apart to keep 1 Vpp differential at the outputs.
-foreach range 0 1
-  if $range = 1
-    alter @vsp[sin] = [ 0.3  0.1298 5859375 ]
-    alter @vsn[sin] = [ 0.3 -0.1298 5859375 ]
-    alter @vgains[pwl] = [ 0 $supply 1u $supply ]
-    set suffix = "_high"
-  else
-    alter @vsp[sin] = [ 0.3  0.258  5859375 ]
-    alter @vsn[sin] = [ 0.3 -0.258  5859375 ]
-    alter @vgains[pwl] = [ 0 0 1u 0 ]
-    set suffix = ""
-  end
-  tran 100p 3.19u
-
-  * eight samples of lead-in, then 32, read 5 ns after each CLK fall
-  set tran_plot = $curplot
-  let samp = v(topn) - v(topp)
-  let record = vector(32)
-  let k = 0
-  repeat 32
-    let t_read = (65 + 80 * (k + 8)) * 1e-9
-    meas tran s_k find samp at=$&t_read
-    let record[k] = s_k
-    let k = k + 1
-  end
-  setplot new
-  let samples = {$tran_plot}.record
-  set samples_file = "samples_nyq{$suffix}.txt"
-  wrdata $samples_file samples
-  setplot $tran_plot
-end
 .endc
 
 .end

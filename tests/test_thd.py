@@ -17,6 +17,7 @@ import thd  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "thd.py"
+NYQUIST_SCRIPT = SCRIPT.parent / "thd_nyq.py"
 
 
 def tone(hd2_dbc, hd3_dbc, phase=0.3, length=64, cycles=5):
@@ -108,9 +109,16 @@ def write_range_change(folder, rise=140e-9, fall=5.82e-6, up=100e-9, down=220e-9
 def write_folder(folder):
     write_record(folder / "samples.txt", tone(-70, -80))
     write_record(folder / "samples_high.txt", 2 * tone(-60, -400))
+    write_range_change(folder)
+
+
+def write_nyquist_folder(folder):
     write_record(folder / "samples_nyq.txt", tone(-75, -63, length=32, cycles=15))
     write_record(folder / "samples_nyq_high.txt", 2 * tone(-63, -75, length=32, cycles=15))
-    write_range_change(folder)
+
+
+def run_nyquist(folder):
+    return subprocess.run([sys.executable, str(NYQUIST_SCRIPT), str(folder)], capture_output=True, text=True)
 
 
 def test_script_prints_figure(tmp_path):
@@ -119,13 +127,20 @@ def test_script_prints_figure(tmp_path):
     assert result.returncode == 0
     printed = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
     assert list(printed) == ["thd_dbc", "tone_vpp", "thd_high_dbc", "tone_high_vpp",
-                             "thd_nyq_dbc", "hd3_nyq_dbc", "tone_nyq_vpp",
-                             "thd_nyq_high_dbc", "hd3_nyq_high_dbc", "tone_nyq_high_vpp",
                              "t_range_up_ns", "t_range_down_ns"]
     assert float(printed["thd_dbc"]) == pytest.approx(-69.59, abs=0.01)
     assert float(printed["thd_high_dbc"]) == pytest.approx(-60.0, abs=0.01)
     assert float(printed["tone_vpp"]) == pytest.approx(1.0, abs=1e-3)
     assert float(printed["tone_high_vpp"]) == pytest.approx(2.0, abs=2e-3)
+
+
+def test_nyquist_script_prints_figures(tmp_path):
+    write_nyquist_folder(tmp_path)
+    result = run_nyquist(tmp_path)
+    assert result.returncode == 0
+    printed = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert list(printed) == ["thd_nyq_dbc", "hd3_nyq_dbc", "tone_nyq_vpp",
+                             "thd_nyq_high_dbc", "hd3_nyq_high_dbc", "tone_nyq_high_vpp"]
     assert float(printed["thd_nyq_dbc"]) == pytest.approx(-62.73, abs=0.01)
     assert float(printed["hd3_nyq_dbc"]) == pytest.approx(-63.0, abs=0.01)
     assert float(printed["thd_nyq_high_dbc"]) == pytest.approx(-62.73, abs=0.01)
@@ -177,25 +192,25 @@ def test_harmonic_on_the_tone_is_refused():
 
 
 def test_nyquist_record_of_wrong_length_fails(tmp_path):
-    write_folder(tmp_path)
+    write_nyquist_folder(tmp_path)
     write_record(tmp_path / "samples_nyq.txt", tone(-75, -63))
-    result = run_on_case(tmp_path)
+    result = run_nyquist(tmp_path)
     assert result.returncode != 0
     assert "thd_nyq_dbc" not in result.stdout
 
 
 def test_nyquist_garbled_file_fails(tmp_path):
-    write_folder(tmp_path)
+    write_nyquist_folder(tmp_path)
     shutil.copy(CASES / "thd_garbled.txt", tmp_path / "samples_nyq_high.txt")
-    result = run_on_case(tmp_path)
+    result = run_nyquist(tmp_path)
     assert result.returncode != 0
     assert "thd_nyq_high_dbc" not in result.stdout
 
 
 def test_missing_nyquist_record_fails(tmp_path):
-    write_folder(tmp_path)
+    write_nyquist_folder(tmp_path)
     (tmp_path / "samples_nyq.txt").unlink()
-    result = run_on_case(tmp_path)
+    result = run_nyquist(tmp_path)
     assert result.returncode != 0
 
 
