@@ -45,7 +45,7 @@ Xabove  above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
 Xbelow  below 0 0 vdd vdd below_buf sky130_fd_sc_hd__buf_1
 
 .save v(outp) v(outn) v(vctl) v(a1p) v(a1n) v(above) v(below) v(xbias.loop)
-+     i(vmbias) i(vmcore) i(vmwin) i(vmclamp)
++     v(xbias.start) i(vmbias) i(vmcore) i(vmwin) i(vmclamp)
 
 .control
 set num_threads=1
@@ -78,7 +78,13 @@ let i_early = -1
 meas tran i_before avg i(vmbias) from=0.10u to=0.18u
 meas tran i_early  avg i(vmbias) from=1.46u to=1.54u
 
-if i_bias = 1 or i_before <= 0
+* Lowest level of START from PD falling to the end of the record. Below
+* -0.3 V the drains on START are forward-biased past the range in which
+* the kit's models hold.
+let start_min = 10
+meas tran start_min min v(xbias.start) from=1.2u to=1.9u
+
+if i_bias = 1 or i_before <= 0 or start_min = 10
   echo "wake: a measure failed"
 else
   let pd_bias_ua  = abs(i_bias) * 1e6
@@ -93,6 +99,7 @@ else
   echo "pd_window_ua = $&pd_win_ua"
   echo "pd_clamp_ua = $&pd_clamp_ua"
   echo "bias_ratio = $&ratio"
+  echo "start_min_v = $&start_min"
   echo "vctl_pd_v = $&vctl_pd"
   echo "a1p_pd_v = $&a1p_pd"
   echo "a1n_pd_v = $&a1n_pd"

@@ -28,8 +28,8 @@ XMP2  VBP   VBP  VDD    VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 p
 
 * The pull-up is W=0.5 rather than the minimum width because the pfet_01v8
 * bin at W=0.42, L=20 stops ngspice at ss, -40 C (negative Pclm).
-* Its gate is on PD, so the pull-up is off in power-down and the switch
-* that holds START low carries no current.
+* Its gate is on PD, so the pull-up is off in power-down and the switches
+* that hold START low carry no current.
 XMS1  START PD   VDD    VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.15 as=0.15 pd=1.58 ps=1.58    $ weak pull-up, 0.35 to 1.1 uA
 XMS2  START VBN  VSS    VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ sinks 10 uA once the core runs
 XMS3  VBP   START VSS   VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ pulls VBP down while the core is off
@@ -95,8 +95,9 @@ XMP4E VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd
 * XCLOOP, and TSTART goes to VDD, so XMS6 cannot lift LOOP again. The wake
 * therefore starts from the state of a supply ramp: START low with its
 * pull-up on, LOOP empty and VBP2 at VDD. Every switch only holds a node
-* whose sources are off, so each is near the minimum size.
-XMPDINVP PD_B  PD   VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ drives three switch gates, about 10 fF
+* whose sources are off, so each is near the minimum size, except the wake
+* hold of START below.
+XMPDINVP PD_B  PD   VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ three switch gates and XMPDDLN, about 40 fF
 XMPDINVN PD_B  PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPDST   START PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ holds START, XMS1 is off
 XMPDBN   VBN   PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ outruns XMP1's 20 uA while VBP rises
@@ -104,6 +105,16 @@ XMPDBP   VBP   PD_B VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 
 XMPDBP2  VBP2  PD_B VDD  VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ lifts the stage-2 gates while XMN4 turns off
 XMPDLP   LOOP  PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ empties XCLOOP
 XMPDTS   TSTART PD_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ keeps XMS6 off
+
+* Wake hold of START
+* The gate of XMS1 (about 85 fF) falls with PD and takes its channel charge
+* from START. With XMPDST alone releasing START at the same instant, START
+* fell to -0.71 V, so a second switch holds it until PD_DELAY falls, 5 to
+* 9 ns after PD. Its delay stage draws no current in either state.
+XMPDDLP  PD_DELAY PD_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ its rise is not timed, XMPDST holds first
+XMPDDLN  PD_DELAY PD_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ weak pull-down sets the delay
+XCPDDL   VSS PD_DELAY VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ gate as capacitor, about 35 fF
+XMPDSTD  START PD_DELAY VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ sinks the charge of XMS1, START stays above -0.1 V
 
 * ---------------------------------------------------------------------------
 * Wire estimates
@@ -119,5 +130,6 @@ CW7 VBP     VSS 5f
 CW8 VBP2    VSS 5f
 CW9 TSTART  VSS 2f
 CW10 PD_B   VSS 2f
+CW11 PD_DELAY VSS 2f
 
 .ends cgm_bias
