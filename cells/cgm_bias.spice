@@ -109,8 +109,8 @@ XMPDTS   TSTART PD_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 
 * Wake hold of START
 * The gate of XMS1 (about 85 fF) falls with PD and takes its channel charge
 * from START. With XMPDST alone releasing START at the same instant, START
-* fell to -0.71 V, so a second switch holds it until PD_DELAY falls, 5 to
-* 9 ns after PD. Its delay stage draws no current in either state.
+* fell to -0.71 V, so a second switch holds it until PD_DELAY falls, 6 to
+* 16 ns after PD. Its delay stage draws no current in either state.
 XMPDDLP  PD_DELAY PD_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ its rise is not timed, XMPDST holds first
 XMPDDLN  PD_DELAY PD_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ weak pull-down sets the delay
 XCPDDL   VSS PD_DELAY VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ gate as capacitor, about 35 fF
