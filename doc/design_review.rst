@@ -394,3 +394,141 @@ The leg is RIN2 (res_high_po, l = 2.35) with an NMOS switch (W = 40,
 L = 0.15, four fingers) at the summing node. The gain ratio reads 1.992 to
 2.006 at the four corners and 1.958 to 2.027 at three crossings
 (doc/crossings.rst), against 2 within 3 %.
+
+6. Review of the power-down and gain-range landings
+===================================================
+
+The landings of the power-down mode and the high range (commit d10e520)
+were read as netlists, waveforms and CI records, with held-out runs on the
+extracted core at ten corners. The cases below were found there (W1 to
+W6). Figures named as a bench come from ``signoff sim`` on the extracted
+core with the other blocks on the schematic, at the commit given, and the
+CI run named in the README holds every row named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The locked limits named the model's five attempts at ff_cold as
+       text, while signoff reads out_of_reach entries as the files of the
+       attempt records, so the row could not be marked out of reach.
+     - high
+     - The locked limits name ``doc/failure_model_ff_cold_attempt_*.rst``.
+       The failure note was split into one record per attempt (what was
+       tried, the figure at each corner, the run), and the locked file was
+       copied again.
+     - Row model_agree in ``signoff run signoff/baikal_drive.toml``, which
+       reads the five records and prints the row as unmet and out of
+       reach.
+   * - W2
+     - START falls to -0.71 V (ss_cold) and -0.68 V (ff_cold) when PD
+       falls, because the start-up pull-up's gate charge is dumped on START
+       as its hold switch releases it.
+     - medium
+     - A second hold switch on a delayed copy of PD keeps START held while
+       the pull-up's gate falls (doc/failure_start_undershoot.rst). START
+       now stays at -0.047 to -0.089 V (``wake``, commit 277e5e5).
+     - Row wake_start_min (``wake`` bench, at least -0.3 V, every corner).
+   * - W3
+     - THD of a 1 Vpp tone at 5.66 MHz reads -57.0 dBc (low range) and
+       -54.1 dBc (high range) at ss_hot, set by the third harmonic of the
+       class-A second stage.
+     - medium
+     - The stage-2 bias mixes a constant-gm share into the
+       threshold-referenced branch (section 7, N4, and
+       doc/failure_thd_nyquist.rst).
+     - Rows thd_nyquist and thd_nyquist_high (``thd_nyq`` bench, at most
+       -60 dBc at tt and ss_hot), printed at ss_cold, ff_cold and the
+       crossings (``make characterization``, ``make crossings``).
+   * - W4
+     - The power-down current reaches 1.11 uA at ff, 1.98 V, 125 C, all of
+       it leakage. The row holds 1 uA at tt only.
+     - low
+     - No circuit change. The crossings add ff at 1.98 V and 125 C, and the
+       datasheet states the power-down current there.
+     - ``make crossings`` (``wake`` at ff_highv_hot), recorded in
+       doc/crossings.rst and the datasheet's power-down section.
+   * - W5
+     - After a 1.6 V differential overload the first sample of the high
+       range is off by 0.16 % of full scale at ss_hot; the second is
+       within 0.001 %.
+     - low
+     - The datasheet states overload recovery as two samples in the high
+       range.
+     - ``make overload`` at the four sign-off corners, named in the
+       datasheet.
+   * - W6
+     - After a wake with GAIN raised in power-down, the gain ratio reads
+       1.954 at ff, 1.62 V, 125 C and 1.966 at ss with low passives, where
+       the high range's DC loop gain is lowest.
+     - low
+     - None in the circuit. The stage-2 change of section 7 raises the
+       loop gain a little, and the datasheet gives the ratio at the
+       crossings.
+     - ``gain`` bench at the crossings (``make crossings``), recorded in
+       doc/crossings.rst and the datasheet's high-range section.
+
+7. Review of the plan for linearity near Nyquist
+================================================
+
+The plan for THD near Nyquist was read against the landed circuit, with
+schematic runs on copies of the decks, including an AC-coupled push-pull
+stage at its best. The cases below were found there (N1 to N4). A smaller
+Cc (1.5 pF) was found to keep the DM and CM phase margins at 72.7 and
+62.5 degrees at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - An AC-coupled push-pull second stage keeps its coupled gate on
+       through power-down (1889 uA at tt) and the wake does not recover
+       within 659.5 ns.
+     - high
+     - No AC-coupled stage. The stage-2 current is raised through the
+       bias instead.
+     - Rows pd_current, wake_recovery, wake_bias, wake_ramp and
+       selftest_wake, which every change of the bias must hold.
+   * - N2
+     - The same stage leaves a tail of 0.33 % of the step with a time
+       constant near 4.3 us, which the settle bench did not see, because
+       its final value was read 160 ns after the step.
+     - high
+     - The settle bench takes its final value from an operating point at
+       the stepped input, and the sample that the converter would take of
+       a settled output from it. A record still outside the band at the
+       end of its window fails. The gap between the transient's late value
+       and the operating point is printed (late_gap_pct).
+     - Rows settle, function, function_typ and settle_high, and
+       tests/test_settle.py (a 0.3 % tail of 4 us must fail).
+   * - N3
+     - A THD row at 5.66 MHz with 64 samples adds about 20 CPU-minutes.
+     - medium
+     - 15 cycles in a coherent 32-sample record at 5.86 MHz after the
+       8-sample lead-in, in a bench of its own (``thd_nyq``). With CI past
+       its 90 CPU-minute aim, the rows are held at tt and ss_hot and the
+       other corners are printed outside CI.
+     - The CPU table that CI prints, restated in the README.
+   * - N4
+     - The stage-2 NMOS keeps only 0.274 mA at the +0.25 V crest at ss_hot
+       (0.254 mA in the high range), below the 0.3 mA floor of the
+       current budget.
+     - medium
+     - Two of the ten threshold-referenced units of the VBP2 branch are
+       replaced by a constant-gm share of about 34 uA at tt. The crest
+       current is now 0.406 mA or more at every corner in both ranges
+       (``op``, commit efa29d8), and power at tt is 7.31 mW.
+     - Rows stage2_crest and stage2_crest_high (``op`` bench, a replica of
+       the stage-2 NMOS at the same gate and drain voltages, every corner).

@@ -48,7 +48,37 @@ No.    Model                                         ff_cold      Record
 Attempt 2 is kept in model/amplifier.py, because it is the only one that
 holds tt, ss_hot and ss_cold within 15 %.
 
-4. Fix
+4. After the stage-2 bias change
+================================
+
+The constant-gm share in the stage-2 bias (doc/failure_thd_nyquist.rst)
+raised the stage-2 current by about a quarter at ss_hot. The transistor
+step no longer overshoots: at ss_hot it came within 0.1 % at 14.0 ns,
+where the circuit before the change overshot by 7 % at 16 ns and left the
+band only at 30.3 ns (``settle`` bench, extracted core). The model keeps
+its small-signal landing, so the agreement moved as the table below gives
+(model bench, ``signoff sim signoff/baikal_drive.toml model``, extracted
+core, commit efa29d8).
+
+=========  ===============  ===============  ==========
+Corner     Transistors      Model            Difference
+=========  ===============  ===============  ==========
+tt         15.72 ns         18.85 ns         20.0 %
+ss_hot     14.03 ns         24.50 ns         74.7 %
+ss_cold    25.86 ns         27.99 ns         8.3 %
+ff_cold    12.84 ns         13.84 ns         7.8 %
+=========  ===============  ===============  ==========
+
+The closed loop's AC response, measured by the model bench, gives a linear
+step that enters the 0.1 % band at about 16 ns at tt and 21 ns at ss_hot,
+so at ss_hot the transistor step lands faster than the small-signal loop
+allows. Its last 10 % decays with a time constant near 1.4 ns, against
+about 3 ns for the loop, while the outputs' common mode is still returning
+from the kick. That is the large-signal interplay of section 2 again, now
+at ss_hot instead of ff_cold, and none of the five model structures holds
+it.
+
+5. Fix
 ======
 
 None. The locked limits mark the row as out of reach with these five
