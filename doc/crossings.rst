@@ -49,6 +49,11 @@ schematics.
      - 1.98
      - -40
      - high
+   * - ff_highv_hot
+     - ff
+     - 1.98
+     - 125
+     - low
 
 2. First run
 ============
@@ -503,3 +508,160 @@ the following table.
 The gain ratio moves with the passives, because the 50 ohm source is fixed
 while RIN and RIN2 follow the sheet resistance. It is lowest with low
 passives and hot (ff_lowv_hot), 2.1 % under 2.
+
+8. Stage-2 bias with its constant-gm share
+==========================================
+
+After the stage-2 bias took its constant-gm share and the start-up got its
+delayed hold, the settle, stab, thd, thd_nyq, op, gain and wake benches ran
+once more at the five crossings and at ff, 1.98 V, 125 C with low passives
+(ff_highv_hot), which was added for the power-down current and the records
+near Nyquist. Each ran as ``signoff sim crossings/crossings.toml BENCH``
+on commit 321bbc3, extracted core. Every row was met. The table gives the
+figures of the new rows and of those that the change moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ff_lowv_hot
+     - sf_lowv_cold
+     - fs_lowv_cold
+     - ss_cold_lowrc
+     - ff_cold_highrc
+     - ff_highv_hot
+   * - Settling, low range (ns)
+     - 12.8
+     - 19.4
+     - 19.4
+     - 10.9
+     - 24.5
+     - 8.0
+   * - Settling, high range (ns)
+     - 15.0
+     - 25.4
+     - 24.9
+     - 16.5
+     - 30.9
+     - 14.2
+   * - Sampled error, low range (%)
+     - 0.0038
+     - 0.0046
+     - 0.0032
+     - 0.0018
+     - 0.0011
+     - 0.0032
+   * - Sampled error, high range (%)
+     - 0.0046
+     - 0.0022
+     - 0.0003
+     - 0.0001
+     - 0.0077
+     - 0.0054
+   * - DM phase margin, low / high (deg)
+     - 85.5 / 89.1
+     - 89.4 / 91.1
+     - 90.3 / 91.9
+     - 87.3 / 89.9
+     - 93.6 / 94.3
+     - 86.2 / 89.9
+   * - CM phase margin, low / high (deg)
+     - 65.8 / 67.3
+     - 64.4 / 68.1
+     - 69.5 / 70.9
+     - 61.2 / 64.6
+     - 75.3 / 76.3
+     - 66.9 / 68.2
+   * - DM loop gain at 5.86 MHz, low / high (dB)
+     - 22.4 / 19.8
+     - 20.6 / 18.0
+     - 21.0 / 18.4
+     - 23.8 / 21.4
+     - 19.5 / 16.8
+     - 23.3 / 20.6
+   * - THD at 0.977 MHz, low / high (dBc)
+     - -70.4 / -66.9
+     - -77.9 / -74.4
+     - -80.6 / -76.8
+     - -82.9 / -79.5
+     - -74.8 / -71.5
+     - -73.3 / -68.9
+   * - THD at 5.86 MHz, low / high (dBc)
+     - -67.5 / -64.6
+     - -69.5 / -66.9
+     - -72.9 / -69.8
+     - -69.7 / -68.0
+     - -70.1 / -66.7
+     - -70.9 / -67.0
+   * - Tone at 5.86 MHz, low / high (Vpp)
+     - 0.981 / 0.966
+     - 1.001 / 1.004
+     - 1.002 / 1.003
+     - 0.994 / 0.982
+     - 1.008 / 1.023
+     - 0.982 / 0.974
+   * - Stage-2 NMOS at rest, low range (mA)
+     - 1.041
+     - 0.761
+     - 0.819
+     - 1.037
+     - 0.693
+     - 1.170
+   * - Stage-2 NMOS at the crest, low / high (mA)
+     - 0.699 / 0.680
+     - 0.445 / 0.421
+     - 0.501 / 0.478
+     - 0.667 / 0.646
+     - 0.420 / 0.395
+     - 0.839 / 0.817
+   * - Power, low range (mW)
+     - 8.16
+     - 5.72
+     - 5.94
+     - 7.34
+     - 6.44
+     - 10.98
+   * - Gain ratio
+     - 1.9604
+     - 1.9994
+     - 1.9944
+     - 1.9667
+     - 2.0275
+     - 1.9736
+   * - Power-down current (uA)
+     - 0.622
+     - 0.029
+     - 0.030
+     - 0.030
+     - 0.034
+     - 1.105
+   * - Wake recovery (ns)
+     - 179.5
+     - 179.5
+     - 179.5
+     - 179.5
+     - 179.5
+     - 179.5
+   * - Bias ratio after the wake
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - START lowest after PD falls (V)
+     - -0.073
+     - -0.038
+     - -0.047
+     - -0.049
+     - -0.048
+     - -0.085
+
+THD at 5.86 MHz is lowest at ss_hot of the sign-off corners (-65.4 and
+-62.6 dBc), so ss_hot stays the worst of the ten corners in both ranges.
+At ff_lowv_hot and ff_highv_hot the closed-loop gain is lowest, so the same
+input gives 0.97 to 0.98 Vpp. The power-down current at ff_highv_hot is
+1.11 uA, all of it leakage (0.64 uA in the window comparator, 0.23 uA in
+the clamps and 0.22 uA in the bias). The gain ratio is lowest at
+ff_lowv_hot (1.960) and highest at ff_cold_highrc (2.028).
+
