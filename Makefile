@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP   := build/setup.stamp
 CPU_LOG := build/cpu_time.txt
 
-.PHONY: all setup signoff test pytest clean crossings model-corners plots
+.PHONY: all setup signoff test pytest clean crossings model-corners plots thd-sweep overload
 
 all: signoff
 
@@ -79,7 +79,7 @@ model-corners:
 # ---------------------------------------------------------------------------
 
 # The curves of doc/datasheet.rst, from the run folders of `make signoff`
-# and the parameter files in model/corners.
+# and `make thd-sweep` and the parameter files in model/corners.
 plots: setup
 	$(PYTHON) doc/plots/plots.py
 
@@ -92,3 +92,20 @@ plots: setup
 # stop make.
 crossings: setup rtl extracted
 	signoff run crossings/crossings.toml 2>&1 | tee build/crossings.log
+
+# ---------------------------------------------------------------------------
+# Characterisation, outside CI
+# ---------------------------------------------------------------------------
+
+# The datasheet's THD against frequency (tt and ss_hot) and overload
+# recovery (every corner), each bench at its rows' corners, CHAR_JOBS
+# corners at a time. The logs are kept in build/, and a failed run stops
+# make.
+CHARACTERIZATION := characterization/characterization.toml
+CHAR_JOBS        ?= 2
+
+thd-sweep: setup extracted
+	set -o pipefail; signoff sim $(CHARACTERIZATION) thd_sweep -j $(CHAR_JOBS) --out build/thd_sweep 2>&1 | tee build/thd_sweep.log
+
+overload: setup extracted
+	set -o pipefail; signoff sim $(CHARACTERIZATION) overload -j $(CHAR_JOBS) --out build/overload 2>&1 | tee build/overload.log

@@ -11,6 +11,7 @@ import sys
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -20,6 +21,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from model import amplifier, parameters, spectrum  # noqa: E402
 from records import read_table  # noqa: E402
 from stab import read_probe  # noqa: E402
+from thd import thd_dbc  # noqa: E402
+import thd_sweep  # noqa: E402
 
 STEP = 260e-9
 WAKE = 1.2e-6
@@ -173,17 +176,71 @@ def range_change(run, folder, corner="tt"):
     save(figure, folder, "range_change.png")
 
 
+# ---------------------------------------------------------------------------
+# THD against frequency
+# ---------------------------------------------------------------------------
+
+SAMPLE_RATE = 12.5e6
+THD_CORNERS = ("tt", "ss_hot")
+THD_RANGES = (("", "low range", "-"), ("_high", "high range", "--"))
+
+
+def thd_at_0977(run, corner, suffix):
+    """THD of the thd bench's 64-sample record, 5 cycles at 0.977 MHz."""
+    path = os.path.join(run, "thd", corner, f"samples{suffix}.txt")
+    record = [row[0] for row in read_table(path, 2, [1])]
+    if len(record) != 64:
+        raise ValueError(f"{path}: {len(record)} samples, 64 expected")
+    return thd_dbc(record, 5)
+
+
+def thd_frequency(run, sweep, folder):
+    figure, axis = pyplot.subplots(figsize=SIZE)
+    for corner in THD_CORNERS:
+        color = None
+        for suffix, label, style in THD_RANGES:
+            frequency = [5 / 64 * SAMPLE_RATE]
+            level = [thd_at_0977(run, corner, suffix)]
+            for cycles in thd_sweep.CYCLES:
+                path = os.path.join(sweep, "thd_sweep", corner, f"samples_f{cycles}{suffix}.txt")
+                frequency.append(cycles / 32 * SAMPLE_RATE)
+                level.append(thd_sweep.sweep_thd_dbc(thd_sweep.read_record(path), cycles))
+            line, = axis.plot(numpy.array(frequency) / 1e6, level, style, marker="o", markersize=3,
+                              color=color, label=f"{corner}, {label}")
+            color = line.get_color()
+    axis.axhline(-60, color="gray", linewidth=0.8, label="-60 dBc")
+    axis.set_xlim(0.8, 6.0)
+    axis.set_ylim(top=-50)
+    axis.yaxis.set_major_locator(matplotlib.ticker.MultipleLocator(5))
+    axis.set_xlabel("tone frequency (MHz)")
+    axis.set_ylabel("THD, harmonics 2 to 9 (dBc)")
+    axis.set_title("1 Vpp differential output, extracted core: thd bench at 0.977 MHz (64 samples),\n"
+                   "thd_sweep bench above (32 samples)", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, ncol=3, loc="upper left")
+    save(figure, folder, "thd_frequency.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off run")
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "baikal_drive", "spec"))
+    parser.add_argument("--sweep", default=os.path.join(ROOT, "build", "thd_sweep", "spec"),
+                        help="run folders of make thd-sweep")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
+    plots = {
+        "step_response": lambda o: step_response(o.run, o.out),
+        "loop_gain": lambda o: loop_gain(o.run, o.out),
+        "model_spectrum": lambda o: model_spectrum(o.out),
+        "cm_recovery": lambda o: cm_recovery(o.run, o.out),
+        "wake": lambda o: wake(o.run, o.out),
+        "range_change": lambda o: range_change(o.run, o.out),
+        "thd_frequency": lambda o: thd_frequency(o.run, o.sweep, o.out),
+    }
+    parser.add_argument("--only", nargs="+", choices=list(plots), default=list(plots),
+                        help="draw these plots alone")
     options = parser.parse_args()
-    step_response(options.run, options.out)
-    loop_gain(options.run, options.out)
-    model_spectrum(options.out)
-    cm_recovery(options.run, options.out)
-    wake(options.run, options.out)
-    range_change(options.run, options.out)
+    for name in options.only:
+        plots[name](options)
 
 
 if __name__ == "__main__":
