@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP   := build/setup.stamp
 CPU_LOG := build/cpu_time.txt
 
-.PHONY: all setup signoff test pytest clean crossings model-corners plots thd-sweep overload
+.PHONY: all setup signoff test pytest clean crossings model-corners plots thd-sweep overload thd-nyquist
 
 all: signoff
 
@@ -97,10 +97,10 @@ crossings: setup rtl extracted
 # Characterisation, outside CI
 # ---------------------------------------------------------------------------
 
-# The datasheet's THD against frequency (tt and ss_hot) and overload
-# recovery (every corner), each bench at its rows' corners, CHAR_JOBS
-# corners at a time. The logs are kept in build/, and a failed run stops
-# make.
+# The datasheet's THD against frequency (tt and ss_hot), overload recovery
+# (every corner) and THD near Nyquist at ss_cold and ff_cold, each bench at
+# its rows' corners, CHAR_JOBS corners at a time. The logs are kept in
+# build/, and a failed run stops make.
 CHARACTERIZATION := characterization/characterization.toml
 CHAR_JOBS        ?= 2
 
@@ -109,3 +109,6 @@ thd-sweep: setup extracted
 
 overload: setup extracted
 	set -o pipefail; signoff sim $(CHARACTERIZATION) overload -j $(CHAR_JOBS) --out build/overload 2>&1 | tee build/overload.log
+
+thd-nyquist: setup extracted
+	set -o pipefail; signoff sim $(CHARACTERIZATION) thd_nyq -j $(CHAR_JOBS) --out build/thd_nyquist 2>&1 | tee build/thd_nyquist.log

@@ -445,7 +445,7 @@ CI run named in the README holds every row named here.
        doc/failure_thd_nyquist.rst).
      - Rows thd_nyquist and thd_nyquist_high (``thd_nyq`` bench, at most
        -60 dBc at tt and ss_hot), printed at ss_cold, ff_cold and the
-       crossings (``make characterization``, ``make crossings``).
+       crossings (``make thd-nyquist``, ``make crossings``).
    * - W4
      - The power-down current reaches 1.11 uA at ff, 1.98 V, 125 C, all of
        it leakage. The row holds 1 uA at tt only.

@@ -30,6 +30,7 @@ CI runs `.ci/run`, which installs what it needs (Icarus Verilog from Debian wher
 | `make crossings` | Runs every bench at five crossings inside the specification's ranges |
 | `make thd-sweep` | Runs THD against frequency (1.17 to 5.86 MHz, both ranges) at tt and ss_hot, for the datasheet |
 | `make overload` | Runs the recovery of the samples after a 1.6 V differential overload, both ranges, at the four sign-off corners |
+| `make thd-nyquist` | Runs THD at 5.86 MHz, both ranges, at ss_cold and ff_cold, where CI does not hold it |
 | `make flow` | Takes the sequencer through the stock OpenROAD flow by hand, in `build/flow` |
 | `make plots` | Writes the datasheet's curves from the run folders of `make signoff` |
 | `make model-corners` | Copies the model's parameter files of a sign-off run into `model/corners` |
