@@ -8,7 +8,8 @@ import sys
 
 import numpy
 
-from records import read_table, report
+from records import report
+from thd import read_record
 
 # sample positions in the record of overload.sp
 RECORD_LENGTH = 19
@@ -49,17 +50,11 @@ def recovery(samples):
     }
 
 
-def read_record(path):
-    values = [row[0] for row in read_table(path, 2, [1])]
-    if len(values) != RECORD_LENGTH:
-        raise ValueError(f"{path}: {len(values)} samples, {RECORD_LENGTH} expected")
-    return values
-
 
 def figures(folder):
     results = []
     for name, suffix in RANGES:
-        values = recovery(read_record(os.path.join(folder, name)))
+        values = recovery(read_record(os.path.join(folder, name), RECORD_LENGTH))
         for number, value in enumerate(values["errors"], 1):
             results.append((f"sample{number}_err{suffix}_pct", f"{value:.5f}"))
         results += [
