@@ -25,9 +25,10 @@ The edge of PD at the block lasts about 0.3 ns in the bench.
 ======
 
 A second switch, XMPDSTD (W = 2, L = 0.15), holds START until PD_DELAY
-falls. PD_DELAY comes from an inverter on PD_B whose pull-down is weak
-(W = 0.42, L = 8) and loads a 35 fF gate capacitor, so it falls 5.8 ns
-(ff_cold) to 15.8 ns (ss_hot) after PD. The charge of XMS1 then flows
+falls. PD_DELAY comes from an inverter on PD_B whose pull-down is weak and
+loads a 35 fF gate capacitor. The first cut (W = 0.42, L = 8) fell 5.8 ns
+(ff_cold) to 15.8 ns (ss_hot) after PD, and the built one (L = 3, section
+5) about 3.6 ns after PD at ss_hot. The charge of XMS1 then flows
 through the held switch while PD falls. XMPDST stays on PD, so START is
 still held at once when PD rises. In power-down XMS1 is off, so neither
 switch carries current, and the delay stage is static CMOS.
@@ -36,7 +37,7 @@ The wake bench now prints the lowest level of START from PD falling to the
 end of its record (start_min_v), and the row wake_start_min holds it at
 -0.3 V or above at every corner. The table below gives that level before the
 fix (cgm_bias of commit d10e520 with the wake bench of commit 277e5e5) and
-after it (commit 277e5e5). Both come from ``signoff sim
+after the first cut of it (commit 277e5e5). Both come from ``signoff sim
 signoff/baikal_drive.toml wake --corner CORNER`` on the extracted core, with
 the other blocks on the schematic. The last line is the run at ff, 1.62 V,
 125 C that the same command makes for the crossing row.
@@ -89,3 +90,22 @@ VDD rises past its threshold while no switch holds START. Hand re-runs of
 the powerup deck with the run's own start-up file read a lowest level of -0.22 V at tt, -0.25 V at ff_cold
 and -0.27 V at ss_cold (-0.29 V before the fix). No row holds START during
 the ramp.
+
+5. Delay of the hold
+====================
+
+In the CI run of commit a09412e, which also carried the stage-2 bias change,
+the ``wake_ramp`` bench read 279.5 ns at ss_hot against 239.5 ns before the
+fix, 20 ns inside its 300 ns row. The same bench on the first cut of the
+fix alone read 279.5 ns as well, and on the circuit before it 239.5 ns
+(``signoff sim`` at ss_hot, extracted core). The 15.8 ns hold at ss_hot
+delays the start of the bias core, the output CM overshoots to 0.954 V
+instead of 0.946 V, and its return crosses the 20 mV band edge one clock
+later. The charge of XMS1 is gone within about 1 ns of PD, so the pull-down
+of the delay stage was shortened to L = 3. The hold then lasts about 3.6 ns
+at ss_hot (hand re-run of the wake deck with the run's own start-up file),
+``wake_ramp`` reads 239.5 ns at ss_hot and ss_cold, and START's lowest
+level stays at -0.089 V (ss_hot) and -0.047 V (ff_cold) (``signoff sim``,
+extracted core). The figures at every corner are in the datasheet, from the
+CI run that it names.
+
