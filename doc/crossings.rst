@@ -513,12 +513,14 @@ passives and hot (ff_lowv_hot), 2.1 % under 2.
 ==========================================
 
 After the stage-2 bias took its constant-gm share and the start-up got its
-delayed hold, the settle, stab, thd, thd_nyq, op, gain and wake benches ran
-once more at the five crossings and at ff, 1.98 V, 125 C with low passives
+delayed hold, the settle, stab, thd, thd_nyq, op and gain benches ran once
+more at the five crossings and at ff, 1.98 V, 125 C with low passives
 (ff_highv_hot), which was added for the power-down current and the records
-near Nyquist. Each ran as ``signoff sim crossings/crossings.toml BENCH``
-on commit 321bbc3, extracted core. Every row was met. The table gives the
-figures of the new rows and of those that the change moves.
+near Nyquist. Each ran as ``signoff sim crossings/crossings.toml BENCH`` on
+commit 321bbc3, extracted core. The wake and wake_ramp benches ran there on
+commit 2c41c12, after the hold of the start-up node was shortened. Every
+row was met. The table gives the figures of the new rows and of those that
+the change moves.
 
 .. list-table::
    :header-rows: 1
@@ -614,6 +616,13 @@ figures of the new rows and of those that the change moves.
      - 0.667 / 0.646
      - 0.420 / 0.395
      - 0.839 / 0.817
+   * - Input pair tail Vsd (V)
+     - 0.558
+     - 0.171
+     - 0.291
+     - 0.191
+     - 0.625
+     - 0.909
    * - Power, low range (mW)
      - 8.16
      - 5.72
@@ -639,9 +648,9 @@ figures of the new rows and of those that the change moves.
      - 179.5
      - 179.5
      - 179.5
+     - 139.5
      - 179.5
-     - 179.5
-     - 179.5
+     - 139.5
    * - Bias ratio after the wake
      - 1.000
      - 1.000
@@ -655,13 +664,20 @@ figures of the new rows and of those that the change moves.
      - -0.047
      - -0.049
      - -0.048
-     - -0.085
+     - -0.086
+   * - Wake during a supply ramp (ns)
+     - 199.5
+     - 199.5
+     - 199.5
+     - 199.5
+     - 239.5
+     - 159.5
 
-THD at 5.86 MHz is lowest at ss_hot of the sign-off corners (-65.4 and
--62.6 dBc), so ss_hot stays the worst of the ten corners in both ranges.
-At ff_lowv_hot and ff_highv_hot the closed-loop gain is lowest, so the same
-input gives 0.97 to 0.98 Vpp. The power-down current at ff_highv_hot is
-1.11 uA, all of it leakage (0.64 uA in the window comparator, 0.23 uA in
-the clamps and 0.22 uA in the bias). The gain ratio is lowest at
-ff_lowv_hot (1.960) and highest at ff_cold_highrc (2.028).
-
+THD at 5.86 MHz is lowest at ss_hot of the sign-off corners (-65.5 and
+-62.6 dBc in the CI run of commit 2c41c12), so ss_hot stays the worst of the
+ten corners in both ranges. At ff_lowv_hot and ff_highv_hot the
+closed-loop gain is lowest, so the same input gives 0.97 to 0.98 Vpp. The
+power-down current at ff_highv_hot is 1.11 uA, all of it leakage (0.64 uA
+in the window comparator, 0.23 uA in the clamps and 0.22 uA in the bias).
+The gain ratio is lowest at ff_lowv_hot (1.960) and highest at
+ff_cold_highrc (2.028).

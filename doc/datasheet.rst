@@ -28,10 +28,10 @@ Every figure below names its run and its source. "Extracted core" means that
 driver_core is simulated from its layout extraction and the other blocks
 (bias, window comparator, clamps, sampling network) from their schematics.
 signoff labels such runs "on the schematic", because not every block is
-drawn. The reference run is the CI run on a clean clone of commit b87ae4f
+drawn. The reference run is the CI run on a clean clone of commit 2c41c12
 (``.ci/run`` with an empty HOME), which runs every configuration in
-signoff/ at the four sign-off corners. It took 84.7 sampled CPU-minutes
-and 14.8 minutes on 8 cores.
+signoff/ at the four sign-off corners. It took 97.6 sampled CPU-minutes
+and 17.4 minutes on 8 cores.
 
 2. Block diagram
 ================
@@ -50,14 +50,15 @@ The signal path of one side is shown below. The other side is mirrored.
    CM sense (OUTP, OUTN) and VCM --> error amplifier --> VCTL --> fast half of the loads
                                                         '--RC--> slow half of the loads
    window comparator (OUTP, OUTN, VCM) --> ABOVE, BELOW --> sequencer --> CLAMP --> clamps
-   constant-gm bias --> stage 1, error amplifier, window; threshold-referenced branch --> stage 2
+   constant-gm bias --> stage 1, error amplifier, window
+   threshold-referenced branch with a constant-gm share --> stage 2
 
 The blocks are listed in the following table, one SPICE subcircuit each.
 
 ===============  ==========================================================
 Block            Contents
 ===============  ==========================================================
-cgm_bias         constant-gm core with start-up, and the stage-2 branch
+cgm_bias         constant-gm core with start-up, and the mixed stage-2 branch
 driver_core      amplifier, CMFB, feedback resistors and the high-range leg, drawn in Magic
 window_comp      two comparators on divided levels of the CM and VCM
 out_clamp        transmission gates to VDD and first-stage pull-downs
@@ -123,22 +124,27 @@ low). The margin is taken at the worst corner.
 =======================================  ============  ========  ========  ========  ========  ==========
 Row                                      Limit         tt        ss_hot    ss_cold   ff_cold   Margin
 =======================================  ============  ========  ========  ========  ========  ==========
-Settling of a 1 V step to 0.1 % (ns)     at most 40    19.7      30.3      25.6      7.8       9.7 ns
-Sampled error after the step (%)         at most 0.1   0.0034    0.0075    0.0030    0.0001    13 x
-DM loop phase margin (deg)               at least 55   86.0      83.9      91.0      87.7      28.9 deg
-CM loop phase margin (deg)               at least 50   68.6      68.7      69.9      68.2      18.2 deg
-Output CM error (mV)                     at most 20    1.95      1.03      0.63      2.75      17.3 mV
-CM recovery after the clamp (ns)         at most 300   118.9     118.8     158.8     78.9      141 ns
-CM recovery after a 1 us ramp (ns)       at most 300   19.5      19.5      99.5      19.5      200 ns
-THD, 1 Vpp at 0.977 MHz (dBc)            at most -60   -73.5     -65.9     -78.0     -75.7     5.9 dB
+Settling of a 1 V step to 0.1 % (ns)     at most 40    15.7      14.0      25.9      12.8      14.1 ns
+Sampled error after the step (%)         at most 0.1   0.0029    0.0094    0.0050    0.00001   10 x
+DM loop phase margin (deg)               at least 55   89.3      89.3      91.4      89.8      34.3 deg
+CM loop phase margin (deg)               at least 50   70.0      71.2      70.3      69.1      19.1 deg
+Output CM error (mV)                     at most 20    1.62      0.72      0.58      2.56      17.4 mV
+CM recovery after the clamp (ns)         at most 300   118.9     118.9     158.8     78.9      141 ns
+CM recovery after a 1 us ramp (ns)       at most 300   19.5      19.5      139.5     19.5      160 ns
+THD, 1 Vpp at 0.977 MHz (dBc)            at most -60   -78.7     -72.9     -79.0     -78.1     12.9 dB
 Bias 300 ns after the ramp (ratio)       0.95 to 1.05  1.00      1.00      1.00      1.00      0.05
 Self-test PASS                           1             1         1         1         1         met
-Power at 1.8 V, 27 C (mW)                at most 8     6.60                                    1.40 mW
+Power at 1.8 V, 27 C (mW)                at most 8     7.31                                    0.69 mW
 Noise at 1 MHz, stretch (nV/rtHz)        at most 8     18.9                                    missed
 =======================================  ============  ========  ========  ========  ========  ==========
 
 Recovery times are read at the clock edges, so they carry a 40 ns grid.
-The settled output step is 1.003 to 1.020 V. The
+The settled output step is 1.004 to 1.020 V, and its final value comes
+from an operating point at the stepped input, so a slow tail of any time
+constant counts against the band. The transient's late value lies within
+0.0024 % of that operating point in the low range. With the stage-2
+current of section 8 the step no longer overshoots, so at ss_hot it settles
+in 14.0 ns, against 30.3 ns before that change. The
 noise is an estimate from ``.noise`` with the sampling network in track,
 because ngspice has no periodic noise analysis. The self-test counted 5
 clocks at every corner.
@@ -224,6 +230,12 @@ is read at the clock edges after PD falls.
      - 239.5
      - 239.5
      - 159.5
+   * - Lowest level of START after PD falls (V)
+     - at least -0.3
+     - -0.063
+     - -0.089
+     - -0.047
+     - -0.047
    * - Self-test PASS, test started 300 ns after the wake
      - 1
      - 1
@@ -238,7 +250,17 @@ is read at the clock edges after PD falls.
      - 5
 
 At ff, 1.62 V, 125 C the wake recovery is 179.5 ns (row crossing_wake)
-and the power-down current 0.62 uA, which is leakage. In the self-test
+and the power-down current 0.62 uA, which is leakage. At ff, 1.98 V,
+125 C the power-down current is 1.11 uA, 0.64 uA of it in the window
+comparator, 0.23 uA in the clamps, 0.22 uA in the bias and 0.014 uA in the
+core, all leakage (``wake`` bench at ff_highv_hot, ``make crossings``,
+commit 2c41c12). The row holds 1 uA at tt only.
+
+As PD falls, the start-up pull-up's gate (about 85 fF) falls with it and
+takes its channel charge from START. A second switch holds START until a
+delayed copy of PD falls, about 3.6 ns later at ss_hot, so START stays
+above -0.1 V, where it once fell to -0.71 V and forward-biased the drains
+on it (doc/failure_start_undershoot.rst). In the self-test
 case PD rises in the middle of a clamp, and CLAMP is low 30 ns later,
 before the next rising clock edge. The test that follows the wake
 recovers from its clamp in the same time as the first test (118.9 ns at
@@ -311,40 +333,40 @@ session, and each high-range input is set for a 1 V output step or a
      - ff_cold
    * - Gain ratio, high over low range, at 1 MHz
      - 1.94 to 2.06
-     - 1.9977
-     - 1.9945
-     - 2.0063
-     - 1.9923
+     - 1.9990
+     - 1.9973
+     - 2.0065
+     - 1.9927
    * - Settling of a 1 V output step to 0.1 % (ns)
      - at most 40
-     - 15.8
-     - 31.5
-     - 33.4
-     - 15.6
+     - 22.0
+     - 27.9
+     - 33.0
+     - 16.3
    * - DM loop phase margin (deg)
      - at least 55
-     - 88.7
-     - 87.0
-     - 92.1
-     - 90.5
+     - 91.4
+     - 91.2
+     - 92.5
+     - 92.2
    * - CM loop phase margin (deg)
      - at least 50
-     - 69.8
-     - 70.0
-     - 72.0
-     - 69.3
+     - 71.3
+     - 72.4
+     - 72.4
+     - 70.2
    * - Output CM error (mV)
      - at most 20
-     - 2.83
-     - 2.07
-     - 2.07
-     - 3.49
+     - 2.51
+     - 1.78
+     - 2.03
+     - 3.30
    * - THD, 1 Vpp output at 0.977 MHz (dBc)
      - at most -60
-     - -70.0
-     - -62.4
-     - -74.1
-     - -72.5
+     - -75.6
+     - -69.5
+     - -75.1
+     - -75.1
    * - CM within 20 mV after GAIN rises, tone (ns)
      - at most 300
      - 39.5
@@ -365,24 +387,30 @@ session, and each high-range input is set for a 1 V output step or a
      - 1
    * - Power (mW)
      - at most 8, at tt
-     - 6.60
+     - 7.31
      -
      -
      -
    * - DM loop crossover, lowest case (MHz)
-     - 
-     - 51.1
-     - 35.3
-     - 38.1
-     - 76.8
+     -
+     - 53.7
+     - 38.8
+     - 38.3
+     - 78.7
+   * - DM loop gain at 5.86 MHz, lowest case (dB)
+     -
+     - 18.9
+     - 16.1
+     - 16.1
+     - 21.9
 
-The settled output step reached 0.999 to 1.023 V in the high range and the tone
-0.990 to 1.015 Vpp. The range-change rows are read at the clock edges during the tone,
+The settled output step reached 1.000 to 1.024 V in the high range and the
+tone 0.991 to 1.015 Vpp. The range-change rows are read at the clock edges during the tone,
 and the CM never left its 20 mV band at the first edge after either
 change. With the clock stopped (``gain`` bench), the CM moved by at most
-15.3 mV after a change, so it never left the band. The model's settling of the high range, with the loop fitted to
+15.7 mV after a change, so it never left the band. The model's settling of the high range, with the loop fitted to
 the high range's own Tian probe, is given beside the transistors' in
-section 9.
+section 10.
 
 The input resistance a side (differential drive, ``gain`` bench) and the
 input-referred noise (``.noise``, an estimate, because ngspice has no
@@ -398,25 +426,25 @@ half the input resistance in the high range.
      - ss_cold
      - ff_cold
    * - Gain, low range
-     - 0.982
-     - 0.984
+     - 0.983
+     - 0.987
      - 0.991
      - 0.975
    * - Gain, high range
-     - 1.961
-     - 1.962
+     - 1.966
+     - 1.972
      - 1.988
-     - 1.942
+     - 1.943
    * - Input resistance a side, low range (ohm)
-     - 957
-     - 1131
+     - 956
+     - 1130
      - 1052
      - 808
    * - Input resistance a side, high range (ohm)
-     - 454
-     - 542
+     - 453
+     - 540
      - 499
-     - 381
+     - 380
    * - Input noise at 1 MHz, low range (nV/rtHz)
      - 18.9
      -
@@ -428,12 +456,158 @@ half the input resistance in the high range.
      -
      -
 
+After an overload of the line, the outputs clip and the first sample
+after the overload ends can be off by a few percent, and the second is
+settled. With 1.6 V differential asked of the outputs for several clocks
+and a step back to 0.5 V at a track start, the samples after it are off by
+the amounts in the following table, in percent of the 1 V full scale
+(``make overload``, commit 1e05d67, extracted core). Overload recovery is
+therefore two samples in either range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample after the overload
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - First, high range (%)
+     - 0.014
+     - 0.14
+     - 3.04
+     - 0.007
+   * - Second, high range (%)
+     - 0.0001
+     - 0.00001
+     - 0.002
+     - 0.00004
+   * - First, low range (%)
+     - 0.018
+     - 0.12
+     - 6.01
+     - 0.007
+   * - Second, low range (%)
+     - 0.0002
+     - 0.0006
+     - 0.005
+     - 0.0005
+
+The gain ratio rests on the matching of RIN2 with RIN and RF, and on the
+high range's DC loop gain, which is lowest at hot and low-supply corners.
+At the six crossings of ``make crossings`` (commit 321bbc3) it reads 1.960
+(ff, 1.62 V, 125 C) to 2.028 (ff, 1.98 V, -40 C, high passives), and 1.967
+at ss with low passives (doc/crossings.rst).
+
 The range change at tt is shown below. The dips every 80 ns are the
 sampling capacitors meeting the outputs at each track start.
 
 .. image:: range_change.png
 
-8. Mismatch and crossings
+8. Linearity near Nyquist
+=========================
+
+A modem's receive band reaches toward Nyquist, where the loop gain is
+lowest and the class-A second stage sets the distortion. At the +0.25 V
+crest of a 1 Vpp differential output the stage-2 NMOS of the rising side
+gives up about 0.3 mA to the feedback network, so its current at the crest
+sets the third harmonic. The stage-2 sources take their current from a
+branch that mixes the threshold-referenced current (eight units) with a
+constant-gm share (about 34 uA at tt). The threshold-referenced current
+falls by a fifth from tt to ss_hot, while the constant-gm current holds
+there and falls at ss_cold, where the threshold-referenced one holds, so
+the crest current stays above 0.4 mA at every corner. Power at tt rose from
+6.60 to 7.31 mW with it (doc/failure_thd_nyquist.rst).
+
+The figures near Nyquist are given in the following table. THD is read on
+the top plates, 15 cycles of 5.86 MHz in a coherent 32-sample record after
+an 8-sample lead-in, with the input set for a 1 Vpp differential output
+(0.995 to 1.010 Vpp reached). The rows hold THD at tt and ss_hot in CI
+(``thd_nyq`` bench), and ``make thd-nyquist`` prints it at ss_cold and
+ff_cold (commit 5284413, extracted core). The stage-2 currents come from
+the ``op`` bench, a replica of the stage-2 NMOS at the operating points of
+the extracted core at rest and at the crest, and the loop gain at 5.86 MHz
+and the crossover from the ``stab`` bench (lowest of its four cases), both
+in the reference run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - THD at 5.86 MHz, low range (dBc)
+     - at most -60
+     - -71.6
+     - -65.5
+     - -69.5
+     - -72.6
+   * - THD at 5.86 MHz, high range (dBc)
+     - at most -60
+     - -68.8
+     - -62.6
+     - -67.3
+     - -69.7
+   * - Stage-2 NMOS at the crest, low range (mA)
+     - at least 0.3
+     - 0.567
+     - 0.496
+     - 0.428
+     - 0.663
+   * - Stage-2 NMOS at the crest, high range (mA)
+     - at least 0.3
+     - 0.543
+     - 0.476
+     - 0.406
+     - 0.636
+   * - Stage-2 NMOS at rest, low range (mA)
+     -
+     - 0.872
+     - 0.760
+     - 0.711
+     - 1.019
+   * - DM loop gain at 5.86 MHz, low range (dB)
+     -
+     - 21.5
+     - 18.8
+     - 18.7
+     - 24.5
+   * - DM loop gain at 5.86 MHz, high range (dB)
+     -
+     - 18.9
+     - 16.1
+     - 16.1
+     - 21.9
+   * - DM loop crossover, low range (MHz)
+     -
+     - 73.7
+     - 53.4
+     - 52.4
+     - 108.0
+
+The third harmonic is the largest at every corner near Nyquist. Of ten corners (the four of sign-off and
+the six of ``make crossings``, commit 321bbc3), ss_hot is the worst in both
+ranges, and the crossings read -67.5 to -72.9 dBc in the low range and
+-64.6 to -69.8 dBc in the high range (doc/crossings.rst).
+
+THD against frequency across the first Nyquist zone at tt and ss_hot is
+shown below. The points from 1.17 to 5.86 MHz come from ``make thd-sweep``
+(32-sample coherent records of 3 to 15 cycles, commit 1e05d67, extracted
+core), and the points at 0.977 MHz from the ``thd`` bench (64 samples).
+
+.. image:: thd_frequency.png
+
+A smaller Miller capacitor would raise the crossover and the loop gain near
+Nyquist as well, but the driver's noise is sampled over its whole
+bandwidth. A crossover 1.8 times higher gave only 1 to 3 dB of THD at
+ss_hot on the schematic, and it would cost the model's SNDR about 2.5 dB
+(63.8 to 66.1 dB now, stretch row 66 dB), so
+Cc stays at 2.7 pF and the crossover where settling needs it.
+
+9. Mismatch and crossings
 =========================
 
 Mismatch runs use 30 fixed-seed samples at tt (reference run). Their worst
@@ -442,30 +616,32 @@ figures are given in the following table.
 =================================================  ============  ========
 Row                                                Limit         Worst
 =================================================  ============  ========
-Output CM error (mV)                               at most 20    8.57
-Window threshold error (mV)                        at most 5     3.68
-Upper window threshold (mV)                        at most 920   916.8
+Output CM error (mV)                               at most 20    8.58
+Window threshold error (mV)                        at most 5     3.67
+Upper window threshold (mV)                        at most 920   917.4
 Lower window threshold (mV)                        at least 880  882.0
 =================================================  ============  ========
 
-The devices added for the power-down mode and the high range change the
-order of the mismatch draws, so these samples differ from those of earlier
-runs, whose worst CM error was 11.9 mV.
+The devices added to the bias for the stage-2 current and the start-up
+hold change the order of the mismatch draws, so these samples differ from
+those of earlier runs, whose worst upper window threshold was 916.8 mV.
 
-Five crossings inside the specification's ranges (ff at 1.62 V and 125 C, sf
+Six crossings inside the specification's ranges (ff at 1.62 V and 125 C, sf
 and fs at 1.62 V and -40 C, ss with low passives at -40 C, ff with high
-passives at 1.98 V and -40 C) are run by ``make crossings``, outside CI.
-Their last run (commit 731fe03, extracted core) met every row at every
-crossing, with the worst settling at 23.7 ns, the lowest DM phase margin at
-79.6 degrees, the lowest CM phase margin at 60.6 degrees and the lowest tail
-Vsd at 0.171 V (doc/crossings.rst). CI holds the crossing at ff, 1.62 V and
-125 C at every landing: CM error 5.14 mV, ramp recovery 19.5 ns, wake
-recovery 179.5 ns and self-test PASS (reference run). The gain and settle
-benches ran at three crossings in both ranges, where the gain ratio read
-1.958 to 2.027 (doc/crossings.rst).
+passives at 1.98 V and -40 C, and ff with low passives at 1.98 V and 125 C)
+are run by ``make crossings``, outside CI. The last whole run (commit
+731fe03, before the sixth crossing) met every row at every crossing. After
+the stage-2 bias change the settle, stab, thd, thd_nyq, op and gain benches
+ran at all six (commit 321bbc3) and the wake and wake_ramp benches there
+(commit 2c41c12), and every row was met, with the worst settling at
+30.9 ns (high range), the lowest DM phase margin at 85.5 degrees, the lowest
+CM phase margin at 61.2 degrees and the lowest tail Vsd at 0.171 V
+(doc/crossings.rst). CI holds the crossing at ff, 1.62 V and 125 C at every
+landing: CM error 3.85 mV, ramp recovery 19.5 ns, wake recovery 179.5 ns
+and self-test PASS (reference run).
 
-9. Model
-========
+10. Model
+=========
 
 The Python model (model/, numpy and scipy) takes its parameters from block
 simulations of the extracted core at the same corner in the same run
@@ -489,33 +665,36 @@ It holds these equations:
 
 The model's figures in the reference run are given in the following table.
 The settling times are those of the model's step and of the transistor step
-of the settle bench, simulated again by the model bench.
+of the settle bench, simulated again by the model bench. The model agrees
+within 8.2 % at ss_cold and ff_cold and misses at tt and ss_hot, where the
+transistor step lands faster than the small-signal loop allows (section
+14). In the high range, which no row holds, it agrees within 13.2 %.
 
 =======================================  ========  ========  ========  ========
 Figure                                   tt        ss_hot    ss_cold   ff_cold
 =======================================  ========  ========  ========  ========
-Transistor settling (ns)                 19.71     30.27     25.60     7.77
-Model settling (ns)                      20.70     33.92     27.96     10.89
-Difference, limit 15 % (%)               5.0       12.0      9.2       40.1
-GBW (MHz)                                211       154       154       307
-Loop crossover (MHz)                     76.8      55.1      56.6      113.7
-Stage-1 slew, differential (V/ns)        0.174     0.155     0.102     0.202
-Stage-2 slew, differential (V/ns)        0.161     0.109     0.151     0.227
-Static gain error (%)                    1.49      1.91      1.12      1.34
+Transistor settling (ns)                 15.71     14.03     25.86     12.84
+Model settling (ns)                      18.85     24.50     27.99     13.84
+Difference, limit 15 % (%)               20.0      74.7      8.2       7.8
+GBW (MHz)                                215       159       154       308
+Loop crossover (MHz)                     79.4      58.6      56.8      115.3
+Stage-1 slew, differential (V/ns)        0.177     0.160     0.103     0.203
+Stage-2 slew, differential (V/ns)        0.222     0.177     0.159     0.284
+Static gain error (%)                    1.39      1.68      1.11      1.32
 White noise, input (nV/rtHz)             16.9      21.4      16.7      13.4
-Flicker corner (kHz)                     208       140       230       275
-Slowest CM closed-loop pole (MHz)        18.5      13.8      1.9       24.9
-Share of a CM step in that pole          0.57      0.56      0.01      0.58
-SNDR, stretch 66 dB (dB)                 64.8      63.3      66.1      65.2
-SNR (dB)                                 65.2      64.5      66.4      65.6
-THD (dB)                                 -75.5     -69.4     -78.5     -75.6
-Driver noise, sampled (uV rms)           189       202       165       180
+Flicker corner (kHz)                     208       140       230       276
+Slowest CM closed-loop pole (MHz)        18.7      14.1      3.8       24.9
+Share of a CM step in that pole          0.56      0.55      0.00      0.57
+SNDR, stretch 66 dB (dB)                 64.8      63.8      66.1      65.2
+SNR (dB)                                 65.0      64.2      66.4      65.5
+THD (dB)                                 -79.3     -74.7     -79.0     -77.3
+Driver noise, sampled (uV rms)           193       211       165       182
 kT/C noise, differential (uV rms)        64.6      70.1      53.6      60.7
-High range: transistor settling (ns)     15.76     31.52     33.38     15.60
-High range: model settling (ns)          17.36     35.25     34.46     16.27
-High range: difference (%)               10.1      11.8      3.3       4.3
+High range: transistor settling (ns)     22.05     27.88     32.99     16.32
+High range: model settling (ns)          23.79     31.57     34.50     17.11
+High range: difference (%)               7.9       13.2      4.6       4.9
 High range: feedback factor              0.249     0.248     0.249     0.251
-High range: loop crossover (MHz)         54.9      39.2      40.3      81.6
+High range: loop crossover (MHz)         56.5      41.4      40.5      82.5
 =======================================  ========  ========  ========  ========
 
 SNDR comes from a 4096-sample coherent record at 12.5 MS/s (331 cycles,
@@ -528,14 +707,14 @@ below.
 
 .. image:: model_spectrum.png
 
-The parameter files in model/corners come from the model bench at the four
-corners (``signoff sim``, extracted core) on the sources of the final CI
-run, and ``python3 -m model --corner tt`` prints the model's figures from
-them alone. The stage-1 tail current at ss_cold reads 0.37 mA, because the
+The parameter files in model/corners come from the model bench of the
+reference run at the four corners (``make model-corners``), and
+``python3 -m model --corner tt`` prints the model's figures from them
+alone. The stage-1 tail current at ss_cold reads 0.37 mA, because the
 sweep holds the first-stage outputs at their rest voltage, where the pair
 nears triode at full steering.
 
-10. Self-test
+11. Self-test
 =============
 
 A rising TEST starts a test. CLAMP is asserted for four clocks, then
@@ -576,7 +755,7 @@ cells on an 80 um by 80 um die. The logic bench found that the clamp check
 once accepted ABOVE samples taken before CLAMP rose, so a dead clamp could
 pass (doc/failure_clamp_check.rst).
 
-11. Layout
+12. Layout
 ==========
 
 The core is drawn by layout/driver_core.tcl in Magic from the kit's
@@ -588,7 +767,7 @@ signoff/driver_core.toml``, SIGNOFF PASS in the reference run).
 
 .. image:: driver_core_layout.png
 
-12. Planted faults
+13. Planted faults
 ==================
 
 Each fault is a patch that signoff applies to a copy of the project. The
@@ -599,7 +778,7 @@ Fault                      Slip                                        Caught by
 =========================  ==========================================  =================================================
 slow_path_off              slow halves of the loads on VSS,            recover_clamp, 998.9 ns at tt
                            schematic and layout script
-miller_cap_small           Cc drawn 11.5 um a side instead of 36.2,    pm_dm, 7.9 to 15.8 deg, worst at ff_cold
+miller_cap_small           Cc drawn 11.5 um a side instead of 36.2,    pm_dm, 8.6 to 15.9 deg, worst at ff_cold
                            schematic and layout script
 input_pair_swap            gate of one input pair unit swapped in      LVS of the core
                            the layout script
@@ -622,25 +801,27 @@ rising as PD falls kicked START high, which restarted the core. The wake
 took 139.5 ns at tt under it (``signoff sim`` on a patched copy). The
 hold-down slip is the one kept.
 
-13. Figures not met
+14. Figures not met
 ===================
 
 Three figures are not met. They stand in signoff/pending with their
 attempts.
 
-* Model settling against transistors at ff_cold: 40.15 % against 15 %
-  (35.1 % before the leg switches added their capacitance at the summing
-  nodes). The model agrees within 12 % at the other corners. At ff_cold the transistor
-  step lands faster than the small-signal loop allows, because the
-  sampling capacitors meet the outputs 1.5 ns after the step. The same step
-  taken 10 ns into track agrees within 8 %. Five model structures were
-  tried (doc/failure_model_ff_cold.rst). The locked limits mark the row
-  out of reach with those five attempts, but signoff reads each entry of
-  that list as the name of a file and reports that there is no such file,
-  so the row stays open through signoff/pending alone.
+* Model settling against transistors: 20.0 % at tt and 74.7 % at ss_hot
+  against 15 %, met at ss_cold (8.2 %) and ff_cold (7.8 %). Before the
+  stage-2 current of section 8 it missed at ff_cold alone (40.2 %, CI run of
+  commit b87ae4f). Where it misses, the transistor step lands faster than
+  the small-signal loop allows, because the sampling capacitors, reset to
+  0 V, meet the outputs 1.5 ns after the step while the outputs' common
+  mode returns from the kick. The closed loop's measured AC response gives
+  a linear step that needs about 21 ns at ss_hot, against 14.0 ns for the
+  transistors. Five model structures were tried, one record each
+  (doc/failure_model_ff_cold_attempt_1.rst to _5.rst), and the locked
+  limits mark the row as out of reach with those records, so signoff prints
+  it as unmet and recorded as out of reach (doc/failure_model_ff_cold.rst).
 * Noise at 1 MHz, stretch row: 18.9 nV/rtHz against 8. The feedback
   resistors alone give 9.8 nV/rtHz at noise gain 3, and 8 nV/rtHz needs
   them near a third of their values with about three times the stage-2
   current, far more than the 8 mW row allows.
-* Model SNDR, stretch row: 63.3 to 66.1 dB against 66 dB, met at ss_cold
+* Model SNDR, stretch row: 63.8 to 66.1 dB against 66 dB, met at ss_cold
   alone and set by the driver's sampled noise.

@@ -11,7 +11,7 @@ baikal-drive is a fully differential ADC input driver in SKY130 for the receive 
  loads of A1P, A1N: fast <- VCTL <- error amp <- CM sense (OUTP, OUTN), VCM
                     slow <- RC  <-'
  window comparator (OUTP, OUTN, VCM) -> ABOVE, BELOW -> sequencer -> CLAMP -> clamp to VDD
- bias: constant-gm core (stage 1, CMFB, window) and threshold-referenced branch (stage 2)
+ bias: constant-gm core (stage 1, CMFB, window), and for stage 2 a threshold-referenced branch with a constant-gm share
 ```
 
 ## Commands
@@ -27,12 +27,12 @@ CI runs `.ci/run`, which installs what it needs (Icarus Verilog from Debian wher
 
 | Command | What it does |
 |---|---|
-| `make crossings` | Runs every bench at five crossings inside the specification's ranges |
+| `make crossings` | Runs every bench at six crossings inside the specification's ranges |
 | `make thd-sweep` | Runs THD against frequency (1.17 to 5.86 MHz, both ranges) at tt and ss_hot, for the datasheet |
 | `make overload` | Runs the recovery of the samples after a 1.6 V differential overload, both ranges, at the four sign-off corners |
 | `make thd-nyquist` | Runs THD at 5.86 MHz, both ranges, at ss_cold and ff_cold, where CI does not hold it |
 | `make flow` | Takes the sequencer through the stock OpenROAD flow by hand, in `build/flow` |
-| `make plots` | Writes the datasheet's curves from the run folders of `make signoff` |
+| `make plots` | Writes the datasheet's curves from the run folders of `make signoff` and `make thd-sweep` |
 | `make model-corners` | Copies the model's parameter files of a sign-off run into `model/corners` |
 | `python3 -m model --corner tt` | Prints the model's figures from its parameter file alone, for system studies |
 
@@ -42,61 +42,84 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean clone of commit b87ae4f, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn. The last column gives the worst corner of the same row in the high range (GAIN high, gain -2), whose own rows are listed further below.
+The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean clone of commit 2c41c12, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn. The last column gives the worst corner of the same row in the high range (GAIN high, gain -2), whose own rows are listed further below.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | High range, worst | Status |
 |---|---|---|---|---|---|---|---|
-| Sampled error after a 1 V step (%) | at most 0.1 | 0.0034 | 0.0075 | 0.0030 | 0.0001 | 0.026 (ss_cold) | met |
-| Settling to 0.1 % into the sampling load (ns) | at most 40 | 19.7 | 30.3 | 25.6 | 7.8 | 33.4 (ss_cold) | met |
-| DM loop phase margin (deg) | at least 55 | 86.0 | 83.9 | 91.0 | 87.7 | 87.0 (ss_hot) | met |
-| CM loop phase margin (deg) | at least 50 | 68.6 | 68.7 | 69.9 | 68.2 | 69.3 (ff_cold) | met |
+| Sampled error after a 1 V step (%) | at most 0.1 | 0.0029 | 0.0094 | 0.0050 | 0.00001 | 0.0159 (ss_cold) | met |
+| Settling to 0.1 % into the sampling load (ns) | at most 40 | 15.7 | 14.0 | 25.9 | 12.8 | 33.0 (ss_cold) | met |
+| DM loop phase margin (deg) | at least 55 | 89.3 | 89.3 | 91.4 | 89.8 | 91.2 (ss_hot) | met |
+| CM loop phase margin (deg) | at least 50 | 70.0 | 71.2 | 70.3 | 69.1 | 70.2 (ff_cold) | met |
 | Bias start-up, 300 ns after a 1 us ramp (ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | | met |
-| Output CM error (mV) | at most 20 | 1.95 | 1.03 | 0.63 | 2.75 | 3.49 (ff_cold) | met |
-| Output CM error, worst of 30 mismatch samples at tt (mV) | at most 20 | 8.57 | | | | | met |
-| CM recovery after clamp release (ns) | at most 300 | 119 | 119 | 159 | 79 | | met |
-| CM recovery after a 1 us supply ramp (ns) | at most 300 | 20 | 20 | 100 | 20 | | met |
-| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -73.5 | -65.9 | -78.0 | -75.7 | -62.4 (ss_hot) | met |
-| Power (mW) | at most 8, at tt | 6.60 | | | | 6.60 (tt) | met |
+| Output CM error (mV) | at most 20 | 1.62 | 0.72 | 0.58 | 2.56 | 3.30 (ff_cold) | met |
+| Output CM error, worst of 30 mismatch samples at tt (mV) | at most 20 | 8.58 | | | | | met |
+| CM recovery after clamp release (ns) | at most 300 | 118.9 | 118.9 | 158.8 | 78.9 | | met |
+| CM recovery after a 1 us supply ramp (ns) | at most 300 | 19.5 | 19.5 | 139.5 | 19.5 | | met |
+| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -78.7 | -72.9 | -79.0 | -78.1 | -69.5 (ss_hot) | met |
+| Power (mW) | at most 8, at tt | 7.31 | | | | 7.31 (tt) | met |
 | Self-test PASS, sequencer in d_cosim | 1 | 1 | 1 | 1 | 1 | 1 (every corner) | met |
 | Input-referred noise at 1 MHz, from .noise (nV/rtHz) | at most 8, stretch | 18.9 | | | | 12.1 (tt) | missed |
-| Model 0.1 % settling against transistors (%) | at most 15 | 5.0 | 12.0 | 9.2 | 40.2 | 11.8 (ss_hot), printed | missed at ff_cold |
-| Model SNDR, 4096 samples with kT/C (dB) | at least 66, stretch | 64.8 | 63.3 | 66.1 | 65.2 | | missed |
+| Model 0.1 % settling against transistors (%) | at most 15 | 20.0 | 74.7 | 8.2 | 7.8 | 13.2 (ss_hot), printed | missed at tt and ss_hot, out of reach |
+| Model SNDR, 4096 samples with kT/C (dB) | at least 66, stretch | 64.8 | 63.8 | 66.1 | 65.2 | | missed |
 | Logic bench failures, 32 cases | 0 | 0 | | | | | met |
 | Unknown output bits after reset, Icarus | 0 | 0 | | | | | met |
 | Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 4.39 | | | | | met |
 | Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.12 | | | | | met |
 | Violations after detailed routing | 0 | 0 | | | | | met |
 
-The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.003 V (ff_cold) to 1.020 V (ss_cold) in the low range and 0.999 V to 1.023 V in the high range. Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (100 ns) is inside the design's own budget of 220 ns, since the stage-2 bias comes up with stage 1 (doc/failure_ramp_recovery.rst). Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason. The model's settling agrees with the transistors within 12 % at three corners and misses at ff_cold (40.2 %, and 35.1 % before the leg switches added their capacitance at the summing nodes), where the transistor step lands faster than the small-signal loop allows because the sampling capacitors meet the outputs 1.5 ns after the step. Five model structures were tried (doc/failure_model_ff_cold.rst), and the row stands in signoff/pending. The model's SNDR is set by the driver's sampled noise. The logic, reset and flow rows come from command benches with no transistor corner, and signoff lists them at tt.
+The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.004 V (ff_cold) to 1.020 V (ss_cold) in the low range and 1.000 V to 1.024 V in the high range. The settle bench takes the step's final value from an operating point at the stepped input, so a slow tail of any time constant counts against the band, and it prints the gap between the transient's late value and that operating point (at most 0.0098 % of the step, at ss_cold in the high range). Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (139.5 ns) is inside the design's own budget of 220 ns. It was 99.5 ns before the delayed hold of the bias start-up node was added, whose switch adds capacitance on that node (doc/failure_start_undershoot.rst). Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason. The logic, reset and flow rows come from command benches with no transistor corner, and signoff lists them at tt.
 
-The project's own rows, from the same run, all met at every corner. They are listed below.
+The stage-2 bias now mixes a constant-gm share into its threshold-referenced current, so the stage-2 NMOS keeps at least 0.41 mA at the crest of a 1 Vpp output at every corner, and THD at 5.86 MHz is -65.5 dBc (low range) and -62.6 dBc (high range) at ss_hot, the worst corner (doc/failure_thd_nyquist.rst). Power at tt rose from 6.60 to 7.31 mW with it. With the higher stage-2 current the transistor step no longer overshoots, and at ss_hot it settles in 14.0 ns against 30.3 ns before. The model keeps its small-signal landing, so its settling now agrees within 8.2 % at ss_cold and 7.8 % at ff_cold but misses at tt (20.0 %) and ss_hot (74.7 %), where the transistor step lands faster than the small-signal loop allows because the reset sampling capacitors meet the outputs 1.5 ns after the step. Before the change it missed at ff_cold alone (40.2 %, CI run of commit b87ae4f), for the same reason. Five model structures were tried, one record each (doc/failure_model_ff_cold_attempt_1.rst to _5.rst), and the locked limits mark the row as out of reach with those records, so signoff prints it as unmet and recorded as out of reach. It stays in `signoff/pending` (doc/failure_model_ff_cold.rst). The model's SNDR is set by the driver's sampled noise.
+
+The project's own rows, from the same run, all met at every corner where they are held. They are listed below.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Input pair tail Vsd (V) | at least 0.15 | 0.212 | ss_cold |
-| CM loop gain at 10 Hz (dB) | at least 20 | 35.0 | ss_cold |
+| CM loop gain at 10 Hz (dB) | at least 20 | 34.9 | ss_cold |
 | Window threshold error, nominal (mV) | at most 2 | 1.30 | ss_cold |
 | Window delay on a 0.5 mV/ns ramp (ns) | at most 10 | 7.82 | ss_cold |
-| Window threshold error, 30 mismatch samples (mV) | at most 5 | 3.68 | tt |
-| Upper window threshold, highest of 30 samples (mV) | at most 920 | 916.8 | tt |
+| Window threshold error, 30 mismatch samples (mV) | at most 5 | 3.67 | tt |
+| Upper window threshold, highest of 30 samples (mV) | at most 920 | 917.4 | tt |
 | Lower window threshold, lowest of 30 samples (mV) | at least 880 | 882.0 | tt |
 | Bottom-plate switch resistance (ohm) | at most 300 | 83 | ss_hot |
 | Charge per track start (pC) | at least 1.6 | 1.67 | ff_cold |
 | Bias block start-up (ratio) | 0.95 to 1.05 | 1.00 | every corner |
-| Output CM error at ff, 1.62 V, 125 C (mV) | at most 20 | 5.14 | ff_cold crossing |
-| Ramp recovery at ff, 1.62 V, 125 C (ns) | at most 300 | 20 | ff_cold crossing |
+| Output CM error at ff, 1.62 V, 125 C (mV) | at most 20 | 3.85 | ff_cold crossing |
+| Ramp recovery at ff, 1.62 V, 125 C (ns) | at most 300 | 19.5 | ff_cold crossing |
 | Self-test PASS at ff, 1.62 V, 125 C | 1 | 1 | ff_cold crossing |
 | Supply current after 1 us in power-down (uA) | at most 1, at tt | 0.033 | tt |
 | Output CM within 20 mV after PD falls (ns) | at most 300 | 219.5 | ss_hot, ss_cold |
 | Bias 300 ns after PD falls, over its value before PD (ratio) | 0.95 to 1.05 | 1.00 | every corner |
+| Lowest level of the bias start-up node after PD falls (V) | at least -0.3 | -0.089 | ss_hot |
 | Output CM within 20 mV after PD falls, PD raised during a supply ramp (ns) | at most 300 | 239.5 | ss_hot, ss_cold |
 | Self-test PASS, test started 300 ns after PD falls | 1 | 1 | every corner |
 | Wake recovery at ff, 1.62 V, 125 C (ns) | at most 300 | 179.5 | ff_cold crossing |
-| Gain ratio, high over low range, at 1 MHz | 1.94 to 2.06 | 1.9923 to 2.0063 | ff_cold, ss_cold |
+| Gain ratio, high over low range, at 1 MHz | 1.94 to 2.06 | 1.9927 to 2.0065 | ff_cold, ss_cold |
 | High range: output CM within 20 mV after GAIN rises, during a tone (ns) | at most 300 | 39.5 | every corner |
 | High range: output CM within 20 mV after GAIN falls, during a tone (ns) | at most 300 | 39.5 | every corner |
+| THD at 5.86 MHz, 1 Vpp, 32 samples, low range (dBc) | at most -60, at tt and ss_hot | -65.5 | ss_hot |
+| THD at 5.86 MHz, 1 Vpp, 32 samples, high range (dBc) | at most -60, at tt and ss_hot | -62.6 | ss_hot |
+| Stage-2 NMOS current at the +0.25 V crest, low range (mA) | at least 0.3 | 0.428 | ss_cold |
+| Stage-2 NMOS current at the +0.25 V crest, high range (mA) | at least 0.3 | 0.406 | ss_cold |
 
-The stab bench also prints the low-frequency DM loop gain (32.6 dB at ss_hot to 38.0 dB at ss_cold) and the slow-path pole (3.4 MHz at ss_hot to 5.2 MHz at ff_cold). Its track cases join the sampling capacitors to the outputs directly, because an operating point cannot charge the switches' bootstrap, which had left them off at ss_cold (doc/failure_stab_track_load.rst). The input resistance a side is 957 ohm in the low range and 454 ohm in the high range at tt (808 to 1131 and 381 to 542 ohm over the corners), and the high range's input-referred noise at 1 MHz is 12.1 nV/rtHz at tt (an estimate from `.noise`). The range-change rows are read at the clock edges during a tone, and with the converter clock stopped the common mode moved by 15.3 mV at most after a change (gain bench). The power-down current is 0.030 to 0.079 uA at the four corners and 0.62 uA at ff, 1.62 V, 125 C, all of it leakage, and the wake bench prints it for each block. The wake is slowest at the slow corners, where the CMFB's reference tap takes a kick as the error amplifier's tail starts and returns with a time constant near 40 ns (doc/failure_wake_overshoot.rst). Every planted fault was caught: the slow path off by recover_clamp (998.9 ns), the Miller capacitors a tenth of their size by pm_dm (7.9 deg at ff_cold), the swapped input pair unit by LVS, the PASS that ignores the clamp check by the logic bench (4 failing cases) the start-up held off after PD falls by wake_recovery (659.5 ns, the whole record) and the leg switches on the complement of GAIN by gain_ratio (0.498 to 0.502). The run took 84.7 CPU-minutes by the sampled table that `make signoff` prints, and 14.8 minutes on 8 cores. The thd bench took 21.0 of them, the cm bench with its 30 mismatch samples 15.4, the power-down benches 15.9 (wake 4.0, wake_ramp 3.4, selftest_wake 8.4 with its high-range test) and the faults 10.9. The high range's share is about 20 CPU-minutes against the run before it (CI run of commit 41717f3, 63.9 CPU-minutes): thd 11.4 for its second record, the high-range self-test 2.9, the gain bench and its fault 3.3, and the second range of the settle, stab, cm and model benches about 2.4. The devices added for power-down and the high range change the order of the mismatch draws, so the mismatch samples differ from those of earlier runs (the worst CM error was 11.9 mV before). Each bench was also run at five crossings inside the specification's ranges (`make crossings`, last on commit 731fe03, where every row was met), the power-down benches at the same crossings on commit bc82bfc, and the gain and settle benches in both ranges at three of them on commit 5c02537, where every row was met too. doc/crossings.rst records the results. What is not met is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
+The rows near Nyquist are held at tt and ss_hot only, because their two records cost about 3 CPU-minutes a corner and the run stands past its 90 CPU-minute aim. `make thd-nyquist` printed -69.5 and -67.3 dBc at ss_cold and -72.6 and -69.7 dBc at ff_cold (commit 5284413), and every crossing met -60 dBc (doc/crossings.rst). The stab bench also prints the low-frequency DM loop gain (34.4 dB at ss_hot to 38.2 dB at ss_cold), the DM loop gain at 5.86 MHz (18.7 to 24.5 dB in the low range and 16.1 to 21.9 dB in the high range) and the slow-path pole (3.5 MHz at ss_hot to 5.2 MHz at ff_cold). Its track cases join the sampling capacitors to the outputs directly, because an operating point cannot charge the switches' bootstrap, which had left them off at ss_cold (doc/failure_stab_track_load.rst). The input resistance a side is 956 ohm in the low range and 453 ohm in the high range at tt (808 to 1130 and 380 to 540 ohm over the corners), and the high range's input-referred noise at 1 MHz is 12.1 nV/rtHz at tt (an estimate from `.noise`). The range-change rows are read at the clock edges during a tone, and with the converter clock stopped the common mode moved by 15.7 mV at most after a change (gain bench). The power-down current is 0.030 to 0.079 uA at the four corners, 0.62 uA at ff, 1.62 V, 125 C and 1.11 uA at ff, 1.98 V, 125 C (`make crossings`, commit 2c41c12), all of it leakage, and the wake bench prints it for each block. The wake is slowest at the slow corners, where the CMFB's reference tap takes a kick as the error amplifier's tail starts and returns with a time constant near 40 ns (doc/failure_wake_overshoot.rst). Every planted fault was caught: the slow path off by recover_clamp (998.9 ns), the Miller capacitors a tenth of their size by pm_dm (8.6 deg at ff_cold), the swapped input pair unit by LVS, the PASS that ignores the clamp check by the logic bench (4 failing cases), the start-up held off after PD falls by wake_recovery (659.5 ns, the whole record) and the leg switches on the complement of GAIN by gain_ratio (0.498 to 0.502).
+
+The run took 97.6 CPU-minutes by the sampled table that `make signoff` prints, and 17.4 minutes on 8 cores. That is past the aim of 90 CPU-minutes and well under the 240 that a 2-core machine allows in CI's 120 minutes. The table is restated below, in CPU-minutes.
+
+| Check or bench | CPU-min | Check or bench | CPU-min |
+|---|---|---|---|
+| thd | 22.42 | wake_ramp | 3.48 |
+| cm (30 mismatch samples) | 17.69 | window (30 mismatch samples) | 2.62 |
+| selftest_wake | 8.93 | settle | 1.81 |
+| thd_nyq | 5.95 | gain | 1.67 |
+| selftest | 5.61 | stab | 1.53 |
+| wake | 4.37 | flow | 0.96 |
+| powerup | 4.34 | switch, op, bias, noise | 0.74 |
+| model | 4.06 | faults of baikal_drive | 10.96 |
+| driver_core (DRC, LVS, row, fault) | 0.43 | cells of both configurations | 0.09 |
+
+The records near Nyquist (thd_nyq) added 5.95 CPU-minutes at tt and ss_hot. The CI run of commit b87ae4f read 84.7 CPU-minutes without them, and the first CI run of this circuit, on commit a09412e, read 92.3, so the sampled table moves by several CPU-minutes with the machine's load. Each bench was also run at five crossings inside the specification's ranges (`make crossings`, last whole on commit 731fe03, where every row was met), the power-down benches at the same crossings on commit bc82bfc, and the settle, stab, thd, thd_nyq, op and gain benches at those crossings and at ff, 1.98 V, 125 C on commit 321bbc3 and the wake and wake_ramp benches there on commit 2c41c12, where every row was met too. doc/crossings.rst records the results. What is not met is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
 
 ## Layout
 
@@ -122,6 +145,7 @@ The core (driver_core) is drawn by `layout/driver_core.tcl` in Magic from the ki
 | `model/` | the Python model of the driver and its parameter files by corner; the fits that make them are in `benches/model_fit.py` |
 | `flow/` | the OpenROAD flow set-up, constraints and script of the sequencer |
 | `crossings/` | the configuration of the crossings |
+| `characterization/` | the configuration of the runs outside CI for the datasheet: THD against frequency, overload recovery and THD near Nyquist at the cold corners |
 | `rtl/` | the self-test sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks of every row, the converter's sampling network, the scripts that compute figures from the decks' records, the model's parameter decks and its bench, and the sequencer's SystemVerilog benches |
 | `signoff/` | the configurations, the copy of the locked limits and the pending list |
