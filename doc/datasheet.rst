@@ -509,8 +509,8 @@ sampling capacitors meeting the outputs at each track start.
 
 A modem's receive band reaches toward Nyquist, where the loop gain is
 lowest and the class-A second stage sets the distortion. At the +0.25 V
-crest of a 1 Vpp differential output the stage-2 NMOS of the rising side
-gives up about 0.3 mA to the feedback network, so its current at the crest
+crest of a 1 Vpp differential output the stage-2 NMOS of the side at its
+crest gives up about 0.3 mA to the feedback network, so its current at the crest
 sets the third harmonic. The stage-2 sources take their current from a
 branch that mixes the threshold-referenced current (eight units) with a
 constant-gm share (about 34 uA at tt). The threshold-referenced current
@@ -588,9 +588,9 @@ in the reference run.
      - 52.4
      - 108.0
 
-The third harmonic is the largest at every corner near Nyquist. Of ten corners (the four of sign-off and
-the six of ``make crossings``, commit 321bbc3), ss_hot is the worst in both
-ranges, and the crossings read -67.5 to -72.9 dBc in the low range and
+The third harmonic is the largest at every corner near Nyquist. Of ten
+corners (the four of sign-off and the six of ``make crossings``, commit
+321bbc3), ss_hot is the worst in both ranges, and the crossings read -67.5 to -72.9 dBc in the low range and
 -64.6 to -69.8 dBc in the high range (doc/crossings.rst).
 
 THD against frequency across the first Nyquist zone at tt and ss_hot is
@@ -604,8 +604,8 @@ A smaller Miller capacitor would raise the crossover and the loop gain near
 Nyquist as well, but the driver's noise is sampled over its whole
 bandwidth. A crossover 1.8 times higher gave only 1 to 3 dB of THD at
 ss_hot on the schematic, and it would cost the model's SNDR about 2.5 dB
-(63.8 to 66.1 dB now, stretch row 66 dB), so
-Cc stays at 2.7 pF and the crossover where settling needs it.
+(63.8 to 66.1 dB now, stretch row 66 dB), so Cc stays at 2.7 pF and the
+crossover where settling needs it.
 
 9. Mismatch and crossings
 =========================
