@@ -119,10 +119,13 @@ XMPDTS   TSTART PD_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 
 * fell to -0.71 V, so a second switch holds it until PD_DELAY falls, about
 * 4 ns after PD at ss_hot. Its delay stage draws no current in either state.
 * A 16 ns delay (L = 8) held the start-up back long enough that a wake
-* during a supply ramp recovered one clock later at ss_hot.
+* during a supply ramp recovered one clock later at ss_hot. The delay node
+* is held by a MIM capacitor rather than a MOS gate, because a long pull-down
+* and a gate capacitor, which is small below its threshold, let the
+* inverter's edges kick PD_DELAY to -0.28 V and to VDD + 0.06 V.
 XMPDDLP  PD_DELAY PD_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ its rise is not timed, XMPDST holds first
-XMPDDLN  PD_DELAY PD_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ weak pull-down sets the delay
-XCPDDL   VSS PD_DELAY VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ gate as capacitor, about 35 fF
+XMPDDLN  PD_DELAY PD_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ weak pull-down sets the delay
+XCPDDL   PD_DELAY VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7                                             $ about 100 fF, linear
 XMPDSTD  START PD_DELAY VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ sinks the charge of XMS1, START stays above -0.1 V
 
 * ---------------------------------------------------------------------------

@@ -109,3 +109,20 @@ level stays at -0.089 V (ss_hot) and -0.047 V (ff_cold) (``signoff sim``,
 extracted core). The figures at every corner are in the datasheet, from the
 CI run that it names.
 
+6. Kick on the delay node
+=========================
+
+A read of every node of the hold at each mode change, by hand re-runs of
+the ``wake`` deck of the CI run of commit 80342db with the run's own
+start-up file, found PD_DELAY itself at -0.28 V when PD rose and at
+VDD + 0.06 V when PD fell, at ff_cold (-0.25 V and VDD + 0.06 V at tt). The
+channel charge of the long pull-down (L = 3) and the overlap of the
+inverter were dumped on a gate capacitor that is small below its
+threshold, so the drain junction of the pull-down came within 20 mV of the
++0.3 V bound and the gate of XMPDSTD saw 2.04 V at a 1.98 V supply. The
+delay node is now held by a 7 um by 7 um MIM capacitor (about 100 fF) with
+a pull-down of L = 0.5, which keeps the delay (3.5 ns at ss_hot, 1.2 ns at
+ff_cold, to 0.5 V). PD_DELAY then stays between -6 mV and VDD + 3 mV at
+ff_cold and between -3 mV and VDD + 2 mV at ss_hot, and START's lowest
+level is unchanged (-0.047 V at ff_cold, -0.089 V at ss_hot), in the same
+hand re-runs with the cell changed.
