@@ -518,7 +518,10 @@ more at the five crossings and at ff, 1.98 V, 125 C with low passives
 (ff_highv_hot), which was added for the power-down current and the records
 near Nyquist. Each ran as ``signoff sim crossings/crossings.toml BENCH`` on
 commit 321bbc3, extracted core. The wake and wake_ramp benches ran there on
-commit 2c41c12, after the hold of the start-up node was shortened. Every
+commit 2c41c12, after the hold of the start-up node was shortened. The
+later change of the hold's delay node to a MIM capacitor (commit b04a06a)
+moved no wake figure of the sign-off corners by more than 0.1 mV or 0.1 ns
+in CI. Every
 row was met. The table gives the figures of the new rows and of those that
 the change moves.
 
@@ -674,7 +677,7 @@ the change moves.
      - 159.5
 
 THD at 5.86 MHz is lowest at ss_hot of the sign-off corners (-65.5 and
--62.6 dBc in the CI run of commit 2c41c12), so ss_hot stays the worst of the
+-62.6 dBc in the CI run of commit b04a06a), so ss_hot stays the worst of the
 ten corners in both ranges. At ff_lowv_hot and ff_highv_hot the
 closed-loop gain is lowest, so the same input gives 0.97 to 0.98 Vpp. The
 power-down current at ff_highv_hot is 1.11 uA, all of it leakage (0.64 uA

@@ -28,10 +28,10 @@ Every figure below names its run and its source. "Extracted core" means that
 driver_core is simulated from its layout extraction and the other blocks
 (bias, window comparator, clamps, sampling network) from their schematics.
 signoff labels such runs "on the schematic", because not every block is
-drawn. The reference run is the CI run on a clean clone of commit 2c41c12
+drawn. The reference run is the CI run on a clean clone of commit b04a06a
 (``.ci/run`` with an empty HOME), which runs every configuration in
-signoff/ at the four sign-off corners. It took 97.6 sampled CPU-minutes
-and 17.4 minutes on 8 cores.
+signoff/ at the four sign-off corners. It took 90.3 sampled CPU-minutes
+and 16.0 minutes on 8 cores.
 
 2. Block diagram
 ================
@@ -125,13 +125,13 @@ low). The margin is taken at the worst corner.
 Row                                      Limit         tt        ss_hot    ss_cold   ff_cold   Margin
 =======================================  ============  ========  ========  ========  ========  ==========
 Settling of a 1 V step to 0.1 % (ns)     at most 40    15.7      14.0      25.9      12.8      14.1 ns
-Sampled error after the step (%)         at most 0.1   0.0029    0.0094    0.0050    0.00001   10 x
+Sampled error after the step (%)         at most 0.1   0.0029    0.0094    0.0053    0.00004   10 x
 DM loop phase margin (deg)               at least 55   89.3      89.3      91.4      89.8      34.3 deg
 CM loop phase margin (deg)               at least 50   70.0      71.2      70.3      69.1      19.1 deg
 Output CM error (mV)                     at most 20    1.62      0.72      0.58      2.56      17.4 mV
 CM recovery after the clamp (ns)         at most 300   118.9     118.9     158.8     78.9      141 ns
 CM recovery after a 1 us ramp (ns)       at most 300   19.5      19.5      139.5     19.5      160 ns
-THD, 1 Vpp at 0.977 MHz (dBc)            at most -60   -78.7     -72.9     -79.0     -78.1     12.9 dB
+THD, 1 Vpp at 0.977 MHz (dBc)            at most -60   -78.7     -72.9     -79.0     -78.2     12.9 dB
 Bias 300 ns after the ramp (ratio)       0.95 to 1.05  1.00      1.00      1.00      1.00      0.05
 Self-test PASS                           1             1         1         1         1         met
 Power at 1.8 V, 27 C (mW)                at most 8     7.31                                    0.69 mW
@@ -666,16 +666,16 @@ It holds these equations:
 The model's figures in the reference run are given in the following table.
 The settling times are those of the model's step and of the transistor step
 of the settle bench, simulated again by the model bench. The model agrees
-within 8.2 % at ss_cold and ff_cold and misses at tt and ss_hot, where the
+within 8.3 % at ss_cold and ff_cold and misses at tt and ss_hot, where the
 transistor step lands faster than the small-signal loop allows (section
 14). In the high range, which no row holds, it agrees within 13.2 %.
 
 =======================================  ========  ========  ========  ========
 Figure                                   tt        ss_hot    ss_cold   ff_cold
 =======================================  ========  ========  ========  ========
-Transistor settling (ns)                 15.71     14.03     25.86     12.84
+Transistor settling (ns)                 15.71     14.03     25.86     12.80
 Model settling (ns)                      18.85     24.50     27.99     13.84
-Difference, limit 15 % (%)               20.0      74.7      8.2       7.8
+Difference, limit 15 % (%)               20.0      74.7      8.3       8.1
 GBW (MHz)                                215       159       154       308
 Loop crossover (MHz)                     79.4      58.6      56.8      115.3
 Stage-1 slew, differential (V/ns)        0.177     0.160     0.103     0.203
@@ -690,7 +690,7 @@ SNR (dB)                                 65.0      64.2      66.4      65.5
 THD (dB)                                 -79.3     -74.7     -79.0     -77.3
 Driver noise, sampled (uV rms)           193       211       165       182
 kT/C noise, differential (uV rms)        64.6      70.1      53.6      60.7
-High range: transistor settling (ns)     22.05     27.88     32.99     16.32
+High range: transistor settling (ns)     22.05     27.88     32.99     16.31
 High range: model settling (ns)          23.79     31.57     34.50     17.11
 High range: difference (%)               7.9       13.2      4.6       4.9
 High range: feedback factor              0.249     0.248     0.249     0.251
@@ -808,7 +808,7 @@ Three figures are not met. They stand in signoff/pending with their
 attempts.
 
 * Model settling against transistors: 20.0 % at tt and 74.7 % at ss_hot
-  against 15 %, met at ss_cold (8.2 %) and ff_cold (7.8 %). Before the
+  against 15 %, met at ss_cold (8.3 %) and ff_cold (8.1 %). Before the
   stage-2 current of section 8 it missed at ff_cold alone (40.2 %, CI run of
   commit b87ae4f). Where it misses, the transistor step lands faster than
   the small-signal loop allows, because the sampling capacitors, reset to

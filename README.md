@@ -42,11 +42,11 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean clone of commit 2c41c12, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn. The last column gives the worst corner of the same row in the high range (GAIN high, gain -2), whose own rows are listed further below.
+The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean clone of commit b04a06a, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted core (driver_core from its layout, with its wire capacitance and its parallel fingers merged) and the other blocks from their schematics. signoff labels such a run "on the schematic", because not every block is drawn. The last column gives the worst corner of the same row in the high range (GAIN high, gain -2), whose own rows are listed further below.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | High range, worst | Status |
 |---|---|---|---|---|---|---|---|
-| Sampled error after a 1 V step (%) | at most 0.1 | 0.0029 | 0.0094 | 0.0050 | 0.00001 | 0.0159 (ss_cold) | met |
+| Sampled error after a 1 V step (%) | at most 0.1 | 0.0029 | 0.0094 | 0.0053 | 0.00004 | 0.0156 (ss_cold) | met |
 | Settling to 0.1 % into the sampling load (ns) | at most 40 | 15.7 | 14.0 | 25.9 | 12.8 | 33.0 (ss_cold) | met |
 | DM loop phase margin (deg) | at least 55 | 89.3 | 89.3 | 91.4 | 89.8 | 91.2 (ss_hot) | met |
 | CM loop phase margin (deg) | at least 50 | 70.0 | 71.2 | 70.3 | 69.1 | 70.2 (ff_cold) | met |
@@ -55,11 +55,11 @@ The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean
 | Output CM error, worst of 30 mismatch samples at tt (mV) | at most 20 | 8.58 | | | | | met |
 | CM recovery after clamp release (ns) | at most 300 | 118.9 | 118.9 | 158.8 | 78.9 | | met |
 | CM recovery after a 1 us supply ramp (ns) | at most 300 | 19.5 | 19.5 | 139.5 | 19.5 | | met |
-| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -78.7 | -72.9 | -79.0 | -78.1 | -69.5 (ss_hot) | met |
+| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -78.7 | -72.9 | -79.0 | -78.2 | -69.5 (ss_hot) | met |
 | Power (mW) | at most 8, at tt | 7.31 | | | | 7.31 (tt) | met |
 | Self-test PASS, sequencer in d_cosim | 1 | 1 | 1 | 1 | 1 | 1 (every corner) | met |
 | Input-referred noise at 1 MHz, from .noise (nV/rtHz) | at most 8, stretch | 18.9 | | | | 12.1 (tt) | missed |
-| Model 0.1 % settling against transistors (%) | at most 15 | 20.0 | 74.7 | 8.2 | 7.8 | 13.2 (ss_hot), printed | missed at tt and ss_hot, out of reach |
+| Model 0.1 % settling against transistors (%) | at most 15 | 20.0 | 74.7 | 8.3 | 8.1 | 13.2 (ss_hot), printed | missed at tt and ss_hot, out of reach |
 | Model SNDR, 4096 samples with kT/C (dB) | at least 66, stretch | 64.8 | 63.8 | 66.1 | 65.2 | | missed |
 | Logic bench failures, 32 cases | 0 | 0 | | | | | met |
 | Unknown output bits after reset, Icarus | 0 | 0 | | | | | met |
@@ -69,7 +69,7 @@ The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean
 
 The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.004 V (ff_cold) to 1.020 V (ss_cold) in the low range and 1.000 V to 1.024 V in the high range. The settle bench takes the step's final value from an operating point at the stepped input, so a slow tail of any time constant counts against the band, and it prints the gap between the transient's late value and that operating point (at most 0.0098 % of the step, at ss_cold in the high range). Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (139.5 ns) is inside the design's own budget of 220 ns. It was 99.5 ns before the delayed hold of the bias start-up node was added, whose switch adds capacitance on that node (doc/failure_start_undershoot.rst). Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason. The logic, reset and flow rows come from command benches with no transistor corner, and signoff lists them at tt.
 
-The stage-2 bias now mixes a constant-gm share into its threshold-referenced current, so the stage-2 NMOS keeps at least 0.41 mA at the crest of a 1 Vpp output at every corner, and THD at 5.86 MHz is -65.5 dBc (low range) and -62.6 dBc (high range) at ss_hot, the worst corner (doc/failure_thd_nyquist.rst). Power at tt rose from 6.60 to 7.31 mW with it. With the higher stage-2 current the transistor step no longer overshoots, and at ss_hot it settles in 14.0 ns against 30.3 ns before. The model keeps its small-signal landing, so its settling now agrees within 8.2 % at ss_cold and 7.8 % at ff_cold but misses at tt (20.0 %) and ss_hot (74.7 %), where the transistor step lands faster than the small-signal loop allows because the reset sampling capacitors meet the outputs 1.5 ns after the step. Before the change it missed at ff_cold alone (40.2 %, CI run of commit b87ae4f), for the same reason. Five model structures were tried, one record each (doc/failure_model_ff_cold_attempt_1.rst to _5.rst), and the locked limits mark the row as out of reach with those records, so signoff prints it as unmet and recorded as out of reach. It stays in `signoff/pending` (doc/failure_model_ff_cold.rst). The model's SNDR is set by the driver's sampled noise.
+The stage-2 bias now mixes a constant-gm share into its threshold-referenced current, so the stage-2 NMOS keeps at least 0.41 mA at the crest of a 1 Vpp output at every corner, and THD at 5.86 MHz is -65.5 dBc (low range) and -62.6 dBc (high range) at ss_hot, the worst corner (doc/failure_thd_nyquist.rst). Power at tt rose from 6.60 to 7.31 mW with it. With the higher stage-2 current the transistor step no longer overshoots, and at ss_hot it settles in 14.0 ns against 30.3 ns before. The model keeps its small-signal landing, so its settling now agrees within 8.3 % at ss_cold and 8.1 % at ff_cold but misses at tt (20.0 %) and ss_hot (74.7 %), where the transistor step lands faster than the small-signal loop allows because the reset sampling capacitors meet the outputs 1.5 ns after the step. Before the change it missed at ff_cold alone (40.2 %, CI run of commit b87ae4f), for the same reason. Five model structures were tried, one record each (doc/failure_model_ff_cold_attempt_1.rst to _5.rst), and the locked limits mark the row as out of reach with those records, so signoff prints it as unmet and recorded as out of reach. It stays in `signoff/pending` (doc/failure_model_ff_cold.rst). The model's SNDR is set by the driver's sampled noise.
 
 The project's own rows, from the same run, all met at every corner where they are held. They are listed below.
 
@@ -105,21 +105,21 @@ The project's own rows, from the same run, all met at every corner where they ar
 
 The rows near Nyquist are held at tt and ss_hot only, because their two records cost about 3 CPU-minutes a corner and the run stands past its 90 CPU-minute aim. `make thd-nyquist` printed -69.5 and -67.3 dBc at ss_cold and -72.6 and -69.7 dBc at ff_cold (commit 5284413), and every crossing met -60 dBc (doc/crossings.rst). The stab bench also prints the low-frequency DM loop gain (34.4 dB at ss_hot to 38.2 dB at ss_cold), the DM loop gain at 5.86 MHz (18.7 to 24.5 dB in the low range and 16.1 to 21.9 dB in the high range) and the slow-path pole (3.5 MHz at ss_hot to 5.2 MHz at ff_cold). Its track cases join the sampling capacitors to the outputs directly, because an operating point cannot charge the switches' bootstrap, which had left them off at ss_cold (doc/failure_stab_track_load.rst). The input resistance a side is 956 ohm in the low range and 453 ohm in the high range at tt (808 to 1130 and 380 to 540 ohm over the corners), and the high range's input-referred noise at 1 MHz is 12.1 nV/rtHz at tt (an estimate from `.noise`). The range-change rows are read at the clock edges during a tone, and with the converter clock stopped the common mode moved by 15.7 mV at most after a change (gain bench). The power-down current is 0.030 to 0.079 uA at the four corners, 0.62 uA at ff, 1.62 V, 125 C and 1.11 uA at ff, 1.98 V, 125 C (`make crossings`, commit 2c41c12), all of it leakage, and the wake bench prints it for each block. The wake is slowest at the slow corners, where the CMFB's reference tap takes a kick as the error amplifier's tail starts and returns with a time constant near 40 ns (doc/failure_wake_overshoot.rst). Every planted fault was caught: the slow path off by recover_clamp (998.9 ns), the Miller capacitors a tenth of their size by pm_dm (8.6 deg at ff_cold), the swapped input pair unit by LVS, the PASS that ignores the clamp check by the logic bench (4 failing cases), the start-up held off after PD falls by wake_recovery (659.5 ns, the whole record) and the leg switches on the complement of GAIN by gain_ratio (0.498 to 0.502).
 
-The run took 97.6 CPU-minutes by the sampled table that `make signoff` prints, and 17.4 minutes on 8 cores. That is past the aim of 90 CPU-minutes and well under the 240 that a 2-core machine allows in CI's 120 minutes. The table is restated below, in CPU-minutes.
+The run took 90.3 CPU-minutes by the sampled table that `make signoff` prints, and 16.0 minutes on 8 cores. That is just past the aim of 90 CPU-minutes and well under the 240 that a 2-core machine allows in CI's 120 minutes. The table is restated below, in CPU-minutes.
 
 | Check or bench | CPU-min | Check or bench | CPU-min |
 |---|---|---|---|
-| thd | 22.42 | wake_ramp | 3.48 |
-| cm (30 mismatch samples) | 17.69 | window (30 mismatch samples) | 2.62 |
-| selftest_wake | 8.93 | settle | 1.81 |
-| thd_nyq | 5.95 | gain | 1.67 |
-| selftest | 5.61 | stab | 1.53 |
-| wake | 4.37 | flow | 0.96 |
-| powerup | 4.34 | switch, op, bias, noise | 0.74 |
-| model | 4.06 | faults of baikal_drive | 10.96 |
-| driver_core (DRC, LVS, row, fault) | 0.43 | cells of both configurations | 0.09 |
+| thd | 21.31 | wake_ramp | 3.68 |
+| cm (30 mismatch samples) | 15.36 | window (30 mismatch samples) | 2.38 |
+| selftest_wake | 8.48 | gain | 1.64 |
+| thd_nyq | 5.21 | settle | 1.54 |
+| selftest | 4.98 | stab | 1.50 |
+| wake | 4.07 | flow | 0.92 |
+| powerup | 3.96 | switch, op, bias, noise | 0.68 |
+| model | 3.81 | faults of baikal_drive | 10.36 |
+| driver_core (DRC, LVS, row, fault) | 0.39 | cells of both configurations | 0.08 |
 
-The records near Nyquist (thd_nyq) added 5.95 CPU-minutes at tt and ss_hot. The CI run of commit b87ae4f read 84.7 CPU-minutes without them, and the first CI run of this circuit, on commit a09412e, read 92.3, so the sampled table moves by several CPU-minutes with the machine's load. Each bench was also run at five crossings inside the specification's ranges (`make crossings`, last whole on commit 731fe03, where every row was met), the power-down benches at the same crossings on commit bc82bfc, and the settle, stab, thd, thd_nyq, op and gain benches at those crossings and at ff, 1.98 V, 125 C on commit 321bbc3 and the wake and wake_ramp benches there on commit 2c41c12, where every row was met too. doc/crossings.rst records the results. What is not met is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
+The records near Nyquist (thd_nyq) added 5.21 CPU-minutes at tt and ss_hot. The CI run of commit b87ae4f read 84.7 CPU-minutes without them. Earlier CI runs of this circuit read 92.3 (commit a09412e), 97.6 (commit 2c41c12) and 94.1 CPU-minutes (commit 80342db) with the same benches, so the sampled table moves by several CPU-minutes with the machine's load. Each bench was also run at five crossings inside the specification's ranges (`make crossings`, last whole on commit 731fe03, where every row was met), the power-down benches at the same crossings on commit bc82bfc, and the settle, stab, thd, thd_nyq, op and gain benches at those crossings and at ff, 1.98 V, 125 C on commit 321bbc3 and the wake and wake_ramp benches there on commit 2c41c12, where every row was met too. doc/crossings.rst records the results. What is not met is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
 
 ## Layout
 
