@@ -104,7 +104,7 @@ XMP4E VBP2  VBP2 VDD    VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd
 * pull-up on, LOOP empty and VBP2 at VDD. Every switch only holds a node
 * whose sources are off, so each is near the minimum size, except the wake
 * hold of START below.
-XMPDINVP PD_B  PD   VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ three switch gates and XMPDDLN, about 40 fF
+XMPDINVP PD_B  PD   VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ three switch gates and the delay inverter, about 15 fF
 XMPDINVN PD_B  PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPDST   START PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ holds START, XMS1 is off
 XMPDBN   VBN   PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ outruns XMP1's 20 uA while VBP rises
