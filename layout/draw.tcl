@@ -69,8 +69,11 @@ proc draw::place {cell x y {orient 0}} {
 }
 
 # Draws a kit device into a cell of its own, once, and returns the cell.
+# The cell's name starts with the top cell's, so the cells of two blocks
+# never clash in the folder that the macro reads.
 proc draw::device {name device params top} {
     variable cells
+    set name "${top}_${name}"
     if {[info exists cells($name)]} { return $name }
     load $name
     set merged [dict merge [sky130::${device}_defaults] $params]
@@ -255,7 +258,7 @@ proc draw::mos_row {top row type w l fingers devs ring side anchor x ytop} {
             viasrc 100 viadrn 100 viagate 100]
         if {$l < 0.26} { lappend params min_effl 0.25 }
         set name [string map {. p} "${row}_${type}_w${w}_l${l}_nf${nf}"]
-        device $name sky130_fd_pr__${type}_01v8 $params $top
+        set name [device $name sky130_fd_pr__${type}_01v8 $params $top]
         place $name [expr {$cursor + $nf * $dx / 2.0}] [expr {$y0 + $lift}]
 
         for {set k 0} {$k <= $nf} {incr k} {
@@ -384,7 +387,7 @@ proc draw::res_row {top row groups local ring side anchor x ytop} {
         set dx [grid [expr {$w + 0.48}]]
         set n [llength $units]
         set name [string map {. p} "${row}_${device}_l${l}_n${n}"]
-        device $name $device [list l $l nx $n guard 0] $top
+        set name [device $name $device [list l $l nx $n guard 0] $top]
         place $name [expr {$gx + $w / 2.0 + ($n - 1) * $dx / 2.0}] $y0
         set gx [expr {$gx + ($n - 1) * $dx + $w + $gap}]
     }
@@ -461,7 +464,7 @@ proc draw::strapped_all {net placed} {
 # ("west" or "east"), and returns its two m4 terminals as boxes.
 proc draw::mim {top name w l xc yc facing} {
     set cell [string map {. p} "mim_w${w}_l${l}"]
-    device $cell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] $top
+    set cell [device $cell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] $top]
     set hw [expr {$w / 2.0}]
     set hl [expr {$l / 2.0}]
     set t0 [expr {-($hw + 0.535)}]
@@ -544,4 +547,38 @@ proc draw::strap {net tbox x y wt} {
 proc draw::port {net x y layer} {
     box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
     label $net c $layer
+}
+
+# ---------------------------------------------------------------------------
+# Ports on the north edge, for the macro
+# ---------------------------------------------------------------------------
+
+# The macro joins its leaves from a channel north of them, so every port of
+# a leaf is an m3 stub of width 0.5 that runs straight up from (x, y) to the
+# north edge of the leaf, with its label at the edge. EDGES is a list of
+# {net x y}; the stubs must stand at least 1 um apart and cross no m3 of
+# another net on their way. The edge is the top of the cell's box at the
+# call, so the call comes last. Each port is written to TOP.ports as
+# "net x ytop" in the cell's own um, which the macro script reads.
+proc draw::north_ports {top edges} {
+    select top cell
+    lassign [box values] bx0 by0 bx1 by1
+    set scale [expr {[cif scale out] * 1.0}]
+    set ytop [grid [expr {$by1 * $scale}]]
+    set xs {}
+    foreach e $edges {
+        lassign $e net x y
+        foreach xo $xs {
+            if {abs($xo - $x) < 0.999} { error "port $net at x $x stands within 1 um of another" }
+        }
+        lappend xs $x
+    }
+    set f [open "${top}.ports" w]
+    foreach e $edges {
+        lassign $e net x y
+        rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] $ytop
+        port $net $x [expr {$ytop - 0.15}] m3
+        puts $f "$net [grid $x] $ytop"
+    }
+    close $f
 }

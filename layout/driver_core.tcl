@@ -319,10 +319,12 @@ dict for {net yj} $join_y {
     draw::via3 $xb $yj
 }
 
-# ports, on their trunks
+# ports, on their trunks: each trunk runs on up to the north edge, where the
+# macro joins it
+set edges {}
 foreach net {VDD VSS INP INN OUTP OUTN VCM VBP VBP2 FBP FBN GP GN VCTL_OUT VCTL_IN A1P A1N GAIN} {
     lassign [dict get $trunk_top $net] x y1
-    draw::port $net $x [expr {$y1 - 0.3}] m3
+    lappend edges [list $net $x [expr {$y1 - 0.3}]]
 }
 
 # The slow-path node is labelled in the top cell as well, because the stab
@@ -335,6 +337,7 @@ draw::port VCS $x [expr {$y1 - 0.3}] m3
 # Output
 # ---------------------------------------------------------------------------
 
+draw::north_ports $top $edges
 select top cell
 puts "driver_core: [box values]"
 writeall force
