@@ -554,31 +554,37 @@ proc draw::port {net x y layer} {
 # ---------------------------------------------------------------------------
 
 # The macro joins its leaves from a channel north of them, so every port of
-# a leaf is an m3 stub of width 0.5 that runs straight up from (x, y) to the
-# north edge of the leaf, with its label at the edge. EDGES is a list of
-# {net x y}; the stubs must stand at least 1 um apart and cross no m3 of
-# another net on their way. The edge is the top of the cell's box at the
-# call, so the call comes last. Each port is written to TOP.ports as
-# "net x ytop" in the cell's own um, which the macro script reads.
+# a leaf is an m3 stub that runs straight up from (x, y) to the north edge of
+# the leaf, with its label at the edge. EDGES is a list of {net x y ?width?},
+# 0.5 um wide unless given (a supply stub can be as wide as its trunk). Stubs
+# must keep 0.5 um apart and cross no m3 of another net on their way. The
+# edge is the top of the cell's box at the call, so the call comes last.
+# Each port is written to TOP.ports as "net x ytop width" in the cell's own
+# um, which the macro script reads.
 proc draw::north_ports {top edges} {
     select top cell
     lassign [box values] bx0 by0 bx1 by1
     set scale [expr {[cif scale out] * 1.0}]
     set ytop [grid [expr {$by1 * $scale}]]
-    set xs {}
+    set placed {}
     foreach e $edges {
-        lassign $e net x y
-        foreach xo $xs {
-            if {abs($xo - $x) < 0.999} { error "port $net at x $x stands within 1 um of another" }
+        lassign $e net x y w
+        if {$w eq ""} { set w 0.5 }
+        foreach p $placed {
+            lassign $p pnet px pw
+            if {abs($px - $x) - ($pw + $w) / 2.0 < 0.499} {
+                error "port $net at x $x stands within 0.5 um of port $pnet"
+            }
         }
-        lappend xs $x
+        lappend placed [list $net $x $w]
     }
     set f [open "${top}.ports" w]
     foreach e $edges {
-        lassign $e net x y
-        rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] $ytop
+        lassign $e net x y w
+        if {$w eq ""} { set w 0.5 }
+        rect m3 [expr {$x - $w / 2.0}] [expr {$y - 0.25}] [expr {$x + $w / 2.0}] $ytop
         port $net $x [expr {$ytop - 0.15}] m3
-        puts $f "$net [grid $x] $ytop"
+        puts $f "$net [grid $x] $ytop $w"
     }
     close $f
 }

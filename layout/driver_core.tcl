@@ -324,7 +324,7 @@ dict for {net yj} $join_y {
 set edges {}
 foreach net {VDD VSS INP INN OUTP OUTN VCM VBP VBP2 FBP FBN GP GN VCTL_OUT VCTL_IN A1P A1N GAIN} {
     lassign [dict get $trunk_top $net] x y1
-    lappend edges [list $net $x [expr {$y1 - 0.3}]]
+    lappend edges [list $net $x [expr {$y1 - 0.3}] [expr {$net in {VDD VSS} ? 2.0 : 0.5}]]
 }
 
 # The slow-path node is labelled in the top cell as well, because the stab
