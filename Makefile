@@ -33,7 +33,7 @@ setup: $(SETUP)
 # Every configuration in signoff/ is run whole. The verdict is the last line
 # that signoff prints, and OPEN is accepted while signoff/pending lists what
 # is not met yet. CPU time is sampled beside the runs and printed by check.
-signoff: setup rtl extracted
+signoff: setup rtl layout extracted
 	@echo "Open items, signoff/pending:"
 	@cat signoff/pending
 	@rm -f $(CPU_LOG)
