@@ -99,3 +99,12 @@ def test_file_round_trip_and_failures(tmp_path):
     source.write_text(".subckt core A\n.ends core\n")
     with pytest.raises(ValueError):
         merge_fingers.main(str(source), str(target))
+
+
+def test_resistor_units_stay_as_drawn():
+    units = ["X5 SENSE SENSE_1 VSS sky130_fd_pr__res_high_po_1p41 l=11\n",
+             "X6 SENSE_1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=11\n",
+             "X7 SENSE_1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=11\n"]
+    lines = [finger("X0", "OUT", "G", "VDD", "VDD")] + units
+    out = merge_fingers.merge(lines)
+    assert out[1:] == units
