@@ -190,18 +190,17 @@ foreach {net row} {OUTP p_gate0 OUTN n_gate0 VDD p_gate0 VDD n_gate0} {
     via2_bar $x [rail_y $row $net] [expr {$wt - 0.2}] [expr {$wide_rail - 0.3}]
 }
 
-# ports: the output stubs keep their trunk's width up to the north edge
-select top cell
-lassign [box values] bx0 by0 bx1 by1
-set ytop [expr {$by1 * [cif scale out]}]
+# ports: the output and supply stubs keep their trunk's width up to the
+# north edge
 set edges {}
 foreach net {OUTP A1P VDD VSS CLAMP A1N OUTN} {
     lassign [dict get $trunk_top $net] x y1
     lassign [dict get $trunk_x $net] x wt
     if {$net in {OUTP OUTN VDD}} {
-        draw::rect m3 [expr {$x - $wt / 2.0}] [expr {$y1 - 0.3}] [expr {$x + $wt / 2.0}] $ytop
+        lappend edges [list $net $x [expr {$y1 - 0.3}] $wt]
+    } else {
+        lappend edges [list $net $x [expr {$y1 - 0.3}]]
     }
-    lappend edges [list $net $x [expr {$y1 - 0.3}]]
 }
 
 # ---------------------------------------------------------------------------
