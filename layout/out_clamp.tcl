@@ -12,8 +12,8 @@ source [file join $here draw.tcl]
 # transistors: type, finger width (um), length (um), fingers, drain, gate, source;
 # the inverter's fingers are split between the two sides
 set mos {
-    XMp_outp  pfet  20    0.18   6   OUTP     clamp_b   VDD
-    XMp_outn  pfet  20    0.18   6   OUTN     clamp_b   VDD
+    XMp_outp  pfet  20    0.18   8   OUTP     clamp_b   VDD
+    XMp_outn  pfet  20    0.18   8   OUTN     clamp_b   VDD
     XMinv_p   pfet   2    0.15   4   clamp_b  CLAMP     VDD
     XMinv_n   nfet   2    0.15   2   clamp_b  CLAMP     VSS
     XMn_outp  nfet   2    0.15   2   VDD      CLAMP     OUTP
@@ -56,9 +56,9 @@ proc half_of {name} {
 # stand.
 proc side_rows {out helper switch} {
     list \
-        gate [list [concat d [lrepeat 6 $out] d]] VDD \
+        gate [list [concat d [lrepeat [lindex $::size($out) 3] $out] d]] VDD \
         invp [list [concat d [half_of XMinv_p] d]] VDD \
-        sw   [list [concat d [half_of XMinv_n] [lrepeat 3 $switch] [lrepeat 2 $helper]]] VSS
+        sw   [list [concat d [half_of XMinv_n] [lrepeat [lindex $::size($switch) 3] $switch] [lrepeat [lindex $::size($helper) 3] $helper]]] VSS
 }
 
 # ---------------------------------------------------------------------------
