@@ -162,10 +162,10 @@ XCREFLO    REF_LO      VSS         sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 * Bias
 * ---------------------------------------------------------------------------
 
-XMBIASN    PBIAS       VBN         VSS       VSS       sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ VBN consumer unit, 10 uA at tt
-XMBIASP    PBIAS       PBIAS       VDD       VDD       sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMBIASM    NBIAS       PBIAS       VDD       VDD       sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMBIASD    NBIAS       NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so the tails need little headroom
+XMBIASN    PBIAS       VBN         VSS       VSS       sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.29 pd=4.58 ps=2.29  $ VBN consumer unit, 10 uA at tt
+XMBIASP    PBIAS       PBIAS       VDD       VDD       sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=10 ad=5.8 as=5.8 pd=42.9 ps=42.9
+XMBIASM    NBIAS       PBIAS       VDD       VDD       sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=10 ad=5.8 as=5.8 pd=42.9 ps=42.9
+XMBIASD    NBIAS       NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ wide, so the tails need little headroom
 
 * ---------------------------------------------------------------------------
 * Power-down
@@ -177,10 +177,10 @@ XMBIASD    NBIAS       NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W
 * are held at their rails and both gain nodes at VDD, so ABOVE and BELOW
 * are low. A gain node held at VSS instead would draw about 120 uA from the
 * mirror diode through both gain stage devices, whose gates sit at VDD.
-XMPDINVP   PD_B        PD          VDD       VDD       sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPDINVN   PD_B        PD          VSS       VSS       sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPDPB     PBIAS       PD_B        VDD       VDD       sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPDNB     NBIAS       PD          VSS       VSS       sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPDINVP   PD_B        PD          VDD       VDD       sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.34 as=0.195 pd=2.68 ps=1.39
+XMPDINVN   PD_B        PD          VSS       VSS       sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.17 as=0.0975 pd=1.68 ps=0.89
+XMPDPB     PBIAS       PD_B        VDD       VDD       sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1428 as=0.0819 pd=1.52 ps=0.81
+XMPDNB     NBIAS       PD          VSS       VSS       sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1428 as=0.0819 pd=1.52 ps=0.81
 
 * ---------------------------------------------------------------------------
 * Upper comparator (ABOVE)
@@ -191,12 +191,9 @@ XMPDNB     NBIAS       PD          VSS       VSS       sky130_fd_pr__nfet_01v8 W
 * recovers quickly from far beyond its trip point.
 
 * preamplifier 1
-XMHITAIL1A HI_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ four units, 40 uA
-XMHITAIL1B HI_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMHITAIL1C HI_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMHITAIL1D HI_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMHIIN1L   HI_PRE1L    SENSE       HI_TAIL1  VSS       sky130_fd_pr__nfet_01v8 W=30 L=1.4 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 42 um2 for about 0.75 mV of offset
-XMHIIN1R   HI_PRE1R    REF_HI      HI_TAIL1  VSS       sky130_fd_pr__nfet_01v8 W=30 L=1.4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMHITAIL1  HI_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ 16 fingers of 4 um, 40 uA
+XMHIIN1L   HI_PRE1L    SENSE       HI_TAIL1  VSS       sky130_fd_pr__nfet_01v8 W=30 L=1.4 nf=8 ad=4.35 as=5.438 pd=32.32 ps=40.4  $ 42 um2 for about 0.75 mV of offset, 8 fingers in common centroid
+XMHIIN1R   HI_PRE1R    REF_HI      HI_TAIL1  VSS       sky130_fd_pr__nfet_01v8 W=30 L=1.4 nf=8 ad=4.35 as=5.438 pd=32.32 ps=40.4
 XRHILOAD1L HI_PRE1L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=30  $ 14 kohm, wide for load matching
 XRHILOAD1R HI_PRE1R    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=30
 
@@ -206,91 +203,53 @@ XRHILOAD1R HI_PRE1R    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=30
 * the mirror-side pair enters triode and pulls both thresholds inward. That
 * need is largest at 1.62 V and -40 C, where the mirror node sits near 0.4 V.
 XRHITAIL2  HI_TAIL2    HI_TAIL2S   VSS       sky130_fd_pr__res_high_po_0p69 l=30  $ about 40 uA
-XMHITAIL2S HI_TAIL2S   PD_B        VSS       VSS       sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ power-down switch, about 1 % of the tail resistor at ss_cold
-XMHIIN2L   HI_PRE2L    HI_PRE1L    HI_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um2, offset divided by the first gain
-XMHIIN2R   HI_PRE2R    HI_PRE1R    HI_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHITAIL2S HI_TAIL2S   PD_B        VSS       VSS       sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.36 as=0.78 pd=8.68 ps=4.39  $ power-down switch, about 1 % of the tail resistor at ss_cold
+XMHIIN2L   HI_PRE2L    HI_PRE1L    HI_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74  $ 4 um2, offset divided by the first gain
+XMHIIN2R   HI_PRE2R    HI_PRE1R    HI_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 nf=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XRHILOAD2L HI_PRE2L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=68  $ 31 kohm, drop of 0.48 to 0.9 V
 XRHILOAD2R HI_PRE2R    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=68
 
 * gain stage
-XMHITAIL3A HI_TAIL3    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMHITAIL3B HI_TAIL3    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMHITAIL3C HI_TAIL3    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMHITAIL3D HI_TAIL3    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMHIIN3L   HI_GAIN     HI_PRE2L    HI_TAIL3  VSS       sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ narrow, its Vgs keeps the tail in saturation
-XMHIIN3R   HI_MIRROR   HI_PRE2R    HI_TAIL3  VSS       sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHIMIRL   HI_GAIN     HI_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so the pair keeps its Vds at ss_cold
-XMHIMIRR   HI_MIRROR   HI_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMHITAIL3  HI_TAIL3    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ as the preamplifier 1 tail, 40 uA
+XMHIIN3L   HI_GAIN     HI_PRE2L    HI_TAIL3  VSS       sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=2 ad=0.29 as=0.435 pd=2.58 ps=3.87  $ narrow, its Vgs keeps the tail in saturation
+XMHIIN3R   HI_MIRROR   HI_PRE2R    HI_TAIL3  VSS       sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=2 ad=0.29 as=0.435 pd=2.58 ps=3.87
+XMHIMIRL   HI_GAIN     HI_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ wide, so the pair keeps its Vds at ss_cold
+XMHIMIRR   HI_MIRROR   HI_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * output inverter
-XMHIPD     HI_GAIN     PD_B        VDD       VDD       sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ ABOVE low in power-down
-XMHIINVP   ABOVE       HI_GAIN     VDD       VDD       sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHIINVN   ABOVE       HI_GAIN     VSS       VSS       sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHIPD     HI_GAIN     PD_B        VDD       VDD       sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1428 as=0.0819 pd=1.52 ps=0.81  $ ABOVE low in power-down
+XMHIINVP   ABOVE       HI_GAIN     VDD       VDD       sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.34 as=0.195 pd=2.68 ps=1.39
+XMHIINVN   ABOVE       HI_GAIN     VSS       VSS       sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.17 as=0.0975 pd=1.68 ps=0.89
 
 * ---------------------------------------------------------------------------
 * Lower comparator (BELOW)
 * ---------------------------------------------------------------------------
 
 * preamplifier 1
-XMLOTAIL1A LO_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMLOTAIL1B LO_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMLOTAIL1C LO_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMLOTAIL1D LO_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMLOIN1L   LO_PRE1L    REF_LO      LO_TAIL1  VSS       sky130_fd_pr__nfet_01v8 W=30 L=1.4 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMLOIN1R   LO_PRE1R    SENSE       LO_TAIL1  VSS       sky130_fd_pr__nfet_01v8 W=30 L=1.4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMLOTAIL1  LO_TAIL1    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
+XMLOIN1L   LO_PRE1L    REF_LO      LO_TAIL1  VSS       sky130_fd_pr__nfet_01v8 W=30 L=1.4 nf=8 ad=4.35 as=5.438 pd=32.32 ps=40.4
+XMLOIN1R   LO_PRE1R    SENSE       LO_TAIL1  VSS       sky130_fd_pr__nfet_01v8 W=30 L=1.4 nf=8 ad=4.35 as=5.438 pd=32.32 ps=40.4
 XRLOLOAD1L LO_PRE1L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=30
 XRLOLOAD1R LO_PRE1R    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=30
 
 * preamplifier 2
 XRLOTAIL2  LO_TAIL2    LO_TAIL2S   VSS       sky130_fd_pr__res_high_po_0p69 l=30
-XMLOTAIL2S LO_TAIL2S   PD_B        VSS       VSS       sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLOIN2L   LO_PRE2L    LO_PRE1L    LO_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLOIN2R   LO_PRE2R    LO_PRE1R    LO_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLOTAIL2S LO_TAIL2S   PD_B        VSS       VSS       sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.36 as=0.78 pd=8.68 ps=4.39
+XMLOIN2L   LO_PRE2L    LO_PRE1L    LO_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XMLOIN2R   LO_PRE2R    LO_PRE1R    LO_TAIL2  VSS       sky130_fd_pr__nfet_01v8 W=4 L=1 nf=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XRLOLOAD2L LO_PRE2L    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=68
 XRLOLOAD2R LO_PRE2R    VDD         VSS       sky130_fd_pr__res_high_po_0p69 l=68
 
 * gain stage
-XMLOTAIL3A LO_TAIL3    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMLOTAIL3B LO_TAIL3    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMLOTAIL3C LO_TAIL3    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMLOTAIL3D LO_TAIL3    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMLOIN3L   LO_GAIN     LO_PRE2L    LO_TAIL3  VSS       sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLOIN3R   LO_MIRROR   LO_PRE2R    LO_TAIL3  VSS       sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLOMIRL   LO_GAIN     LO_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMLOMIRR   LO_MIRROR   LO_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMLOTAIL3  LO_TAIL3    NBIAS       VSS       VSS       sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
+XMLOIN3L   LO_GAIN     LO_PRE2L    LO_TAIL3  VSS       sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=2 ad=0.29 as=0.435 pd=2.58 ps=3.87
+XMLOIN3R   LO_MIRROR   LO_PRE2R    LO_TAIL3  VSS       sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=2 ad=0.29 as=0.435 pd=2.58 ps=3.87
+XMLOMIRL   LO_GAIN     LO_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMLOMIRR   LO_MIRROR   LO_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * output inverter
-XMLOPD     LO_GAIN     PD_B        VDD       VDD       sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ BELOW low in power-down
-XMLOINVP   BELOW       LO_GAIN     VDD       VDD       sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLOINVN   BELOW       LO_GAIN     VSS       VSS       sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* ---------------------------------------------------------------------------
-* Wire estimates
-* ---------------------------------------------------------------------------
-
-CW1   SENSE       VSS 3f
-CW2   REF_HI      VSS 3f
-CW3   REF_LO      VSS 3f
-CW4   PBIAS       VSS 5f
-CW5   NBIAS       VSS 5f
-CW6   HI_TAIL1    VSS 2f
-CW7   HI_PRE1L    VSS 2f
-CW8   HI_PRE1R    VSS 2f
-CW9   HI_TAIL2    VSS 2f
-CW10  HI_PRE2L    VSS 2f
-CW11  HI_PRE2R    VSS 2f
-CW12  HI_TAIL3    VSS 2f
-CW13  HI_MIRROR   VSS 2f
-CW14  HI_GAIN     VSS 2f
-CW15  LO_TAIL1    VSS 2f
-CW16  LO_PRE1L    VSS 2f
-CW17  LO_PRE1R    VSS 2f
-CW18  LO_TAIL2    VSS 2f
-CW19  LO_PRE2L    VSS 2f
-CW20  LO_PRE2R    VSS 2f
-CW21  LO_TAIL3    VSS 2f
-CW22  LO_MIRROR   VSS 2f
-CW23  LO_GAIN     VSS 2f
-CW24  PD_B        VSS 2f
+XMLOPD     LO_GAIN     PD_B        VDD       VDD       sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1428 as=0.0819 pd=1.52 ps=0.81  $ BELOW low in power-down
+XMLOINVP   BELOW       LO_GAIN     VDD       VDD       sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.34 as=0.195 pd=2.68 ps=1.39
+XMLOINVN   BELOW       LO_GAIN     VSS       VSS       sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.17 as=0.0975 pd=1.68 ps=0.89
 
 .ends window_comp
