@@ -34,7 +34,7 @@ VMQ   dq    lq    0
 XLQ   lq    lq    0     0    sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .save i(vmn) i(vmp) i(vmq) i(vbias)
-.save @m.xbias.xms1.msky130_fd_pr__pfet_01v8[id] @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
+.save v(xbias.start)
 
 * ---------------------------------------------------------------------------
 * Run and measures
@@ -44,27 +44,26 @@ XLQ   lq    lq    0     0    sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=
 set num_threads=1
 tran 1n 4u
 
-* start-up path: pull-up plus the device that pulls VBP down
-let istart = abs(@m.xbias.xms1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xms3.msky130_fd_pr__nfet_01v8[id])
-
+* The start-up is off once START rests near VSS. START is read by its net,
+* because the extracted block renumbers its devices.
 * A failed measure keeps the value set here, which the checks below catch.
 let ibn_end    = -1
 let ibp_end    = -1
 let ibp2_end   = -1
 let ibias_end  = -1
-let istart_end = -1
+let start_end  = -9
 let ibp_early  = -1
 let ibn_late   = -1
 let ibp_late   = -1
 let ibp2_late  = -1
-let istart_late = -1
+let start_late = -9
 
 * final values, 2 us after the ramp
 meas tran ibn_end    find i(vmn)   at=3u
 meas tran ibp_end    find i(vmp)   at=3u
 meas tran ibp2_end   find i(vmq)   at=3u
 meas tran ibias_end  find i(vbias) at=3u
-meas tran istart_end find istart   at=3u
+meas tran start_end  find v(xbias.start) at=3u
 
 * 300 ns after the ramp
 meas tran ibp_early  find i(vmp)   at=1.3u
@@ -73,7 +72,7 @@ meas tran ibp_early  find i(vmp)   at=1.3u
 meas tran ibn_late    find i(vmn) at=4u
 meas tran ibp_late    find i(vmp) at=4u
 meas tran ibp2_late   find i(vmq) at=4u
-meas tran istart_late find istart at=4u
+meas tran start_late  find v(xbias.start) at=4u
 
 let failed = 0
 if ibn_end <= 0
@@ -88,7 +87,7 @@ end
 if ibias_end <= 0
   let failed = 1
 end
-if istart_end < 0
+if start_end < -5
   let failed = 1
 end
 if ibp_early < 0
@@ -103,7 +102,7 @@ end
 if ibp2_late <= 0
   let failed = 1
 end
-if istart_late < 0
+if start_late < -5
   let failed = 1
 end
 
@@ -114,22 +113,22 @@ else
   let ibp_ua    = ibp_end * 1e6
   let ibp2_ua   = ibp2_end * 1e6
   let ibias_ua  = ibias_end * 1e6
-  let istart_ua = istart_end * 1e6
+  let start_mv = start_end * 1000
   let bias_ratio = ibp_early / ibp_end
   let ibn_late_ua    = ibn_late * 1e6
   let ibp_late_ua    = ibp_late * 1e6
   let ibp2_late_ua   = ibp2_late * 1e6
-  let istart_late_ua = istart_late * 1e6
+  let start_late_mv = start_late * 1000
   echo "ibn_ua = $&ibn_ua"
   echo "ibp_ua = $&ibp_ua"
   echo "ibp2_ua = $&ibp2_ua"
   echo "ibias_ua = $&ibias_ua"
-  echo "istart_ua = $&istart_ua"
+  echo "start_mv = $&start_mv"
   echo "bias_ratio = $&bias_ratio"
   echo "ibn_late_ua = $&ibn_late_ua"
   echo "ibp_late_ua = $&ibp_late_ua"
   echo "ibp2_late_ua = $&ibp2_late_ua"
-  echo "istart_late_ua = $&istart_late_ua"
+  echo "start_late_mv = $&start_late_mv"
 end
 .endc
 
