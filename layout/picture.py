@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# picture.py  --  PNG of the drawn core from its GDS
+# picture.py  --  PNG of a drawn cell from its GDS
 # ---------------------------------------------------------------------------
 
 import sys

@@ -20,7 +20,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | Installs the Python packages, builds the sequencer for d_cosim, draws and extracts the core and runs the whole sign-off of every configuration in `signoff/`, then prints the CPU time of each check and bench |
+| `make signoff` | Installs the Python packages, builds the sequencer for d_cosim, draws the four blocks and the macro, extracts the blocks and runs the whole sign-off of every configuration in `signoff/`, then prints the CPU time of each check and bench |
 | `make test` | Runs the project's own tests (pytest) and then the whole sign-off, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
 
 CI runs `.ci/run`, which installs what it needs (Icarus Verilog from Debian where it is missing) and calls `make test`. Other targets run outside CI, as listed below.
@@ -31,6 +31,7 @@ CI runs `.ci/run`, which installs what it needs (Icarus Verilog from Debian wher
 | `make thd-sweep` | Runs THD against frequency (1.17 to 5.86 MHz, both ranges) at tt and ss_hot, for the datasheet |
 | `make overload` | Runs the recovery of the samples after a 1.6 V differential overload, both ranges, at the four sign-off corners |
 | `make thd-nyquist` | Runs THD at 5.86 MHz, both ranges, at ss_cold and ff_cold, where CI does not hold it |
+| `make layout`, `make layout-picture` | Draws the four blocks and the macro in Magic, and writes their pictures to `doc/` |
 | `make flow` | Takes the sequencer through the stock OpenROAD flow by hand, in `build/flow` |
 | `make plots` | Writes the datasheet's curves from the run folders of `make signoff` and `make thd-sweep` |
 | `make model-corners` | Copies the model's parameter files of a sign-off run into `model/corners` |
@@ -123,25 +124,32 @@ The records near Nyquist (thd_nyq) added 5.21 CPU-minutes at tt and ss_hot. The 
 
 ## Layout
 
-The core (driver_core) is drawn by `layout/driver_core.tcl` in Magic from the kit's device generators, and `make layout` writes it to `build/layout/`. Every device size stands in one table at the top of the script, and the rows are stacked from their computed sizes, so a resize is a one-line edit. The amplifier's rows stand west of a channel of m3 trunks and the CMFB's rows east of it. Each row has its own guard ring, dummies at its ends, and m2 rails for its gates above and its sources and drains below. The input pair and the error pair are common-centroid arrays (ABBA over BAAB), the VBP and VBP2 sources, the split loads with the VCTL diodes and the stage-2 devices are interdigitated, and the divider units are placed so that the upper and lower parts of each divider share one centroid. The compensation capacitors stand west of the amplifier and the CMFB capacitors east of the CMFB, each joined to its trunks on m4. The high range's RIN2 units stand in the feedback resistor row beside RIN, RF and RSH with their own dummies, and the leg switches and the GAIN buffer have rows of their own below the amplifier's loads, next to that row. The leg switches have no dummies, because a dummy must share the row's guard-ring net and both switch terminals are signal nets. The picture is `doc/driver_core_layout.png` (`make layout-picture`).
+Every analog block is drawn by its own Magic script in `layout/`, on the drawing procedures of `layout/draw.tcl` and the kit's device generators, and `make layout` writes the cells to `build/layout/`. Each script keeps its device sizes in one table at its top and stacks its rows from their computed sizes, so a resize is a one-line edit. Every row has its own guard ring, dummies at its ends where the row allows them, and m2 rails for its gates above and its sources and drains below, and the rails meet m3 trunks in a routing channel. The generated cells of a block carry its name, so the blocks share one build folder.
 
-`signoff/driver_core.toml` signs off the drawn core alone, and `signoff/baikal_drive.toml` simulates its extracted netlist in every bench. Magic's extraction writes every finger as a device of its own, which made the benches about three times slower than the schematic's, so `make extracted` merges each group of parallel fingers into one device of nf fingers with its junction areas summed (`tools/merge_fingers.py`) and keeps every wire capacitor. The figures below come from the same run as the results above, the core alone from `signoff run signoff/driver_core.toml` in it.
-
-| Figure | Value | Run |
+| Block | Script | Matching |
 |---|---|---|
-| Size | 251 um by 244 um, 61,185 um2 | `signoff run signoff/driver_core.toml` |
-| DRC (KLayout deck and Magic's full rules), LVS | clean, matched | `signoff run signoff/driver_core.toml` |
-| Extracted devices | 342 pfet_01v8, 102 nfet_01v8, 56 res_high_po, 6 MIM and 353 wire capacitors; 32 transistors and 12 resistors are dummies | `signoff extract signoff/driver_core.toml driver_core` |
-| Devices after merging | 444 fingers in 31 transistors | `make extracted` |
-| Output CM error, core alone on bench bias (mV) | 1.67 (tt), 2.13 (ss_cold), 2.55 (ff_cold), in the low range | core bench, extracted |
+| driver_core | `layout/driver_core.tcl` | input and error pairs common-centroid (ABBA over BAAB); VBP and VBP2 sources, split loads with the VCTL diodes and the stage-2 devices interdigitated; divider units placed so that the upper and lower parts of each divider share one centroid; compensation capacitors west of the amplifier, CMFB capacitors east of the CMFB |
+| cgm_bias | `layout/cgm_bias.tcl` | the 1:4 pair of the core and its PMOS mirror interdigitated with dummies; the eight threshold-referenced units, the constant-gm share and the VBP2 diode interdigitated; XRCORE and XRTHR as unit arrays with dummies; the loop capacitor beside LOOP |
+| window_comp | `layout/window_comp.tcl` | each input pair as 8 fingers in ABBA over BAAB rows with dummies; load resistors and resistor tails side by side with dummies; the 60-unit sense string with its legs and the 62-unit reference string as one unit array each, dummies at both ends; the reference capacitors beside their taps |
+| out_clamp | `layout/out_clamp.tcl` | the OUTP side west and the OUTN side east of the channel, mirrored, each output's gates beside its port on 2 um trunks; the inverter split between the sides beside CLAMP |
+
+Each leaf brings every port to its north edge as an m3 stub. The macro baikal_drive is drawn by `layout/baikal_drive.tcl`, which places the leaves in one row with their north edges aligned (out_clamp, driver_core, cgm_bias and window_comp from west to east) and joins them in a channel north of them. One table in the script lists each net with the leaf ports that it joins. Each net has an m4 track in the channel, and every leaf port runs straight up in m3 to its net's track. VDD and VSS have 4 um tracks across the whole macro, OUTP and OUTN 1.5 um tracks, and every pin of `cells/baikal_drive.spice` is labelled on its track at the macro's west edge. The loop-break pairs of the core (FBP and GP, FBN and GN, VCTL_OUT and VCTL_IN) are joined there. Magic writes the macro's LEF to `build/layout/baikal_drive.lef`.
+
+The sequencer stays a separate hard block from its OpenROAD flow (`make flow`, sky130hd, 80 um by 80 um). The level above joins the sequencer's CLAMP output to the macro's CLAMP pin and the macro's ABOVE and BELOW to the sequencer's inputs, and drives PD into both. The sequencer's CLK is the converter clock, and both blocks share VDD and VSS.
+
+Each leaf has a configuration of its own in `signoff/` (DRC, LVS and one row on the block alone), and `signoff/baikal_drive_macro.toml` signs off the macro (DRC, LVS against `cells/baikal_drive.spice` with the leaves' files, the LEF check and one row on its flat extraction). `signoff/baikal_drive.toml` lists the leaves only and simulates their extracted netlists in every bench. Magic's extraction writes every finger as a device of its own, which made the benches about three times slower than the schematic's, so `make extracted` merges each group of parallel fingers into one device of nf fingers with its junction areas summed (`tools/merge_fingers.py`). Every wire capacitor is kept, and resistor units are never merged, because each unit's end resistance sets the window comparator's thresholds. The figures below come from the same run as the results above.
+
+@@LAYOUT_TABLE@@
+
+The pictures are `doc/*_layout.png` (`make layout-picture`).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | SPICE subcircuits, one block a file: cgm_bias, driver_core (with its ota and cmfb), window_comp, out_clamp and the analog top baikal_drive |
-| `layout/` | the Magic script of the drawn core, its drawing procedures, its make rules and the script of its picture |
-| `tools/` | the merge of parallel fingers in the extracted core, and the CPU time of the sign-off runs |
+| `layout/` | the Magic scripts of the four blocks and of the macro, their drawing procedures, their make rules and the script of their pictures |
+| `tools/` | the merge of parallel fingers in the extracted blocks, and the CPU time of the sign-off runs |
 | `model/` | the Python model of the driver and its parameter files by corner; the fits that make them are in `benches/model_fit.py` |
 | `flow/` | the OpenROAD flow set-up, constraints and script of the sequencer |
 | `crossings/` | the configuration of the crossings |
