@@ -65,11 +65,26 @@ def test_unlike_fingers_stay_apart(other):
     assert all(line.rstrip().endswith("nf=1") for line in out)
 
 
-def test_shorted_dummies_split_their_area():
-    out = merge_fingers.merge([finger("X0", "D", "D", "D", "D", ad=2, as_=2),
-                               finger("X1", "D", "D", "D", "D", ad=2, as_=2)])
+def test_dummy_beside_a_drain_splits_its_area():
+    out = merge_fingers.merge([finger("X0", "D", "VSS", "D", "VSS", ad=2, as_=2),
+                               finger("X1", "D", "VSS", "D", "VSS", ad=2, as_=2)])
     _, params = fields(out[0])
     assert float(params["ad"]) == 4 and float(params["as"]) == 4
+
+
+def test_shorted_dummies_are_left_out(tmp_path):
+    lines = [finger("X0", "VSS", "VSS", "VSS", "VSS"),
+             finger("X1", "OUT", "G", "VSS", "VSS"),
+             finger("X2", "VSS", "VSS", "VSS", "VSS")]
+    out = merge_fingers.merge(lines)
+    assert out[0] == "* shorted dummy X0 on VSS left out, nf=2\n"
+    assert fields(out[1])[0] == ["X1", "OUT", "G", "VSS", "VSS", P]
+    source = tmp_path / "block.spice"
+    target = tmp_path / "merged.spice"
+    source.write_text(".subckt block OUT G\n" + "".join(lines) + ".ends block\n")
+    assert merge_fingers.main(str(source), str(target)) == 0
+    text = target.read_text()
+    assert "X0 VSS" not in text and "X2" not in text and "X1 OUT" in text
 
 
 @pytest.mark.parametrize("line", [

@@ -77,6 +77,11 @@ def merge(lines):
         model, gate, bulk, _, width, length = item
         group = groups[item]
         drain, source, fingers = group["drain"], group["source"], group["fingers"]
+        if drain == source == gate == bulk:
+            # A dummy with every terminal on one net carries no current and
+            # no charge, so it costs the simulator time and nothing else.
+            out.append(f"* shorted dummy {group['name']} on {bulk} left out, nf={fingers}\n")
+            continue
         if drain == source:
             area_d = area_s = group["area"][drain] / 2
             perim_d = perim_s = group["perimeter"][drain] / 2
@@ -97,13 +102,15 @@ def main(source, target):
     merged = merge(lines)
     before = sum(1 for line in lines if parse_mos(line))
     devices = [parse_mos_merged(line) for line in merged]
-    after = sum(fingers for fingers in devices if fingers)
+    dropped = [parse_dropped(line) for line in merged]
+    after = sum(devices) + sum(dropped)
     if before == 0 or before != after:
         raise ValueError(f"{source}: {before} fingers read, {after} written")
     with open(target, "w") as handle:
         handle.write("* parallel fingers merged by tools/merge_fingers.py\n")
         handle.writelines(merged)
-    print(f"merge_fingers.py: {before} fingers in {sum(1 for d in devices if d)} devices")
+    print(f"merge_fingers.py: {before} fingers in {sum(1 for d in devices if d)} devices, "
+          f"{sum(dropped)} fingers of shorted dummies left out")
     return 0
 
 
@@ -113,6 +120,13 @@ def parse_mos_merged(line):
     if len(fields) < 6 or fields[5] not in MOS_MODELS:
         return 0
     return int(fields[-1].split("nf=")[1])
+
+
+def parse_dropped(line):
+    """Finger count of a shorted dummy left out, or 0 for any other line."""
+    if not line.startswith("* shorted dummy "):
+        return 0
+    return int(line.split("nf=")[1])
 
 
 if __name__ == "__main__":
