@@ -217,9 +217,19 @@ XMHIMIRL   HI_GAIN     HI_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W
 XMHIMIRR   HI_MIRROR   HI_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * output inverter
+* The feedback resistor around the inverter holds the gain node near the
+* inverter's trip point, so the node no longer slews rail to rail through
+* its wire capacitance. The inverter still switches where the gain stage
+* balances, which keeps the thresholds. The resistor is switched off in
+* power-down, where it would carry VDD/62 kohm.
 XMHIPD     HI_GAIN     PD_B        VDD       VDD       sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1428 as=0.0819 pd=1.52 ps=0.81  $ ABOVE low in power-down
-XMHIINVP   ABOVE       HI_GAIN     VDD       VDD       sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.34 as=0.195 pd=2.68 ps=1.39
-XMHIINVN   ABOVE       HI_GAIN     VSS       VSS       sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.17 as=0.0975 pd=1.68 ps=0.89
+XMHIINVP   ABOVE       HI_GAIN     VDD       VDD       sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=4 ad=0.78 as=0.78 pd=5.56 ps=5.56  $ four fingers, loop gain of the feedback
+XMHIINVN   ABOVE       HI_GAIN     VSS       VSS       sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=4 ad=0.39 as=0.39 pd=3.56 ps=3.56
+XRHIFB1    HI_GAIN     HI_FBA      VSS       sky130_fd_pr__res_high_po_0p69 l=45  $ three units, about 62 kohm
+XRHIFB2    HI_FBA      HI_FBB      VSS       sky130_fd_pr__res_high_po_0p69 l=45
+XRHIFB3    HI_FBB      HI_FB       VSS       sky130_fd_pr__res_high_po_0p69 l=45
+XMHIFBN    HI_FB       PD_B        ABOVE     VSS       sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ feedback switch, a few kohm against the resistor
+XMHIFBP    HI_FB       PD          ABOVE     VDD       sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * Lower comparator (BELOW)
@@ -249,7 +259,12 @@ XMLOMIRR   LO_MIRROR   LO_MIRROR   VDD       VDD       sky130_fd_pr__pfet_01v8 W
 
 * output inverter
 XMLOPD     LO_GAIN     PD_B        VDD       VDD       sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1428 as=0.0819 pd=1.52 ps=0.81  $ BELOW low in power-down
-XMLOINVP   BELOW       LO_GAIN     VDD       VDD       sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.34 as=0.195 pd=2.68 ps=1.39
-XMLOINVN   BELOW       LO_GAIN     VSS       VSS       sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.17 as=0.0975 pd=1.68 ps=0.89
+XMLOINVP   BELOW       LO_GAIN     VDD       VDD       sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=4 ad=0.78 as=0.78 pd=5.56 ps=5.56
+XMLOINVN   BELOW       LO_GAIN     VSS       VSS       sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=4 ad=0.39 as=0.39 pd=3.56 ps=3.56
+XRLOFB1    LO_GAIN     LO_FBA      VSS       sky130_fd_pr__res_high_po_0p69 l=45
+XRLOFB2    LO_FBA      LO_FBB      VSS       sky130_fd_pr__res_high_po_0p69 l=45
+XRLOFB3    LO_FBB      LO_FB       VSS       sky130_fd_pr__res_high_po_0p69 l=45
+XMLOFBN    LO_FB       PD_B        BELOW     VSS       sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLOFBP    LO_FB       PD          BELOW     VDD       sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends window_comp

@@ -65,11 +65,75 @@ the steps reaches 10 ns. Halving every wire capacitor would still leave
 8.85 ns at tt, and the slow corners run about 20 % slower, so the drawing alone
 cannot hold the row.
 
-4. Status
----------
+4. Change to the circuit
+------------------------
 
-Not fixed. The comparator's delay needs a change in the circuit that leaves
-room for the wire capacitance of a drawn block, for example more current in
-the gain stage or lower impedance at the gain node, and then the delay, the
-threshold and the power-down rows rerun on the extracted block. The review
-and window rows stand as read above until then.
+Hand runs of the ss_cold deck of the ``window`` bench on the extracted netlist
+showed that more gain-stage current does not reach the limit. Twice the tail
+current with the pair and mirror doubled read 12.50 ns, and a wider,
+shorter gain pair with three times the current read 11.0 ns, because the gain
+node still slews rail to rail and the chain up to the second preamplifier
+already lags about 7 ns at ss_cold.
+
+Each output inverter now has a resistor from its output back to the gain
+node, so the inverter holds the gain node near its own trip point. The node
+moves by tens of millivolts instead of a full swing, and the inverter still
+switches where the gain stage balances, so the thresholds are kept. The
+changes are listed in the following table.
+
+==========================  ========================================  ===============================
+Device                      Before                                    After
+==========================  ========================================  ===============================
+XRHIFB1-3, XRLOFB1-3        none                                      3 units of 0p69, l=45 (62 kohm)
+XMHIFBN/P, XMLOFBN/P        none                                      switch, W=0.5 and 0.42, L=0.15
+XMHIINVP, XMLOINVP          W=1 L=0.15                                W=4 L=0.15, 4 fingers
+XMHIINVN, XMLOINVN          W=0.5 L=0.15                              W=2 L=0.15, 4 fingers
+==========================  ========================================  ===============================
+
+The switch opens the feedback in power-down, where the gain node is held at
+VDD and ABOVE and BELOW are low. The wider inverters raise the loop gain
+around the gain node. Tails, pairs, strings and preamplifiers are unchanged.
+The feedback resistors stand in a row of their own at the top of the
+comparator column, with their gain-node ends next to the output stages, which
+keeps the gain nodes at 38 and 48 fF of wire. With the same resistors in the
+bottom row the gain nodes carried 47 and 55 fF, and the delay at ss_cold read
+10.31 ns. The drawn block grows from 58037 to 72129 um2.
+
+5. Figures after the change
+---------------------------
+
+The following figures come from ``signoff sim signoff/baikal_drive.toml``
+with the extracted window comparator (build/extracted/window_comp_merged.spice).
+The mismatch figures are over 30 samples at each corner.
+
+=================================  =======  =======  =======  =======  =========
+Figure                             tt       ss_cold  ss_hot   ff_cold  Limit
+=================================  =======  =======  =======  =======  =========
+delay_ns                           7.47     8.75     8.60     6.38     10
+thr_err_mv                         1.00     1.38     1.24     1.04     2
+thr_err_mv, mismatch worst         3.52     3.96     4.04     3.49     5
+thr_upper_max_mv, mismatch         917.61   917.75   917.69   917.57   920
+thr_lower_min_mv, mismatch         881.65   881.37   881.72   881.51   880
+iq_ua                              269.7    173.3    235.3    324.8
+=================================  =======  =======  =======  =======  =========
+
+Before the change the window bench read an iq of 237.5 uA at tt (hand run of
+the tt deck on the extracted block), so the feedback costs about 32 uA, or
+0.06 mW of the driver's power. The ``thd`` bench was not rerun.
+
+The wake and selftest benches were run once, at tt, and the window_alone row
+at its own three corners, all on the extracted block.
+
+========================================  ==========  =========
+Figure                                    Value       Limit
+========================================  ==========  =========
+wake, pd_current_ua                       0.041       1
+wake, pd_window_ua                        0.024
+selftest, pass                            1           1
+window_alone, thr_lower_err_mv (tt)       0.81        2
+window_alone, thr_lower_err_mv (ss_cold)  0.68        2
+window_alone, thr_lower_err_mv (ff_cold)  1.09        2
+========================================  ==========  =========
+
+The window_alone figures come from ``signoff run signoff/window_comp.toml``,
+which passes DRC, LVS and its planted fault.

@@ -31,8 +31,10 @@ set mos {
     XMHIMIRL   pfet   4     0.5    4   HI_GAIN    HI_MIRROR  VDD
     XMHIMIRR   pfet   4     0.5    4   HI_MIRROR  HI_MIRROR  VDD
     XMHIPD     pfet   0.42  0.15   1   HI_GAIN    PD_B       VDD
-    XMHIINVP   pfet   1     0.15   1   ABOVE      HI_GAIN    VDD
-    XMHIINVN   nfet   0.5   0.15   1   ABOVE      HI_GAIN    VSS
+    XMHIINVP   pfet   1     0.15   4   ABOVE      HI_GAIN    VDD
+    XMHIINVN   nfet   0.5   0.15   4   ABOVE      HI_GAIN    VSS
+    XMHIFBP    pfet   0.42  0.15   1   HI_FB      PD         ABOVE
+    XMHIFBN    nfet   0.5   0.15   1   HI_FB      PD_B       ABOVE
     XMLOTAIL1  nfet   4     1     16   LO_TAIL1   NBIAS      VSS
     XMLOIN1L   nfet   3.75  1.4    8   LO_PRE1L   REF_LO     LO_TAIL1
     XMLOIN1R   nfet   3.75  1.4    8   LO_PRE1R   SENSE      LO_TAIL1
@@ -45,8 +47,10 @@ set mos {
     XMLOMIRL   pfet   4     0.5    4   LO_GAIN    LO_MIRROR  VDD
     XMLOMIRR   pfet   4     0.5    4   LO_MIRROR  LO_MIRROR  VDD
     XMLOPD     pfet   0.42  0.15   1   LO_GAIN    PD_B       VDD
-    XMLOINVP   pfet   1     0.15   1   BELOW      LO_GAIN    VDD
-    XMLOINVN   nfet   0.5   0.15   1   BELOW      LO_GAIN    VSS
+    XMLOINVP   pfet   1     0.15   4   BELOW      LO_GAIN    VDD
+    XMLOINVN   nfet   0.5   0.15   4   BELOW      LO_GAIN    VSS
+    XMLOFBP    pfet   0.42  0.15   1   LO_FB      PD         BELOW
+    XMLOFBN    nfet   0.5   0.15   1   LO_FB      PD_B       BELOW
 }
 
 # resistors: device, length (um)
@@ -54,6 +58,7 @@ set res {
     UNIT   sky130_fd_pr__res_high_po_1p41  11
     LOAD1  sky130_fd_pr__res_high_po_0p69  30
     LOAD2  sky130_fd_pr__res_high_po_0p69  68
+    FB     sky130_fd_pr__res_high_po_0p69  45
 }
 
 # MIM capacitors: width, length (um), top plate, bottom plate
@@ -80,6 +85,7 @@ foreach {name device l} $res {
 # own diffusion, with its gate on a VSS rail: a plain dummy there would
 # share a stripe with a tail node.
 dict set devs DV {VSS VSS VSS}
+dict set devs DVP {VDD VDD VDD}
 
 proc fingers_of {name} { lindex $::size($name) 3 }
 
@@ -239,6 +245,7 @@ set string_local [lsearch -all -inline -not -exact $string_local REF_LO]
 # toward the pairs
 lassign $rdev(LOAD1) d_load1 l_load1
 lassign $rdev(LOAD2) d_load2 l_load2
+lassign $rdev(FB) d_fb l_fb
 set load_groups [list \
     [list $d_load1 $l_load1 {d {XRHILOAD1L HI_PRE1L VDD} {XRHILOAD1R HI_PRE1R VDD} d
         {XRLOLOAD1L LO_PRE1L VDD} {XRLOLOAD1R LO_PRE1R VDD} d
@@ -246,15 +253,23 @@ set load_groups [list \
     [list $d_load2 $l_load2 {d {XRHILOAD2L HI_PRE2L VDD} {XRHILOAD2R HI_PRE2R VDD} d
         {XRLOLOAD2L LO_PRE2L VDD} {XRLOLOAD2R LO_PRE2R VDD} d}]]
 
+# feedback resistors on top of the column, their gain node ends at the bottom
+# next to the output stages
+set feedback_groups [list [list $d_fb $l_fb [concat d \
+    [chain {XRHIFB3 XRHIFB2 XRHIFB1} {HI_FB HI_FBB HI_FBA HI_GAIN}] d \
+    [chain {XRLOFB3 XRLOFB2 XRLOFB1} {LO_FB LO_FBB LO_FBA LO_GAIN}] d]]]
+set feedback_local {HI_FBA HI_FBB LO_FBA LO_FBB}
+
 # comparator column, west of the channel: the bias mirror and the output
 # stages on top, near the ports, then the gain stages, the pairs and the
 # loads
 set west_rows [list \
+    fb    [list [list res $feedback_groups $feedback_local]] VSS \
     biasp [interleave {XMBIASP XMBIASM} 1] VDD \
-    invp  [list {d XMHIINVP d XMLOINVP d XMPDINVP d}] VDD \
-    pdp   [list {d XMHIPD d XMLOPD d XMPDPB d}] VDD \
+    invp  [list {d XMHIINVP XMHIINVP XMHIINVP XMHIINVP d XMLOINVP XMLOINVP XMLOINVP XMLOINVP d XMPDINVP d}] VDD \
+    pdp   [list {d XMHIPD d XMLOPD d XMPDPB d DVP XMHIFBP DVP XMLOFBP DVP}] VDD \
     mir   [list [concat d [quad XMHIMIRL XMHIMIRR 0] [quad XMLOMIRL XMLOMIRR 0] d]] VDD \
-    invn  [list {d XMHIINVN d XMLOINVN d XMPDINVN d}] VSS \
+    invn  [list {d XMHIINVN XMHIINVN XMHIINVN XMHIINVN d XMLOINVN XMLOINVN XMLOINVN XMLOINVN d XMPDINVN d DV XMHIFBN DV XMLOFBN DV}] VSS \
     gain  [list {DV XMHIIN3L XMHIIN3L XMHIIN3R XMHIIN3R DV XMLOIN3L XMLOIN3L XMLOIN3R XMLOIN3R DV}] VSS \
     pre   [centroid_pairs {{XMHIIN2L XMHIIN2R} {XMLOIN2L XMLOIN2R}} 1] VSS \
     pair  [centroid_pairs {{XMHIIN1L XMHIIN1R} {XMLOIN1L XMLOIN1R}} 2] VSS \
@@ -298,6 +313,7 @@ proc row_nets {rowsets} {
 }
 
 set west_nets [row_nets $west_rows]
+foreach net $feedback_local { set west_nets [lsearch -all -inline -not -exact $west_nets $net] }
 set east_nets [row_nets [concat $east_rows $tail_rows]]
 foreach {name w l t b} $mim { lappend east_nets $t $b }
 set east_nets [lsort -unique $east_nets]
