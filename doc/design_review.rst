@@ -332,9 +332,11 @@ README gave the same figures. The wake itself was found sound.
      - high
      - The extraction merges parallel MOS fingers only
        (tools/merge_fingers.py), and resistor units stay as drawn.
-     - Not yet covered. It applies once the window comparator is drawn,
-       and its test of merged against unmerged thresholds comes with that
-       drawing.
+     - Rows review_window_threshold, window_threshold_mismatch,
+       window_upper_mismatch and window_lower_mismatch on the extracted
+       window comparator, and tests/test_merge_fingers.py (resistor units
+       of an extracted netlist are never merged). The merged and unmerged
+       netlists of the drawn block are compared in section 8.
 
 The output clamp's switches leak in power-down, 0.14 uA at ff, 1.62 V,
 125 C (``wake`` bench), and that bench prints them at every corner.
@@ -532,3 +534,79 @@ Cc (1.5 pF) was found to keep the DM and CM phase margins at 72.7 and
        (``op``, commit efa29d8), and power at tt is 7.31 mW.
      - Rows stage2_crest and stage2_crest_high (``op`` bench, a replica of
        the stage-2 NMOS at the same gate and drain voltages, every corner).
+
+8. Drawing of every block and the macro
+=======================================
+
+The bias, the window comparator and the clamp were drawn on the core's
+drawing procedures, and the macro was assembled from the four leaves. Each
+leaf was extracted and simulated in the benches that it serves before it
+was listed, and the cases below were met there (D1 to D5). Figures named
+for the CI run come from the run named in the README, on the extracted
+netlists of every block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The drawn window comparator's wire capacitance (25 to 48 fF on each
+       gain node against 2 fF estimated) made its delay 11.33 ns at tt and
+       13.69 ns at ss_cold, and pulled the lowest lower threshold of the
+       mismatch run to 879.80 mV at ss_cold.
+     - high
+     - A 62 kohm resistor from each output inverter back to its gain node
+       holds that node near the trip point, with a power-down switch and
+       wider inverters. The delay is 8.75 ns at ss_cold on the extracted
+       block, for 32 uA more at tt (doc/failure_window_comp_layout.rst).
+     - Rows review_window_delay and review_window_threshold at every
+       corner, the three mismatch rows at tt, and the window_alone row of
+       signoff/window_comp.toml.
+   * - D2
+     - The drawn bias first added 40 to 80 ns to the wake, because START
+       carried 30 fF of wire against its 0.35 to 1.1 uA pull-up.
+     - medium
+     - The rows were regrouped and the slow nodes' trunks placed first,
+       which brought START to 14.5 fF, TSTART to 17.0 fF and PD_DELAY to
+       18.5 fF. The wake still takes one more 40 ns clock edge at the slow
+       corners than on the schematic.
+     - Rows wake_recovery, wake_ramp, wake_start_min and selftest_wake at
+       every corner.
+   * - D3
+     - Six 20 um output gates a side took 39.9 mV of the clamp's 40 mV
+       drop at ff_cold in the high range (1.54 mA), which left nothing for
+       the rails and trunks that a capacitance-only extraction does not
+       see.
+     - medium
+     - Eight gates a side. The drop is 28.8 to 29.9 mV on the extracted
+       block, with about 10 mV left for the wires.
+     - Row clamp_out_drop of signoff/out_clamp.toml, the feedback current
+       taken from the driver's own RF, RSH and RIN at each corner.
+   * - D4
+     - The bias bench probed the start-up devices by name, which the
+       extracted block renumbers, so the bench printed no figure.
+     - medium
+     - The bench reads START by its net, which the layout labels in its
+       top cell.
+     - Row review_bias_startup and the cgm_bias row, both on the extracted
+       block.
+   * - D5
+     - The extracted leaves carry 34 dummy groups with every terminal on
+       one net, a quarter of the devices that the benches evaluate.
+     - low
+     - tools/merge_fingers.py leaves them out, which is exact, because
+       such a device carries no current and no charge.
+     - tests/test_merge_fingers.py, and the CPU table of the README.
+
+The merge of P5 was checked on the drawn window comparator. The ``window``
+bench at tt without mismatch read the same thresholds, to 0.01 mV, on the
+merged netlist and on signoff's unmerged extraction (914.73 and 914.00 mV
+rising and falling for ABOVE, 884.19 and 885.02 mV for BELOW, delay
+7.466 ns in both; ``signoff sim`` on commit 2c0387c, extracted blocks), so
+the merge of MOS fingers moves no threshold by 0.1 mV.
+
