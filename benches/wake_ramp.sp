@@ -40,7 +40,10 @@ Xload   vddl 0 clk outp outn topp topn adc_load
 
 .control
 set num_threads=1
-tran 100p 2.2u
+
+* 200 ps steps read the same recovery as 100 ps steps at ss_cold and
+* ss_hot for about 30 % less CPU time.
+tran 200p 2.2u
 
 * Common mode just before each CLK edge, when it is settled. recovery.py
 * takes the recovery time from these instants.

@@ -758,14 +758,38 @@ pass (doc/failure_clamp_check.rst).
 12. Layout
 ==========
 
-The core is drawn by layout/driver_core.tcl in Magic from the kit's
-device generators. It is 251 um by 244 um (61,185 um2), with the input and
-error pairs as common-centroid arrays, interdigitated mirrors and loads,
-dummies at every row end and guard rings around every row. The KLayout and
-Magic DRC are clean and LVS matches (``signoff run
-signoff/driver_core.toml``, SIGNOFF PASS in the reference run).
+Every block is drawn by its own script in Magic from the kit's device
+generators, with dummies at the row ends, a guard ring around every row and
+its ports brought to its north edge. The matching of each block is given in
+the README. The macro places the four blocks in one row, out_clamp,
+driver_core, cgm_bias and window_comp from west to east, and joins them by
+m4 tracks in a channel north of them, with 4 um VDD and VSS tracks across
+its width and every pin at its west edge. Magic writes its LEF. The
+sequencer is a separate hard block from its own flow (80 um by 80 um,
+sky130hd), joined to the macro by CLAMP, ABOVE, BELOW and PD at the level
+above.
+
+The sizes are given in the following table. Each cell passes the KLayout
+and Magic DRC and matches its schematic in LVS, and the macro passes the LEF
+check (reference run, one configuration a cell).
+
+@@AREA_TABLE@@
+
+The macro's own row, the output CM error of its flat extraction on its own
+bias, read @@MACRO_CM@@ (``macro`` bench of signoff/baikal_drive_macro.toml).
+
+.. image:: baikal_drive_layout.png
+
+The blocks are shown below: driver_core, cgm_bias, window_comp and
+out_clamp.
 
 .. image:: driver_core_layout.png
+
+.. image:: cgm_bias_layout.png
+
+.. image:: window_comp_layout.png
+
+.. image:: out_clamp_layout.png
 
 13. Planted faults
 ==================
@@ -783,8 +807,11 @@ miller_cap_small           Cc drawn 11.5 um a side instead of 36.2,    pm_dm, 8.
 input_pair_swap            gate of one input pair unit swapped in      LVS of the core
                            the layout script
 pass_ignores_clamp         PASS ignores the clamp check                logic bench, 4 failing cases
-startup_off_after_pd       hold-down of the bias start-up node on      wake_recovery, 659.5 ns (the whole record)
-                           PD_B, so it holds START low in operation    at every corner
+startup_off_after_pd       hold-down of the bias start-up node on      wake_recovery, @@FAULT_STARTUP@@
+                           PD_B, so it holds START low in operation,   at every corner
+                           schematic and layout script
+window_ref_tap_swap        gate of the upper comparator's reference    LVS of the window comparator
+                           input on REF_LO, in the layout script
 gain_switch_inverted       leg switch gates on GAIN_B, schematic       gain_ratio, 0.498 to 0.502
                            and layout script
 =========================  ==========================================  =================================================
