@@ -47,7 +47,7 @@ def step_response(run, folder):
     for corner in ("tt", "ss_cold"):
         data = numpy.array(read_table(os.path.join(run, "settle", corner, "wave.txt"), 4, [0, 1], 100))
         keep = (data[:, 0] > STEP - 5e-9) & (data[:, 0] < STEP + 60e-9)
-        axis.plot((data[keep, 0] - STEP) * 1e9, data[keep, 1], label=f"{corner}, extracted core")
+        axis.plot((data[keep, 0] - STEP) * 1e9, data[keep, 1], label=f"{corner}, extracted blocks")
         values = parameters.load(os.path.join(ROOT, "model", "corners", f"{corner}.json"))
         times, output = amplifier.step_response(values, 1.0, 60e-9)
         axis.plot(times * 1e9, output, "--", label=f"{corner}, model")
@@ -78,7 +78,7 @@ def loop_gain(run, folder):
     for axis in (magnitude, phase):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
-    magnitude.set_title("tt, track, at rest, extracted core")
+    magnitude.set_title("tt, track, at rest, extracted blocks")
     save(figure, folder, "loop_gain.png")
 
 
@@ -131,7 +131,7 @@ def cm_recovery(run, folder, corners=("tt", "ss_cold", "ff_cold")):
         keep = (data[:, 0] > start - 100e-9) & (data[:, 0] < start + 400e-9)
         axis.plot((data[keep, 0] - start) * 1e9, data[keep, 1], label=corner)
     finish_cm_plot(figure, axis, folder, "cm_recovery.png", "time after the clamp release (ns)",
-                   "output CM (V)", "self-test bench, extracted core")
+                   "output CM (V)", "self-test bench, extracted blocks")
 
 
 # ---------------------------------------------------------------------------
@@ -147,7 +147,7 @@ def wake(run, folder, corners=("tt", "ss_cold")):
         line, = axis.plot(times, data[keep, 1], label=f"{corner}, output CM")
         axis.plot(times, data[keep, 2], "--", color=line.get_color(), linewidth=0.8, label=f"{corner}, VCTL")
     finish_cm_plot(figure, axis, folder, "wake.png", "time after PD falls (ns)",
-                   "voltage (V)", "wake bench, 1 us of power-down, extracted core")
+                   "voltage (V)", "wake bench, 1 us of power-down, extracted blocks")
 
 
 # ---------------------------------------------------------------------------
@@ -172,7 +172,7 @@ def range_change(run, folder, corner="tt"):
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("voltage (V)")
     axes[1].legend(fontsize=7)
-    figure.suptitle(f"thd bench, 0.977 MHz tone of 0.515 Vpp differential at the input, {corner}, extracted core", fontsize=9)
+    figure.suptitle(f"thd bench, 0.977 MHz tone of 0.515 Vpp differential at the input, {corner}, extracted blocks", fontsize=9)
     save(figure, folder, "range_change.png")
 
 
@@ -214,7 +214,7 @@ def thd_frequency(run, sweep, folder):
     axis.yaxis.set_major_locator(matplotlib.ticker.MultipleLocator(5))
     axis.set_xlabel("tone frequency (MHz)")
     axis.set_ylabel("THD, harmonics 2 to 9 (dBc)")
-    axis.set_title("1 Vpp differential output, extracted core: thd bench at 0.977 MHz (64 samples),\n"
+    axis.set_title("1 Vpp differential output, extracted blocks: thd bench at 0.977 MHz (64 samples),\n"
                    "thd_sweep bench above (32 samples)", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, ncol=3, loc="upper left")
