@@ -562,8 +562,9 @@ netlists of every block.
      - high
      - A 62 kohm resistor from each output inverter back to its gain node
        holds that node near the trip point, with a power-down switch and
-       wider inverters. The delay is 8.75 ns at ss_cold on the extracted
-       block, for 32 uA more at tt (doc/failure_window_comp_layout.rst).
+       wider inverters. The delay is 8.73 ns at ss_cold on the extracted
+       block in the CI run, for 32 uA more at tt
+       (doc/failure_window_comp_layout.rst).
      - Rows review_window_delay and review_window_threshold at every
        corner, the three mismatch rows at tt, and the window_alone row of
        signoff/window_comp.toml.
@@ -584,7 +585,7 @@ netlists of every block.
        see.
      - medium
      - Eight gates a side. The drop is 28.8 to 29.9 mV on the extracted
-       block, with about 10 mV left for the wires.
+       block in the CI run, with about 10 mV left for the wires.
      - Row clamp_out_drop of signoff/out_clamp.toml, the feedback current
        taken from the driver's own RF, RSH and RIN at each corner.
    * - D4
