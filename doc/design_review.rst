@@ -585,7 +585,8 @@ netlists of every block.
        see.
      - medium
      - Eight gates a side. The drop is 28.8 to 29.9 mV on the extracted
-       block in the CI run, with about 10 mV left for the wires.
+       block in the CI run, with about 10 mV left for the wires
+       (doc/failure_clamp_drop.rst).
      - Row clamp_out_drop of signoff/out_clamp.toml, the feedback current
        taken from the driver's own RF, RSH and RIN at each corner.
    * - D4
