@@ -129,7 +129,7 @@ Every analog block is drawn by its own Magic script in `layout/`, on the drawing
 | Block | Script | Matching |
 |---|---|---|
 | driver_core | `layout/driver_core.tcl` | input and error pairs common-centroid (ABBA over BAAB); VBP and VBP2 sources, split loads with the VCTL diodes and the stage-2 devices interdigitated; divider units placed so that the upper and lower parts of each divider share one centroid; compensation capacitors west of the amplifier, CMFB capacitors east of the CMFB |
-| cgm_bias | `layout/cgm_bias.tcl` | the 1:4 pair of the core and its PMOS mirror interdigitated with dummies; the eight threshold-referenced units, the constant-gm share and the VBP2 diode interdigitated; XRCORE and XRTHR as unit arrays with dummies; the loop capacitor beside LOOP |
+| cgm_bias | `layout/cgm_bias.tcl` | XMN1 centred between the four units of XMN2, and XMP1 beside XMP2, with dummies at both row ends; XMT3 centred among the eight threshold-referenced XMN4 units, the constant-gm share and the five VBP2 diode fingers in rows of their own; XRCORE and XRTHR as unit arrays with dummies; the loop capacitor beside LOOP |
 | window_comp | `layout/window_comp.tcl` | each input pair as 8 fingers in ABBA over BAAB rows with dummies; load resistors and resistor tails side by side with dummies; the 60-unit sense string with its legs and the 62-unit reference string as one unit array each, dummies at both ends; the reference capacitors beside their taps |
 | out_clamp | `layout/out_clamp.tcl` | the OUTP side west and the OUTN side east of the channel, mirrored, each output's gates beside its port on 2 um trunks; the inverter split between the sides beside CLAMP |
 
