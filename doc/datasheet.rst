@@ -24,14 +24,19 @@ A window comparator reports the output CM against 0.885 and 0.915 V, and a
 self-test sequencer clamps the outputs to VDD, releases them and counts
 clocks until the CM is back in the window.
 
-Every figure below names its run and its source. "Extracted core" means that
-driver_core is simulated from its layout extraction and the other blocks
-(bias, window comparator, clamps, sampling network) from their schematics.
-signoff labels such runs "on the schematic", because not every block is
-drawn. The reference run is the CI run on a clean clone of commit b04a06a
-(``.ci/run`` with an empty HOME), which runs every configuration in
-signoff/ at the four sign-off corners. It took 90.3 sampled CPU-minutes
-and 16.0 minutes on 8 cores.
+Every figure below names its run and its source. "Extracted blocks" means
+that every block (cgm_bias, driver_core, window_comp and out_clamp) is
+simulated from its layout extraction, with parallel fingers merged and
+shorted dummies left out, and the converter's sampling network from the
+benches' include (benches/adc_load.inc). "Extracted core", named by a few
+figures of earlier runs, means that driver_core alone was simulated from
+its extraction and the other blocks from their schematics. signoff still
+labels runs on the extracted blocks "on the schematic", because the
+standard cells of the sampling network have no extracted layout. The
+reference run is the CI run on a clean clone of commit 134091e (``.ci/run``
+with an empty HOME), which runs every configuration in signoff/ at the four
+sign-off corners. It took 97.7 sampled CPU-minutes and 19.1 minutes on
+8 cores.
 
 2. Block diagram
 ================
@@ -118,23 +123,23 @@ switches.
 =============================
 
 The following table gives every row of the specification at every corner
-from the reference run, on the extracted core, in the low range (GAIN
+from the reference run, on the extracted blocks, in the low range (GAIN
 low). The margin is taken at the worst corner.
 
 =======================================  ============  ========  ========  ========  ========  ==========
 Row                                      Limit         tt        ss_hot    ss_cold   ff_cold   Margin
 =======================================  ============  ========  ========  ========  ========  ==========
-Settling of a 1 V step to 0.1 % (ns)     at most 40    15.7      14.0      25.9      12.8      14.1 ns
-Sampled error after the step (%)         at most 0.1   0.0029    0.0094    0.0053    0.00004   10 x
-DM loop phase margin (deg)               at least 55   89.3      89.3      91.4      89.8      34.3 deg
-CM loop phase margin (deg)               at least 50   70.0      71.2      70.3      69.1      19.1 deg
-Output CM error (mV)                     at most 20    1.62      0.72      0.58      2.56      17.4 mV
-CM recovery after the clamp (ns)         at most 300   118.9     118.9     158.8     78.9      141 ns
-CM recovery after a 1 us ramp (ns)       at most 300   19.5      19.5      139.5     19.5      160 ns
-THD, 1 Vpp at 0.977 MHz (dBc)            at most -60   -78.7     -72.9     -79.0     -78.2     12.9 dB
+Settling of a 1 V step to 0.1 % (ns)     at most 40    15.3      13.7      25.4      12.7      14.6 ns
+Sampled error after the step (%)         at most 0.1   0.0029    0.0083    0.0042    0.0003    12 x
+DM loop phase margin (deg)               at least 55   88.3      88.7      90.9      88.3      33.3 deg
+CM loop phase margin (deg)               at least 50   70.1      71.5      70.5      69.0      19.0 deg
+Output CM error (mV)                     at most 20    1.64      0.80      0.62      2.58      17.4 mV
+CM recovery after the clamp (ns)         at most 300   118.9     118.8     158.8     78.9      141 ns
+CM recovery after a 1 us ramp (ns)       at most 300   19.5      99.5      139.5     19.5      160 ns
+THD, 1 Vpp at 0.977 MHz (dBc)            at most -60   -78.8     -73.5     -79.7     -77.8     13.5 dB
 Bias 300 ns after the ramp (ratio)       0.95 to 1.05  1.00      1.00      1.00      1.00      0.05
 Self-test PASS                           1             1         1         1         1         met
-Power at 1.8 V, 27 C (mW)                at most 8     7.31                                    0.69 mW
+Power at 1.8 V, 27 C (mW)                at most 8     7.40                                    0.60 mW
 Noise at 1 MHz, stretch (nV/rtHz)        at most 8     18.9                                    missed
 =======================================  ============  ========  ========  ========  ========  ==========
 
@@ -142,9 +147,9 @@ Recovery times are read at the clock edges, so they carry a 40 ns grid.
 The settled output step is 1.004 to 1.020 V, and its final value comes
 from an operating point at the stepped input, so a slow tail of any time
 constant counts against the band. The transient's late value lies within
-0.0024 % of that operating point in the low range. With the stage-2
+0.0022 % of that operating point in the low range. With the stage-2
 current of section 8 the step no longer overshoots, so at ss_hot it settles
-in 14.0 ns, against 30.3 ns before that change. The
+in 13.7 ns, against 30.3 ns before that change. The
 noise is an estimate from ``.noise`` with the sampling network in track,
 because ngspice has no periodic noise analysis. The self-test counted 5
 clocks at every corner.
@@ -192,7 +197,8 @@ within 20 mV of VCM once the stage-2 bias is up and the reference tap of
 the CMFB has recovered from the kick that it takes as the error amplifier's
 tail starts (doc/failure_wake_overshoot.rst).
 
-The power-down figures of the CI run are given in the following table.
+The power-down figures of the reference run, on the extracted blocks, are
+given in the following table.
 The supply current is the average over the last two clocks of 1 us of
 power-down, entered from operation, from the transient. The wake recovery
 is read at the clock edges after PD falls.
@@ -208,15 +214,15 @@ is read at the clock edges after PD falls.
      - ff_cold
    * - Supply current in power-down (uA)
      - at most 1, at tt
-     - 0.033
-     - 0.079
-     - 0.030
-     - 0.038
+     - 0.044
+     - 0.123
+     - 0.037
+     - 0.043
    * - Wake recovery, CM within 20 mV (ns)
      - at most 300
      - 179.5
-     - 219.5
-     - 219.5
+     - 259.5
+     - 259.5
      - 139.5
    * - Bias 300 ns after the wake, over its value before PD
      - 0.95 to 1.05
@@ -227,15 +233,15 @@ is read at the clock edges after PD falls.
    * - Wake recovery, PD raised during a 1 us supply ramp (ns)
      - at most 300
      - 199.5
-     - 239.5
-     - 239.5
+     - 279.5
+     - 279.5
      - 159.5
    * - Lowest level of START after PD falls (V)
      - at least -0.3
-     - -0.063
-     - -0.089
-     - -0.047
-     - -0.047
+     - -0.030
+     - -0.044
+     - -0.036
+     - -0.042
    * - Self-test PASS, test started 300 ns after the wake
      - 1
      - 1
@@ -249,9 +255,9 @@ is read at the clock edges after PD falls.
      - 5
      - 5
 
-At ff, 1.62 V, 125 C the wake recovery is 179.5 ns (row crossing_wake)
-and the power-down current 0.62 uA, which is leakage. At ff, 1.98 V,
-125 C the power-down current is 1.11 uA, 0.64 uA of it in the window
+In the reference run, at ff, 1.62 V, 125 C, the wake recovery is 179.5 ns
+(row crossing_wake) and the power-down current 1.28 uA, which is leakage.
+At ff, 1.98 V, 125 C the power-down current is 1.11 uA, 0.64 uA of it in the window
 comparator, 0.23 uA in the clamps, 0.22 uA in the bias and 0.014 uA in the
 core, all leakage (``wake`` bench at ff_highv_hot, ``make crossings``,
 commit 2c41c12). The row holds 1 uA at tt only.
@@ -278,25 +284,25 @@ The current of each block in power-down is given in the following table
      - ss_cold
      - ff_cold
    * - cgm_bias (nA)
-     - 7.3
-     - 14.7
-     - 6.5
-     - 7.9
+     - 10.3
+     - 17.7
+     - 9.4
+     - 10.5
    * - driver_core (nA)
-     - 9.8
-     - 14.7
-     - 10.1
-     - 16.6
+     - 10.0
+     - 14.8
+     - 10.3
+     - 13.7
    * - window_comp (nA)
-     - 16.0
-     - 42.4
-     - 13.1
-     - 11.3
+     - 23.8
+     - 83.7
+     - 17.5
+     - 16.5
    * - out_clamp (nA)
-     - 0.04
-     - 6.9
-     - 0.001
-     - 1.9
+     - 0.21
+     - 6.5
+     - 0.19
+     - 1.8
 
 The wake at tt and ss_cold is shown below.
 
@@ -317,10 +323,11 @@ buffer GAIN for the switch gates. The range may change at any time, with
 the converter clock running or stopped. In the low range the open switch's
 leg follows the input through RIN2, so no node is left floating.
 
-The high-range figures of the reference run are given in the following
-table. The settle, stab, cm and thd benches run both ranges in one ngspice
-session, and each high-range input is set for a 1 V output step or a
-1 Vpp output tone at a gain of 2 (0.515 V and 0.515 Vpp differential).
+The high-range figures of the reference run, on the extracted blocks, are
+given in the following table. The settle, stab, cm and thd benches run both
+ranges in one ngspice session, and each high-range input is set for a 1 V
+output step or a 1 Vpp output tone at a gain of 2 (0.515 V and 0.515 Vpp
+differential).
 
 .. list-table::
    :header-rows: 1
@@ -333,40 +340,40 @@ session, and each high-range input is set for a 1 V output step or a
      - ff_cold
    * - Gain ratio, high over low range, at 1 MHz
      - 1.94 to 2.06
-     - 1.9990
-     - 1.9973
-     - 2.0065
-     - 1.9927
+     - 1.9991
+     - 1.9976
+     - 2.0066
+     - 1.9926
    * - Settling of a 1 V output step to 0.1 % (ns)
      - at most 40
-     - 22.0
-     - 27.9
-     - 33.0
-     - 16.3
+     - 21.9
+     - 27.3
+     - 32.5
+     - 16.5
    * - DM loop phase margin (deg)
      - at least 55
-     - 91.4
-     - 91.2
-     - 92.5
+     - 90.7
+     - 91.0
      - 92.2
+     - 91.2
    * - CM loop phase margin (deg)
      - at least 50
      - 71.3
-     - 72.4
-     - 72.4
-     - 70.2
+     - 72.7
+     - 72.6
+     - 70.1
    * - Output CM error (mV)
      - at most 20
-     - 2.51
-     - 1.78
-     - 2.03
-     - 3.30
+     - 2.52
+     - 1.86
+     - 2.08
+     - 3.33
    * - THD, 1 Vpp output at 0.977 MHz (dBc)
      - at most -60
      - -75.6
-     - -69.5
-     - -75.1
-     - -75.1
+     - -69.9
+     - -75.8
+     - -74.5
    * - CM within 20 mV after GAIN rises, tone (ns)
      - at most 300
      - 39.5
@@ -387,35 +394,35 @@ session, and each high-range input is set for a 1 V output step or a
      - 1
    * - Power (mW)
      - at most 8, at tt
-     - 7.31
+     - 7.40
      -
      -
      -
    * - DM loop crossover, lowest case (MHz)
      -
-     - 53.7
-     - 38.8
-     - 38.3
-     - 78.7
+     - 53.6
+     - 39.7
+     - 38.9
+     - 76.5
    * - DM loop gain at 5.86 MHz, lowest case (dB)
      -
      - 18.9
-     - 16.1
-     - 16.1
-     - 21.9
+     - 16.3
+     - 16.2
+     - 21.7
 
 The settled output step reached 1.000 to 1.024 V in the high range and the
-tone 0.991 to 1.015 Vpp. The range-change rows are read at the clock edges during the tone,
+tone 0.990 to 1.015 Vpp. The range-change rows are read at the clock edges during the tone,
 and the CM never left its 20 mV band at the first edge after either
 change. With the clock stopped (``gain`` bench), the CM moved by at most
-15.7 mV after a change, so it never left the band. The model's settling of the high range, with the loop fitted to
+15.4 mV after a change, so it never left the band. The model's settling of the high range, with the loop fitted to
 the high range's own Tian probe, is given beside the transistors' in
 section 10.
 
 The input resistance a side (differential drive, ``gain`` bench) and the
 input-referred noise (``.noise``, an estimate, because ngspice has no
-periodic noise analysis) are given in the following table. The source sees
-half the input resistance in the high range.
+periodic noise analysis) of the reference run are given in the following
+table. The source sees half the input resistance in the high range.
 
 .. list-table::
    :header-rows: 1
@@ -427,13 +434,13 @@ half the input resistance in the high range.
      - ff_cold
    * - Gain, low range
      - 0.983
-     - 0.987
+     - 0.988
      - 0.991
      - 0.975
    * - Gain, high range
      - 1.966
-     - 1.972
-     - 1.988
+     - 1.973
+     - 1.989
      - 1.943
    * - Input resistance a side, low range (ohm)
      - 956
@@ -517,16 +524,18 @@ constant-gm share (about 34 uA at tt). The threshold-referenced current
 falls by a fifth from tt to ss_hot, while the constant-gm current holds
 there and falls at ss_cold, where the threshold-referenced one holds, so
 the crest current stays above 0.4 mA at every corner. Power at tt rose from
-6.60 to 7.31 mW with it (doc/failure_thd_nyquist.rst).
+6.60 to 7.31 mW with it in hand runs on the schematic
+(doc/failure_thd_nyquist.rst).
 
 The figures near Nyquist are given in the following table. THD is read on
 the top plates, 15 cycles of 5.86 MHz in a coherent 32-sample record after
 an 8-sample lead-in, with the input set for a 1 Vpp differential output
-(0.995 to 1.010 Vpp reached). The rows hold THD at tt and ss_hot in CI
-(``thd_nyq`` bench), and ``make thd-nyquist`` prints it at ss_cold and
-ff_cold (commit 5284413, extracted core). The stage-2 currents come from
-the ``op`` bench, a replica of the stage-2 NMOS at the operating points of
-the extracted core at rest and at the crest, and the loop gain at 5.86 MHz
+(0.995 to 1.010 Vpp reached). The rows hold THD at tt and ss_hot in CI,
+where the ``thd_nyq`` bench of the reference run reads it on the extracted
+blocks, and ``make thd-nyquist`` prints it at ss_cold and ff_cold (commit
+5284413, extracted core). The stage-2 currents come from the ``op``
+bench, a replica of the stage-2 NMOS at the operating points of the
+extracted blocks at rest and at the crest, and the loop gain at 5.86 MHz
 and the crossover from the ``stab`` bench (lowest of its four cases), both
 in the reference run.
 
@@ -541,52 +550,52 @@ in the reference run.
      - ff_cold
    * - THD at 5.86 MHz, low range (dBc)
      - at most -60
-     - -71.6
-     - -65.5
+     - -72.1
+     - -66.4
      - -69.5
      - -72.6
    * - THD at 5.86 MHz, high range (dBc)
      - at most -60
-     - -68.8
-     - -62.6
+     - -69.1
+     - -63.4
      - -67.3
      - -69.7
    * - Stage-2 NMOS at the crest, low range (mA)
      - at least 0.3
-     - 0.567
-     - 0.496
-     - 0.428
-     - 0.663
+     - 0.568
+     - 0.520
+     - 0.446
+     - 0.629
    * - Stage-2 NMOS at the crest, high range (mA)
      - at least 0.3
-     - 0.543
-     - 0.476
-     - 0.406
-     - 0.636
+     - 0.544
+     - 0.500
+     - 0.423
+     - 0.602
    * - Stage-2 NMOS at rest, low range (mA)
      -
-     - 0.872
-     - 0.760
-     - 0.711
-     - 1.019
+     - 0.873
+     - 0.785
+     - 0.729
+     - 0.984
    * - DM loop gain at 5.86 MHz, low range (dB)
      -
      - 21.5
+     - 19.0
      - 18.8
-     - 18.7
-     - 24.5
+     - 24.3
    * - DM loop gain at 5.86 MHz, high range (dB)
      -
      - 18.9
-     - 16.1
-     - 16.1
-     - 21.9
+     - 16.3
+     - 16.2
+     - 21.7
    * - DM loop crossover, low range (MHz)
      -
-     - 73.7
-     - 53.4
-     - 52.4
-     - 108.0
+     - 73.4
+     - 54.5
+     - 53.2
+     - 104.7
 
 The third harmonic is the largest at every corner near Nyquist. Of ten
 corners (the four of sign-off and the six of ``make crossings``, commit
@@ -604,27 +613,28 @@ A smaller Miller capacitor would raise the crossover and the loop gain near
 Nyquist as well, but the driver's noise is sampled over its whole
 bandwidth. A crossover 1.8 times higher gave only 1 to 3 dB of THD at
 ss_hot on the schematic, and it would cost the model's SNDR about 2.5 dB
-(63.8 to 66.1 dB now, stretch row 66 dB), so Cc stays at 2.7 pF and the
-crossover where settling needs it.
+(63.9 to 66.2 dB in the reference run, stretch row 66 dB), so Cc stays at
+2.7 pF and the crossover where settling needs it.
 
 9. Mismatch and crossings
 =========================
 
-Mismatch runs use 30 fixed-seed samples at tt (reference run). Their worst
-figures are given in the following table.
+Mismatch runs use 30 fixed-seed samples at tt (reference run, extracted
+blocks). Their worst figures are given in the following table.
 
 =================================================  ============  ========
 Row                                                Limit         Worst
 =================================================  ============  ========
-Output CM error (mV)                               at most 20    8.58
-Window threshold error (mV)                        at most 5     3.67
-Upper window threshold (mV)                        at most 920   917.4
-Lower window threshold (mV)                        at least 880  882.0
+Output CM error (mV)                               at most 20    12.32
+Window threshold error (mV)                        at most 5     3.33
+Upper window threshold (mV)                        at most 920   917.5
+Lower window threshold (mV)                        at least 880  881.7
 =================================================  ============  ========
 
-The devices added to the bias for the stage-2 current and the start-up
-hold change the order of the mismatch draws, so these samples differ from
-those of earlier runs, whose worst upper window threshold was 916.8 mV.
+The extracted netlists number the devices differently from the
+schematics, so the mismatch draws, and with them these samples, differ
+from those of earlier runs. The CI run of commit b04a06a, on the extracted
+core, read a worst output CM error of 8.58 mV.
 
 Six crossings inside the specification's ranges (ff at 1.62 V and 125 C, sf
 and fs at 1.62 V and -40 C, ss with low passives at -40 C, ff with high
@@ -644,7 +654,7 @@ and self-test PASS (reference run).
 =========
 
 The Python model (model/, numpy and scipy) takes its parameters from block
-simulations of the extracted core at the same corner in the same run
+simulations of the extracted blocks at the same corner in the same run
 (benches/model_corner.py with benches/model/amplifier.sp and stages.sp,
 and the fits in benches/model_fit.py).
 It holds these equations:
@@ -666,35 +676,35 @@ It holds these equations:
 The model's figures in the reference run are given in the following table.
 The settling times are those of the model's step and of the transistor step
 of the settle bench, simulated again by the model bench. The model agrees
-within 8.3 % at ss_cold and ff_cold and misses at tt and ss_hot, where the
+within 10.0 % at ss_cold and ff_cold and misses at tt and ss_hot, where the
 transistor step lands faster than the small-signal loop allows (section
-14). In the high range, which no row holds, it agrees within 13.2 %.
+14). In the high range, which no row holds, it agrees within 14.1 %.
 
 =======================================  ========  ========  ========  ========
 Figure                                   tt        ss_hot    ss_cold   ff_cold
 =======================================  ========  ========  ========  ========
-Transistor settling (ns)                 15.71     14.03     25.86     12.80
-Model settling (ns)                      18.85     24.50     27.99     13.84
-Difference, limit 15 % (%)               20.0      74.7      8.3       8.1
-GBW (MHz)                                215       159       154       308
-Loop crossover (MHz)                     79.4      58.6      56.8      115.3
-Stage-1 slew, differential (V/ns)        0.177     0.160     0.103     0.203
-Stage-2 slew, differential (V/ns)        0.222     0.177     0.159     0.284
-Static gain error (%)                    1.39      1.68      1.11      1.32
-White noise, input (nV/rtHz)             16.9      21.4      16.7      13.4
-Flicker corner (kHz)                     208       140       230       276
-Slowest CM closed-loop pole (MHz)        18.7      14.1      3.8       24.9
+Transistor settling (ns)                 15.34     13.67     25.39     12.73
+Model settling (ns)                      18.83     24.32     27.71     13.99
+Difference, limit 15 % (%)               22.8      77.9      9.1       10.0
+GBW (MHz)                                215       162       157       302
+Loop crossover (MHz)                     79.5      60.3      57.9      112.3
+Stage-1 slew, differential (V/ns)        0.176     0.164     0.104     0.198
+Stage-2 slew, differential (V/ns)        0.221     0.183     0.163     0.269
+Static gain error (%)                    1.38      1.66      1.10      1.32
+White noise, input (nV/rtHz)             16.9      21.2      16.6      13.5
+Flicker corner (kHz)                     208       141       231       275
+Slowest CM closed-loop pole (MHz)        18.6      14.3      3.8       24.5
 Share of a CM step in that pole          0.56      0.55      0.00      0.57
-SNDR, stretch 66 dB (dB)                 64.8      63.8      66.1      65.2
-SNR (dB)                                 65.0      64.2      66.4      65.5
-THD (dB)                                 -79.3     -74.7     -79.0     -77.3
-Driver noise, sampled (uV rms)           193       211       165       182
+SNDR, stretch 66 dB (dB)                 64.9      63.9      66.2      65.3
+SNR (dB)                                 65.0      64.2      66.4      65.6
+THD (dB)                                 -79.3     -75.1     -79.4     -77.0
+Driver noise, sampled (uV rms)           193       212       165       180
 kT/C noise, differential (uV rms)        64.6      70.1      53.6      60.7
-High range: transistor settling (ns)     22.05     27.88     32.99     16.31
-High range: model settling (ns)          23.79     31.57     34.50     17.11
-High range: difference (%)               7.9       13.2      4.6       4.9
+High range: transistor settling (ns)     21.88     27.35     32.48     16.48
+High range: model settling (ns)          23.80     31.20     34.15     17.37
+High range: difference (%)               8.8       14.1      5.2       5.4
 High range: feedback factor              0.249     0.248     0.249     0.251
-High range: loop crossover (MHz)         56.5      41.4      40.5      82.5
+High range: loop crossover (MHz)         56.5      42.4      41.2      80.6
 =======================================  ========  ========  ========  ========
 
 SNDR comes from a 4096-sample coherent record at 12.5 MS/s (331 cycles,
@@ -707,12 +717,12 @@ below.
 
 .. image:: model_spectrum.png
 
-The parameter files in model/corners come from the model bench of the
-reference run at the four corners (``make model-corners``), and
-``python3 -m model --corner tt`` prints the model's figures from them
-alone. The stage-1 tail current at ss_cold reads 0.37 mA, because the
-sweep holds the first-stage outputs at their rest voltage, where the pair
-nears triode at full steering.
+The parameter files in model/corners come from the model bench of the CI
+run of commit a09412e at the four corners (``make model-corners``,
+extracted core), and ``python3 -m model --corner tt`` prints the model's
+figures from them alone. The stage-1 tail current at ss_cold reads 0.38 mA
+in the reference run, because the sweep holds the first-stage outputs at
+their rest voltage, where the pair nears triode at full steering.
 
 11. Self-test
 =============
@@ -802,12 +812,12 @@ Fault                      Slip                                        Caught by
 =========================  ==========================================  =================================================
 slow_path_off              slow halves of the loads on VSS,            recover_clamp, 998.9 ns at tt
                            schematic and layout script
-miller_cap_small           Cc drawn 11.5 um a side instead of 36.2,    pm_dm, 8.6 to 15.9 deg, worst at ff_cold
+miller_cap_small           Cc drawn 11.5 um a side instead of 36.2,    pm_dm, 8.1 to 14.6 deg, worst at ff_cold
                            schematic and layout script
 input_pair_swap            gate of one input pair unit swapped in      LVS of the core
                            the layout script
 pass_ignores_clamp         PASS ignores the clamp check                logic bench, 4 failing cases
-startup_off_after_pd       hold-down of the bias start-up node on      wake_recovery, @@FAULT_STARTUP@@
+startup_off_after_pd       hold-down of the bias start-up node on      wake_recovery, 659.5 ns
                            PD_B, so it holds START low in operation,   at every corner
                            schematic and layout script
 window_ref_tap_swap        gate of the upper comparator's reference    LVS of the window comparator
@@ -834,15 +844,16 @@ hold-down slip is the one kept.
 Three figures are not met. They stand in signoff/pending with their
 attempts.
 
-* Model settling against transistors: 20.0 % at tt and 74.7 % at ss_hot
-  against 15 %, met at ss_cold (8.3 %) and ff_cold (8.1 %). Before the
+* Model settling against transistors: 22.8 % at tt and 77.9 % at ss_hot
+  against 15 %, met at ss_cold (9.1 %) and ff_cold (10.0 %). Before the
   stage-2 current of section 8 it missed at ff_cold alone (40.2 %, CI run of
   commit b87ae4f). Where it misses, the transistor step lands faster than
   the small-signal loop allows, because the sampling capacitors, reset to
   0 V, meet the outputs 1.5 ns after the step while the outputs' common
   mode returns from the kick. The closed loop's measured AC response gives
-  a linear step that needs about 21 ns at ss_hot, against 14.0 ns for the
-  transistors. Five model structures were tried, one record each
+  a linear step that needs about 21 ns at ss_hot (model bench, commit
+  efa29d8), against 13.7 ns for the transistors in the reference run. Five
+  model structures were tried, one record each
   (doc/failure_model_ff_cold_attempt_1.rst to _5.rst), and the locked
   limits mark the row as out of reach with those records, so signoff prints
   it as unmet and recorded as out of reach (doc/failure_model_ff_cold.rst).
@@ -850,5 +861,5 @@ attempts.
   resistors alone give 9.8 nV/rtHz at noise gain 3, and 8 nV/rtHz needs
   them near a third of their values with about three times the stage-2
   current, far more than the 8 mW row allows.
-* Model SNDR, stretch row: 63.8 to 66.1 dB against 66 dB, met at ss_cold
+* Model SNDR, stretch row: 63.9 to 66.2 dB against 66 dB, met at ss_cold
   alone and set by the driver's sampled noise.
