@@ -30,10 +30,9 @@ simulated from its layout extraction, with parallel fingers merged and
 shorted dummies left out, and the converter's sampling network from the
 benches' include (benches/adc_load.inc). "Extracted core", named by a few
 figures of earlier runs, means that driver_core alone was simulated from
-its extraction and the other blocks from their schematics. signoff still
-labels runs on the extracted blocks "on the schematic", because the
-standard cells of the sampling network have no extracted layout. The
-reference run is the CI run on a clean clone of commit 134091e (``.ci/run``
+its extraction and the other blocks from their schematics. signoff judges
+every row of the reference run on the extracted netlists, except the noise
+stretch row, which it prints "on the schematic". The reference run is the CI run on a clean clone of commit 134091e (``.ci/run``
 with an empty HOME), which runs every configuration in signoff/ at the four
 sign-off corners. It took 97.7 sampled CPU-minutes and 19.1 minutes on
 8 cores.
@@ -717,9 +716,8 @@ below.
 
 .. image:: model_spectrum.png
 
-The parameter files in model/corners come from the model bench of the CI
-run of commit a09412e at the four corners (``make model-corners``,
-extracted core), and ``python3 -m model --corner tt`` prints the model's
+The parameter files in model/corners come from the model bench of the
+reference run at the four corners (``make model-corners``), and ``python3 -m model --corner tt`` prints the model's
 figures from them alone. The stage-1 tail current at ss_cold reads 0.38 mA
 in the reference run, because the sweep holds the first-stage outputs at
 their rest voltage, where the pair nears triode at full steering.
