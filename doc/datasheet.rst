@@ -781,10 +781,36 @@ The sizes are given in the following table. Each cell passes the KLayout
 and Magic DRC and matches its schematic in LVS, and the macro passes the LEF
 check (reference run, one configuration a cell).
 
-@@AREA_TABLE@@
+=====================  ===============  ===========  ==========================================
+Cell                   Size (um)        Area (um2)   Configuration
+=====================  ===============  ===========  ==========================================
+driver_core            251 by 244       61,185       signoff/driver_core.toml
+cgm_bias               87 by 173        15,052       signoff/cgm_bias.toml
+window_comp            248 by 291       72,129       signoff/window_comp.toml
+out_clamp              35 by 48         1,675        signoff/out_clamp.toml
+baikal_drive (macro)   639 by 323       206,690      signoff/baikal_drive_macro.toml
+=====================  ===============  ===========  ==========================================
 
 The macro's own row, the output CM error of its flat extraction on its own
-bias, read @@MACRO_CM@@ (``macro`` bench of signoff/baikal_drive_macro.toml).
+bias, read 1.92 mV at tt, 1.56 mV at ss_cold and 2.65 mV at ff_cold against 20 mV (``macro`` bench of signoff/baikal_drive_macro.toml).
+
+Each block's own row, on its extracted netlist alone, is given in the
+following table (reference run).
+
+===============  ==========================================  ============  ======  =======  =======
+Block            Row                                         Limit         tt      ss_cold  ff_cold
+===============  ==========================================  ============  ======  =======  =======
+driver_core      Output CM error on bench bias (mV)          at most 20    1.67    2.13     2.55
+cgm_bias         Bias 300 ns after a 1 us ramp (ratio)       0.95 to 1.05  1.00    1.00     1.00
+window_comp      Lower threshold error on a diode bias (mV)  at most 2     0.81    0.68     1.09
+out_clamp        Output below VDD, clamp on (mV)             at most 40    28.8    29.3     29.9
+===============  ==========================================  ============  ======  =======  =======
+
+The clamp's output carries the current that the driver's RF, RSH and RIN
+draw from it at each corner, up to 1.54 mA at ff_cold in the high range.
+The extraction gives wire capacitance only, and the eight output gates a
+side leave about 10 mV of the limit for the rails and trunks
+(doc/failure_clamp_drop.rst).
 
 .. image:: baikal_drive_layout.png
 
