@@ -30,9 +30,11 @@ simulated from its layout extraction, with parallel fingers merged and
 shorted dummies left out, and the converter's sampling network from the
 benches' include (benches/adc_load.inc). "Extracted core", named by a few
 figures of earlier runs, means that driver_core alone was simulated from
-its extraction and the other blocks from their schematics. signoff judges
-every row of the reference run on the extracted netlists, except the noise
-stretch row, which it prints "on the schematic". The reference run is the CI run on a clean clone of commit 134091e (``.ci/run``
+its extraction and the other blocks from their schematics. signoff still
+labels most rows of the reference run "on the schematic", because the kit's
+logic cells in the benches (the sampling network's phase logic and the
+buffers on ABOVE and BELOW) are simulated from the kit's SPICE netlist,
+with no layout extracted. The reference run is the CI run on a clean clone of commit 134091e (``.ci/run``
 with an empty HOME), which runs every configuration in signoff/ at the four
 sign-off corners. It took 97.7 sampled CPU-minutes and 19.1 minutes on
 8 cores.

@@ -43,7 +43,7 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean clone of commit 134091e, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted netlists of all four blocks (each from its layout, with its wire capacitance and its parallel fingers merged) and the converter's sampling network from the bench's own include. signoff prints every row as judged on the extracted netlists, except the noise stretch row, which it prints "on the schematic". The last column gives the worst corner of the same row in the high range (GAIN high, gain -2), whose own rows are listed further below.
+The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean clone of commit 134091e, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted netlists of all four blocks (each from its layout, with its wire capacitance and its parallel fingers merged) and the converter's sampling network from the bench's own include. signoff still labels most rows "met on the schematic", because the kit's logic cells in the benches (the sampling network's phase logic and the buffers on ABOVE and BELOW) are simulated from the kit's SPICE netlist, with no layout extracted. The last column gives the worst corner of the same row in the high range (GAIN high, gain -2), whose own rows are listed further below.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | High range, worst | Status |
 |---|---|---|---|---|---|---|---|
