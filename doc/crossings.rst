@@ -12,9 +12,10 @@ because its worst cases cancel is found. They are the corners of
 crossings/crossings.toml, which runs every bench of the project at each of
 them with the rows of the specification and the project's own rows. The
 run is ``make crossings`` (``signoff run crossings/crossings.toml``). It is
-not part of CI, and each figure below names the commit it ran on. The core
-is simulated from its extraction, as in CI, and the other blocks from their
-schematics.
+not part of CI, and each figure below names the commit it ran on. Up to
+section 8 the core is simulated from its extraction and the other blocks
+from their schematics. From section 9 on every block is simulated from its
+extraction, as in CI.
 
 .. list-table::
    :header-rows: 1
@@ -684,3 +685,168 @@ power-down current at ff_highv_hot is 1.11 uA, all of it leakage (0.64 uA
 in the window comparator, 0.23 uA in the clamps and 0.22 uA in the bias).
 The gain ratio is lowest at ff_lowv_hot (1.960) and highest at
 ff_cold_highrc (2.028).
+
+9. Every block drawn
+====================
+
+With cgm_bias, window_comp and out_clamp drawn, every bench of the project
+ran at the six crossings on the extracted netlists of all four blocks
+(``make crossings``, commit 134091e). signoff printed SIGNOFF PASS, so
+every row was met at every crossing. The figures of the rows are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ff_lowv_hot
+     - sf_lowv_cold
+     - fs_lowv_cold
+     - ss_cold_lowrc
+     - ff_cold_highrc
+     - ff_highv_hot
+   * - Settling, low / high range (ns)
+     - 13.2 / 14.7
+     - 17.9 / 25.6
+     - 19.1 / 24.4
+     - 10.6 / 16.2
+     - 24.6 / 31.1
+     - 7.1 / 14.0
+   * - Sampled error, low / high range (%)
+     - 0.0043 / 0.0052
+     - 0.0071 / 0.0049
+     - 0.0024 / 0.0004
+     - 0.0021 / 0.0001
+     - 0.0019 / 0.0078
+     - 0.0039 / 0.0060
+   * - DM phase margin, low / high (deg)
+     - 84.3 / 88.3
+     - 87.1 / 89.3
+     - 90.4 / 92.2
+     - 86.3 / 89.3
+     - 92.3 / 93.5
+     - 84.9 / 89.1
+   * - CM phase margin, low / high (deg)
+     - 65.8 / 67.3
+     - 64.1 / 67.6
+     - 70.0 / 71.5
+     - 61.4 / 64.7
+     - 75.1 / 76.1
+     - 66.9 / 68.2
+   * - CM loop gain at 10 Hz (dB)
+     - 39.8
+     - 30.6
+     - 38.2
+     - 31.0
+     - 43.2
+     - 43.8
+   * - Output CM error, low / high (mV)
+     - 3.86 / 5.02
+     - 2.74 / 4.81
+     - 0.59 / 1.68
+     - 2.46 / 4.38
+     - 1.34 / 2.12
+     - 3.58 / 4.47
+   * - THD at 0.977 MHz, low / high (dBc)
+     - -70.3 / -66.9
+     - -74.5 / -71.1
+     - -83.1 / -79.3
+     - -82.8 / -79.8
+     - -74.2 / -70.9
+     - -73.5 / -69.0
+   * - THD at 5.86 MHz, low / high (dBc)
+     - -67.3 / -64.3
+     - -66.1 / -62.9
+     - -76.4 / -73.8
+     - -73.9 / -71.2
+     - -68.9 / -65.7
+     - -70.5 / -66.8
+   * - Stage-2 NMOS at the crest, low / high (mA)
+     - 0.687 / 0.668
+     - 0.357 / 0.333
+     - 0.589 / 0.566
+     - 0.682 / 0.661
+     - 0.399 / 0.373
+     - 0.826 / 0.804
+   * - Input pair tail Vsd (V)
+     - 0.559
+     - 0.173
+     - 0.290
+     - 0.190
+     - 0.626
+     - 0.909
+   * - Recovery after the clamp (ns)
+     - 78.9
+     - 118.8
+     - 118.8
+     - 78.8
+     - 158.9
+     - 78.9
+   * - Recovery after a 1 us ramp (ns)
+     - 19.5
+     - 139.5
+     - 99.5
+     - 99.5
+     - 19.5
+     - 19.5
+   * - Wake recovery (ns)
+     - 179.5
+     - 219.5
+     - 219.5
+     - 219.5
+     - 179.5
+     - 179.5
+   * - Wake during a supply ramp (ns)
+     - 199.5
+     - 239.5
+     - 239.5
+     - 239.5
+     - 239.5
+     - 199.5
+   * - Power-down current (uA)
+     - 1.283
+     - 0.038
+     - 0.037
+     - 0.037
+     - 0.042
+     - 2.341
+   * - Window threshold error (mV)
+     - 1.55
+     - 1.01
+     - 1.29
+     - 1.60
+     - 1.03
+     - 0.95
+   * - Window delay (ns)
+     - 6.95
+     - 7.89
+     - 7.34
+     - 7.05
+     - 8.41
+     - 7.03
+   * - Gain ratio
+     - 1.9603
+     - 1.9988
+     - 1.9948
+     - 1.9667
+     - 2.0273
+     - 1.9736
+   * - Power, low range (mW)
+     - 8.20
+     - 5.43
+     - 6.34
+     - 7.48
+     - 6.42
+     - 11.05
+
+The self-test and the self-test after a wake passed at every crossing.
+The lowest THD at 5.86 MHz is now at sf_lowv_cold (-66.1 and -62.9 dBc),
+where the stage-2 NMOS keeps 0.357 and 0.333 mA at the crest, against 0.445
+and 0.421 mA with the bias on its schematic (section 8). The
+threshold-referenced and constant-gm currents of the drawn bias move apart
+there, and the crest stays above the 0.3 mA floor of the current budget.
+The power-down current at ff_lowv_hot and ff_highv_hot is 1.28 and 2.34 uA,
+all of it leakage, of which the window comparator draws 0.96 and 1.81 uA,
+against 0.35 and 0.64 uA before its output inverters were widened and
+their feedback switches added. The row holds 1 uA at tt only, where the
+CI run reads 0.044 uA.
