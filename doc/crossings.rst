@@ -845,10 +845,13 @@ where the stage-2 NMOS keeps 0.357 and 0.333 mA at the crest, against 0.445
 and 0.421 mA in section 8. The drawn bias sets it: the ``op`` bench at
 sf_lowv_cold with every other block extracted read a stage-2 rest current
 of 0.670 mA with the extracted bias and 0.758 mA with the bias on its
-schematic (``signoff sim`` on commit 134091e), while at ss_cold the
-extracted bias gives slightly more current than its schematic. The cause
-of that difference between the drawn bias and its schematic was not found.
-The crest stays above the 0.3 mA floor of the current budget there.
+schematic (``signoff sim`` on commit 134091e). The ``bias`` bench there
+reads 2.8 % less core current and 6.5 % less VBP2 consumer current from
+the drawn bias than from its schematic, and 1.6 and 1.4 % more at
+ss_cold_lowrc. The drawn bias has its resistors as unit arrays, re-sized
+to hold the currents at tt, so their end resistances weigh differently at
+other corners. That cause was not checked further. The crest stays above
+the 0.3 mA floor of the current budget there.
 The power-down current at ff_lowv_hot and ff_highv_hot is 1.28 and 2.34 uA,
 all of it leakage, of which the window comparator draws 0.96 and 1.81 uA,
 against 0.35 and 0.64 uA before its output inverters were widened and
