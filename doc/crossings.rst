@@ -842,15 +842,18 @@ the following table.
 The self-test and the self-test after a wake passed at every crossing.
 The lowest THD at 5.86 MHz is now at sf_lowv_cold (-66.1 and -62.9 dBc),
 where the stage-2 NMOS keeps 0.357 and 0.333 mA at the crest, against 0.445
-and 0.421 mA in section 8. The drawn bias sets it: the ``op`` bench at
-sf_lowv_cold with every other block extracted read a stage-2 rest current
-of 0.670 mA with the extracted bias and 0.758 mA with the bias on its
-schematic (``signoff sim`` on commit 134091e). The ``bias`` bench there
-reads 2.8 % less core current and 6.5 % less VBP2 consumer current from
-the drawn bias than from its schematic, and 1.6 and 1.4 % more at
-ss_cold_lowrc. The drawn bias has its resistors as unit arrays, re-sized
-to hold the currents at tt, so their end resistances weigh differently at
-other corners. That cause was not checked further. The crest stays above
+and 0.421 mA in section 8. The merged netlist of the drawn bias sets it.
+The ``bias`` bench at sf_lowv_cold read a VBP2 consumer current of
+10.01 uA on the merged netlist and 10.71 uA on signoff's finger-by-finger
+extraction, which equals the schematic's (``signoff sim`` on commit
+134091e). With the kit's continuous models a device of nf fingers is not
+the sum of its fingers away from tt: an NMOS of 8 fingers of W = 2, L = 1
+at Vgs = 0.75 V carries 61.3 uA as eight devices and 58.4 uA as one device
+of nf = 8 at sf and -40 C, and 57.36 uA both ways at tt. The VBP2
+branch mirrors its eight merged units from a single-finger device (XMT3),
+so the merge lowers its current there. At the sign-off corners the two netlists of the bias
+differ by 1.0 to 1.6 %, and the merge stays in pending
+(doc/design_review.rst, D6). The crest stays above
 the 0.3 mA floor of the current budget there.
 The power-down current at ff_lowv_hot and ff_highv_hot is 1.28 and 2.34 uA,
 all of it leakage, of which the window comparator draws 0.96 and 1.81 uA,

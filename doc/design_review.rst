@@ -541,7 +541,7 @@ Cc (1.5 pF) was found to keep the DM and CM phase margins at 72.7 and
 The bias, the window comparator and the clamp were drawn on the core's
 drawing procedures, and the macro was assembled from the four leaves. Each
 leaf was extracted and simulated in the benches that it serves before it
-was listed, and the cases below were met there (D1 to D5). Figures named
+was listed, and the cases below were met there (D1 to D6). Figures named
 for the CI run come from the run named in the README, on the extracted
 netlists of every block.
 
@@ -604,6 +604,24 @@ netlists of every block.
      - tools/merge_fingers.py leaves them out, which is exact, because
        such a device carries no current and no charge.
      - tests/test_merge_fingers.py, and the CPU table of the README.
+   * - D6
+     - With the kit's continuous models a device of nf fingers is not the
+       sum of its fingers away from tt. An NMOS of 8 fingers of W = 2,
+       L = 1 carries 61.3 uA as eight devices and 58.4 uA as one device of
+       nf = 8 at sf and -40 C, and 57.36 uA both ways at tt. The merged
+       netlist of the drawn bias gives 6.5 % less VBP2 consumer current than
+       signoff's finger-by-finger extraction at sf, 1.62 V, -40 C, and 1.0
+       to 1.6 % at the sign-off corners (``bias`` bench).
+     - high
+     - Not fixed. driver_core's schematic writes its multi-finger devices
+       with nf, as the merge does, while cgm_bias's schematic writes its
+       units as separate devices and agrees with the finger-by-finger
+       extraction. A merge into single-finger devices with a multiplier
+       would hold the currents, but copies made with m share one mismatch
+       draw, and the finger-by-finger extraction costs about three times
+       the CPU time.
+     - Open in signoff/pending (merge_nf_corners), with the crossing
+       figures in doc/crossings.rst, section 9.
 
 The merge of P5 was checked on the drawn window comparator. The ``window``
 bench at tt without mismatch read the same thresholds, to 0.01 mV, on the
