@@ -814,6 +814,14 @@ The extraction gives wire capacitance only, and the eight output gates a
 side leave about 10 mV of the limit for the rails and trunks
 (doc/failure_clamp_drop.rst).
 
+The benches simulate each block's extraction with its parallel fingers
+merged into devices of nf fingers. The merge is exact at tt, but away from
+tt the kit's continuous models do not treat a device of nf fingers as the
+sum of its fingers, so the bias currents of the merged netlists differ from
+those of the finger-by-finger extraction by 1.0 to 1.6 % at the sign-off
+corners and by 6.5 % at sf, 1.62 V, -40 C (``bias`` bench, commit 134091e).
+No row has been rerun finger by finger.
+
 .. image:: baikal_drive_layout.png
 
 The blocks are shown below: driver_core, cgm_bias, window_comp and

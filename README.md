@@ -137,7 +137,7 @@ Each leaf brings every port to its north edge as an m3 stub. The macro baikal_dr
 
 The sequencer stays a separate hard block from its OpenROAD flow (`make flow`, sky130hd, 80 um by 80 um). The level above joins the sequencer's CLAMP output to the macro's CLAMP pin and the macro's ABOVE and BELOW to the sequencer's inputs, and drives PD into both. The sequencer's CLK is the converter clock, and both blocks share VDD and VSS.
 
-Each leaf has a configuration of its own in `signoff/` (DRC, LVS and one row on the block alone), and `signoff/baikal_drive_macro.toml` signs off the macro (DRC, LVS against `cells/baikal_drive.spice` with the leaves' files, the LEF check and one row on its flat extraction). `signoff/baikal_drive.toml` lists the leaves only and simulates their extracted netlists in every bench. Magic's extraction writes every finger as a device of its own, which made the benches about three times slower than the schematic's, so `make extracted` merges each group of parallel fingers into one device of nf fingers with its junction areas summed (`tools/merge_fingers.py`). Every wire capacitor is kept, and resistor units are never merged, because each unit's end resistance sets the window comparator's thresholds. The figures below come from the same run as the results above.
+Each leaf has a configuration of its own in `signoff/` (DRC, LVS and one row on the block alone), and `signoff/baikal_drive_macro.toml` signs off the macro (DRC, LVS against `cells/baikal_drive.spice` with the leaves' files, the LEF check and one row on its flat extraction). `signoff/baikal_drive.toml` lists the leaves only and simulates their extracted netlists in every bench. Magic's extraction writes every finger as a device of its own, which made the benches about three times slower than the schematic's, so `make extracted` merges each group of parallel fingers into one device of nf fingers with its junction areas summed (`tools/merge_fingers.py`). Every wire capacitor is kept, and resistor units are never merged, because each unit's end resistance sets the window comparator's thresholds. The merge is exact at tt, but away from tt the kit's continuous models do not treat a device of nf fingers as the sum of its fingers. The merged bias gives 1.0 to 1.6 % more or less VBP2 consumer current than the finger-by-finger extraction at the sign-off corners, and 6.5 % less at sf, 1.62 V, -40 C, which stands open in `signoff/pending` (doc/design_review.rst, D6). The figures below come from the same run as the results above.
 
 The sizes, the extraction and the block rows of that run are given below. Every configuration passed DRC (the KLayout deck and Magic's full rules) and LVS, and the macro passed the LEF check.
 
