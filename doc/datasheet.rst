@@ -598,15 +598,20 @@ in the reference run.
      - 53.2
      - 104.7
 
-The third harmonic is the largest at every corner near Nyquist. Of ten
-corners (the four of sign-off and the six of ``make crossings``, commit
-321bbc3), ss_hot is the worst in both ranges, and the crossings read -67.5 to -72.9 dBc in the low range and
--64.6 to -69.8 dBc in the high range (doc/crossings.rst).
+The third harmonic is the largest at every corner near Nyquist. With
+every block extracted (``make crossings``, commit 134091e) the six
+crossings read -66.1 to -76.4 dBc in the low range and -62.9 to -73.8 dBc
+in the high range, and the worst of the ten corners is sf at 1.62 V and
+-40 C in both ranges, where the merged netlist of the bias gives less
+stage-2 current (section 12 and doc/crossings.rst, section 9).
 
 THD against frequency across the first Nyquist zone at tt and ss_hot is
 shown below. The points from 1.17 to 5.86 MHz come from ``make thd-sweep``
-(32-sample coherent records of 3 to 15 cycles, commit 1e05d67, extracted
-core), and the points at 0.977 MHz from the ``thd`` bench (64 samples).
+(32-sample coherent records of 3 to 15 cycles, commit 134091e, extracted
+blocks), and the points at 0.977 MHz from the ``thd`` bench (64 samples) of
+the reference run. At ss_hot THD rises from -73.1 dBc at 1.17 MHz to
+-66.7 dBc at 5.86 MHz in the low range, and from -69.9 to -63.6 dBc in the
+high range.
 
 .. image:: thd_frequency.png
 
@@ -640,16 +645,14 @@ core, read a worst output CM error of 8.58 mV.
 Six crossings inside the specification's ranges (ff at 1.62 V and 125 C, sf
 and fs at 1.62 V and -40 C, ss with low passives at -40 C, ff with high
 passives at 1.98 V and -40 C, and ff with low passives at 1.98 V and 125 C)
-are run by ``make crossings``, outside CI. The last whole run (commit
-731fe03, before the sixth crossing) met every row at every crossing. After
-the stage-2 bias change the settle, stab, thd, thd_nyq, op and gain benches
-ran at all six (commit 321bbc3) and the wake and wake_ramp benches there
-(commit 2c41c12), and every row was met, with the worst settling at
-30.9 ns (high range), the lowest DM phase margin at 85.5 degrees, the lowest
-CM phase margin at 61.2 degrees and the lowest tail Vsd at 0.171 V
-(doc/crossings.rst). CI holds the crossing at ff, 1.62 V and 125 C at every
-landing: CM error 3.85 mV, ramp recovery 19.5 ns, wake recovery 179.5 ns
-and self-test PASS (reference run).
+are run by ``make crossings``, outside CI. The run with every block
+extracted (commit 134091e) met every row at every crossing, with the
+worst settling at 31.1 ns (high range, ff with high passives), the lowest
+DM phase margin at 84.3 degrees, the lowest CM phase margin at 61.4
+degrees, the lowest tail Vsd at 0.173 V and the longest wake at 219.5 ns
+(doc/crossings.rst, section 9). CI holds the crossing at ff, 1.62 V and
+125 C at every landing: CM error 3.86 mV, ramp recovery 19.5 ns, wake
+recovery 179.5 ns and self-test PASS (reference run).
 
 10. Model
 =========

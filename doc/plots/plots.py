@@ -204,7 +204,7 @@ def thd_frequency(run, sweep, folder):
             for cycles in thd_sweep.CYCLES:
                 path = os.path.join(sweep, "thd_sweep", corner, f"samples_f{cycles}{suffix}.txt")
                 frequency.append(cycles / 32 * SAMPLE_RATE)
-                level.append(thd_sweep.sweep_thd_dbc(thd_sweep.read_record(path), cycles))
+                level.append(thd_sweep.sweep_thd_dbc(thd_sweep.read_record(path, thd_sweep.RECORD_LENGTH), cycles))
             line, = axis.plot(numpy.array(frequency) / 1e6, level, style, marker="o", markersize=3,
                               color=color, label=f"{corner}, {label}")
             color = line.get_color()
