@@ -550,6 +550,125 @@ proc draw::port {net x y layer} {
 }
 
 # ---------------------------------------------------------------------------
+# Unit order and routing channel
+# ---------------------------------------------------------------------------
+
+# Spreads two-finger units of NAMES evenly over ROWS rows, with a dummy at
+# both ends. FINGERS is a dict name -> finger count. The odd finger of a
+# device stands at a row's west end, after a dummy of its own.
+proc draw::interleave {fingers names rows} {
+    set units {}
+    set total 0
+    set odd {}
+    foreach name $names {
+        set n [dict get $fingers $name]
+        dict set units $name [expr {$n / 2}]
+        incr total [expr {$n / 2}]
+        if {$n % 2} { lappend odd $name }
+    }
+    set placed [dict create]
+    foreach name $names { dict set placed $name 0 }
+    set sequence {}
+    for {set t 0} {$t < $total} {incr t} {
+        set best ""
+        set lag -1e9
+        foreach name $names {
+            set u [dict get $units $name]
+            if {$u == 0} { continue }
+            set behind [expr {($t + 1.0) * $u / $total - [dict get $placed $name]}]
+            if {$behind > $lag + 1e-9} { set lag $behind; set best $name }
+        }
+        dict incr placed $best
+        lappend sequence $best
+    }
+    set out {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set a [expr {$r * $total / $rows}]
+        set b [expr {($r + 1) * $total / $rows}]
+        set row {}
+        for {set k $r} {$k < [llength $odd]} {incr k $rows} { lappend row d [lindex $odd $k] }
+        lappend row d
+        foreach name [lrange $sequence $a [expr {$b - 1}]] { lappend row $name $name }
+        lappend row d
+        lappend out $row
+    }
+    return $out
+}
+
+# Places the m3 trunks of a channel between a WEST and an EAST column from
+# x0 on: nets of the west column alone first, then a trunk on each side for
+# the nets of both, then the nets of the east column alone, so that no two
+# rails meet. Supply trunks are 2 um wide and the others 0.5 um, with 0.5 um
+# between trunks, or 1.5 um next to a net in QUIET. Returns the dict
+# {net column} -> {x width} and the east edge of the channel.
+proc draw::channel_x {west_nets east_nets west east x0 {quiet {}}} {
+    set order {}
+    foreach net $west_nets { if {$net ni $east_nets} { lappend order [list $net $west] } }
+    foreach net $west_nets { if {$net in $east_nets} { lappend order [list $net $west] } }
+    foreach net $east_nets { if {$net in $west_nets} { lappend order [list $net $east] } }
+    foreach net $east_nets { if {$net ni $west_nets} { lappend order [list $net $east] } }
+    set trunk_x [dict create]
+    set cx $x0
+    foreach entry $order {
+        lassign $entry net column
+        set wt [expr {$net in {VDD VSS} ? 2.0 : 0.5}]
+        set gap [expr {$net in $quiet ? 1.5 : 0.5}]
+        set cx [expr {$cx + $wt / 2.0}]
+        dict set trunk_x $entry [list [grid $cx] $wt]
+        set cx [expr {$cx + $wt / 2.0 + $gap}]
+    }
+    return [list $trunk_x [expr {$cx + 1.5}]]
+}
+
+# Draws every trunk of TRUNK_X with the rails of its column, the m4 straps
+# from the capacitor TERMINALS ({net column box y}) to their trunks, and an
+# m4 join above the rows for each net with a trunk in both columns. Returns
+# the dict {net column} -> {x ytop} of the trunks.
+proc draw::channel {trunk_x terminals west east} {
+    set straps [dict create]
+    foreach term $terminals {
+        lassign $term net column tbox ys
+        dict lappend straps [list $net $column] [list $tbox $ys]
+    }
+    set join_y [dict create]
+    set yj 2.0
+    dict for {entry xw} $trunk_x {
+        lassign $entry net column
+        if {$column eq $west && [dict exists $trunk_x [list $net $east]]} {
+            dict set join_y $net $yj
+            set yj [expr {$yj + 1.6}]
+        }
+    }
+    set tops [dict create]
+    dict for {entry xw} $trunk_x {
+        lassign $entry net column
+        lassign $xw x wt
+        set extra {}
+        if {[dict exists $join_y $net]} { lappend extra [dict get $join_y $net] }
+        if {[dict exists $straps $entry]} {
+            foreach s [dict get $straps $entry] { lappend extra [lindex $s 1] }
+        }
+        lassign [trunk $net $column $x $wt $extra] y0 y1
+        dict set tops $entry [list $x $y1]
+        if {[dict exists $straps $entry]} {
+            foreach s [dict get $straps $entry] {
+                lassign $s tbox ys
+                strap $net $tbox $x $ys 1.0
+            }
+        }
+    }
+    dict for {net yj} $join_y {
+        set xa [lindex [dict get $trunk_x [list $net $west]] 0]
+        set xb [lindex [dict get $trunk_x [list $net $east]] 0]
+        claim m4 $net $xa [expr {$yj - 0.5}] $xb [expr {$yj + 0.5}]
+        rect m4 [expr {$xa - 0.3}] [expr {$yj - 0.5}] [expr {$xb + 0.3}] [expr {$yj + 0.5}]
+        via3 $xa $yj
+        via3 $xb $yj
+    }
+    return $tops
+}
+
+# ---------------------------------------------------------------------------
 # Ports on the north edge, for the macro
 # ---------------------------------------------------------------------------
 

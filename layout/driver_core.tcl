@@ -73,46 +73,11 @@ foreach {name device l} $res {
 
 proc fingers_of {name} { lindex $::size($name) 3 }
 
-# Spreads two-finger units of NAMES evenly over ROWS rows, with a dummy at
-# both ends. The odd finger of a device stands at a row's west end, after a
-# dummy of its own.
 proc interleave {names rows} {
-    set units {}
-    set total 0
-    set odd {}
-    foreach name $names {
-        set n [fingers_of $name]
-        dict set units $name [expr {$n / 2}]
-        incr total [expr {$n / 2}]
-        if {$n % 2} { lappend odd $name }
-    }
-    set placed [dict create]
-    foreach name $names { dict set placed $name 0 }
-    set sequence {}
-    for {set t 0} {$t < $total} {incr t} {
-        set best ""
-        set lag -1e9
-        foreach name $names {
-            set u [dict get $units $name]
-            if {$u == 0} { continue }
-            set behind [expr {($t + 1.0) * $u / $total - [dict get $placed $name]}]
-            if {$behind > $lag + 1e-9} { set lag $behind; set best $name }
-        }
-        dict incr placed $best
-        lappend sequence $best
-    }
-    set out {}
-    for {set r 0} {$r < $rows} {incr r} {
-        set a [expr {$r * $total / $rows}]
-        set b [expr {($r + 1) * $total / $rows}]
-        set row {}
-        for {set k $r} {$k < [llength $odd]} {incr k $rows} { lappend row d [lindex $odd $k] }
-        lappend row d
-        foreach name [lrange $sequence $a [expr {$b - 1}]] { lappend row $name $name }
-        lappend row d
-        lappend out $row
-    }
-    return $out
+    global size
+    set fingers [dict create]
+    foreach name $names { dict set fingers $name [lindex $size($name) 3] }
+    draw::interleave $fingers $names $rows
 }
 
 # Common-centroid rows of a pair: ABBA in one row, BAAB in the next.
@@ -212,21 +177,7 @@ lappend amp_nets INP INN FBP FBN OUTP OUTN A1P A1N CZP CZN LEG2P LEG2N VSS
 lappend cm_nets VCM OUTP OUTN REF SENSE VCTL_IN VCS VSS
 set amp_nets [lsort -unique $amp_nets]
 set cm_nets [lsort -unique $cm_nets]
-set order {}
-foreach net $amp_nets { if {$net ni $cm_nets} { lappend order [list $net amp] } }
-foreach net $amp_nets { if {$net in $cm_nets} { lappend order [list $net amp] } }
-foreach net $cm_nets { if {$net in $amp_nets} { lappend order [list $net cm] } }
-foreach net $cm_nets { if {$net ni $amp_nets} { lappend order [list $net cm] } }
-set trunk_x [dict create]
-set cx 2.0
-foreach entry $order {
-    lassign $entry net column
-    set wt [expr {$net in {VDD VSS} ? 2.0 : 0.5}]
-    set cx [expr {$cx + $wt / 2.0}]
-    dict set trunk_x $entry [list [draw::grid $cx] $wt]
-    set cx [expr {$cx + $wt / 2.0 + 0.5}]
-}
-set channel_east [expr {$cx + 1.5}]
+lassign [draw::channel_x $amp_nets $cm_nets amp cm 2.0] trunk_x channel_east
 
 # CMFB column, west-aligned on the channel
 set draw::column cm
@@ -278,46 +229,11 @@ foreach {name w l t b} $mim {
     set ytop [lindex $cbox 1]
 }
 
-# trunks, rails, capacitor straps and joins
-set straps [dict create]
-foreach term $terminals {
-    lassign $term net column tbox ys
-    dict lappend straps [list $net $column] [list $tbox $ys]
-}
-set join_y [dict create]
-set yj 2.0
-foreach net $amp_nets {
-    if {$net in $cm_nets} {
-        dict set join_y $net $yj
-        set yj [expr {$yj + 1.6}]
-    }
-}
+# trunks, rails, capacitor straps and joins; a net of both columns takes
+# its port on the CMFB's trunk
+set tops [draw::channel $trunk_x $terminals amp cm]
 set trunk_top [dict create]
-dict for {entry xw} $trunk_x {
-    lassign $entry net column
-    lassign $xw x wt
-    set extra {}
-    if {[dict exists $join_y $net]} { lappend extra [dict get $join_y $net] }
-    if {[dict exists $straps $entry]} {
-        foreach s [dict get $straps $entry] { lappend extra [lindex $s 1] }
-    }
-    lassign [draw::trunk $net $column $x $wt $extra] y0 y1
-    dict set trunk_top $net [list $x $y1]
-    if {[dict exists $straps $entry]} {
-        foreach s [dict get $straps $entry] {
-            lassign $s tbox ys
-            draw::strap $net $tbox $x $ys 1.0
-        }
-    }
-}
-dict for {net yj} $join_y {
-    set xa [lindex [dict get $trunk_x [list $net amp]] 0]
-    set xb [lindex [dict get $trunk_x [list $net cm]] 0]
-    draw::claim m4 $net $xa [expr {$yj - 0.5}] $xb [expr {$yj + 0.5}]
-    draw::rect m4 [expr {$xa - 0.3}] [expr {$yj - 0.5}] [expr {$xb + 0.3}] [expr {$yj + 0.5}]
-    draw::via3 $xa $yj
-    draw::via3 $xb $yj
-}
+dict for {entry xy} $tops { dict set trunk_top [lindex $entry 0] $xy }
 
 # ports, on their trunks: each trunk runs on up to the north edge, where the
 # macro joins it

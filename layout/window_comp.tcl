@@ -89,42 +89,13 @@ dict set devs DVP {VDD VDD VDD}
 
 proc fingers_of {name} { lindex $::size($name) 3 }
 
-# Spreads two-finger units of NAMES evenly over ROWS rows, with a dummy at
-# both ends.
 proc interleave {names rows} {
-    set units {}
-    set total 0
+    set fingers [dict create]
     foreach name $names {
-        set n [fingers_of $name]
-        if {$n % 2} { error "$name has an odd number of fingers" }
-        dict set units $name [expr {$n / 2}]
-        incr total [expr {$n / 2}]
+        if {[fingers_of $name] % 2} { error "$name has an odd number of fingers" }
+        dict set fingers $name [fingers_of $name]
     }
-    set placed [dict create]
-    foreach name $names { dict set placed $name 0 }
-    set sequence {}
-    for {set t 0} {$t < $total} {incr t} {
-        set best ""
-        set lag -1e9
-        foreach name $names {
-            set u [dict get $units $name]
-            if {$u == 0} { continue }
-            set behind [expr {($t + 1.0) * $u / $total - [dict get $placed $name]}]
-            if {$behind > $lag + 1e-9} { set lag $behind; set best $name }
-        }
-        dict incr placed $best
-        lappend sequence $best
-    }
-    set out {}
-    for {set r 0} {$r < $rows} {incr r} {
-        set a [expr {$r * $total / $rows}]
-        set b [expr {($r + 1) * $total / $rows}]
-        set row {d}
-        foreach name [lrange $sequence $a [expr {$b - 1}]] { lappend row $name $name }
-        lappend row d
-        lappend out $row
-    }
-    return $out
+    draw::interleave $fingers $names $rows
 }
 
 # Two-finger units of a pair in ABBA order, or BAAB when FLIP is set.
@@ -329,22 +300,7 @@ foreach side {HI LO} {
 # routing channel: west trunks west of east trunks, so that no two rails
 # meet; a net of both columns has a trunk on each side, joined on m4 above
 # the rows
-set order {}
-foreach net $west_nets { if {$net ni $east_nets} { lappend order [list $net west] } }
-foreach net $west_nets { if {$net in $east_nets} { lappend order [list $net west] } }
-foreach net $east_nets { if {$net in $west_nets} { lappend order [list $net east] } }
-foreach net $east_nets { if {$net ni $west_nets} { lappend order [list $net east] } }
-set trunk_x [dict create]
-set cx 2.0
-foreach entry $order {
-    lassign $entry net column
-    set wt [expr {$net in {VDD VSS} ? 2.0 : 0.5}]
-    set gap [expr {$net in $quiet ? 1.5 : 0.5}]
-    set cx [expr {$cx + $wt / 2.0}]
-    dict set trunk_x $entry [list [draw::grid $cx] $wt]
-    set cx [expr {$cx + $wt / 2.0 + $gap}]
-}
-set channel_east [expr {$cx + 1.5}]
+lassign [draw::channel_x $west_nets $east_nets west east 2.0 $quiet] trunk_x channel_east
 
 set draw::column east
 lassign [stack_rows $east_rows west west $channel_east 0] y east_boxes
@@ -361,45 +317,13 @@ foreach {name w l t b} $mim {
 
 lassign [stack_rows $tail_rows west west $channel_east [expr {$ytop - 1.5}]] y tail_boxes
 
-# trunks, rails, capacitor straps and joins
-set straps [dict create]
-foreach term $terminals {
-    lassign $term net column tbox ys
-    dict lappend straps [list $net $column] [list $tbox $ys]
-}
-set join_y [dict create]
-set yj 2.0
-foreach net $west_nets {
-    if {$net in $east_nets} {
-        dict set join_y $net $yj
-        set yj [expr {$yj + 1.6}]
-    }
-}
+# trunks, rails, capacitor straps and joins; a net of both columns takes
+# its port on the west trunk
+set tops [draw::channel $trunk_x $terminals west east]
 set trunk_top [dict create]
-dict for {entry xw} $trunk_x {
-    lassign $entry net column
-    lassign $xw x wt
-    set extra {}
-    if {[dict exists $join_y $net]} { lappend extra [dict get $join_y $net] }
-    if {[dict exists $straps $entry]} {
-        foreach s [dict get $straps $entry] { lappend extra [lindex $s 1] }
-    }
-    lassign [draw::trunk $net $column $x $wt $extra] y0 y1
-    if {![dict exists $trunk_top $net]} { dict set trunk_top $net [list $x $y1] }
-    if {[dict exists $straps $entry]} {
-        foreach s [dict get $straps $entry] {
-            lassign $s tbox ys
-            draw::strap $net $tbox $x $ys 1.0
-        }
-    }
-}
-dict for {net yj} $join_y {
-    set xa [lindex [dict get $trunk_x [list $net west]] 0]
-    set xb [lindex [dict get $trunk_x [list $net east]] 0]
-    draw::claim m4 $net $xa [expr {$yj - 0.5}] $xb [expr {$yj + 0.5}]
-    draw::rect m4 [expr {$xa - 0.3}] [expr {$yj - 0.5}] [expr {$xb + 0.3}] [expr {$yj + 0.5}]
-    draw::via3 $xa $yj
-    draw::via3 $xb $yj
+dict for {entry xy} $tops {
+    set net [lindex $entry 0]
+    if {![dict exists $trunk_top $net]} { dict set trunk_top $net $xy }
 }
 
 # ports, on their trunks up to the north edge
