@@ -258,10 +258,13 @@ is read at the clock edges after PD falls.
 
 In the reference run, at ff, 1.62 V, 125 C, the wake recovery is 179.5 ns
 (row crossing_wake) and the power-down current 1.28 uA, which is leakage.
-At ff, 1.98 V, 125 C the power-down current is 1.11 uA, 0.64 uA of it in the window
-comparator, 0.23 uA in the clamps, 0.22 uA in the bias and 0.014 uA in the
-core, all leakage (``wake`` bench at ff_highv_hot, ``make crossings``,
-commit 2c41c12). The row holds 1 uA at tt only.
+At ff, 1.98 V, 125 C the power-down current is 2.34 uA, 1.81 uA of it in
+the window comparator, 0.30 uA in the clamps, 0.22 uA in the bias and
+0.014 uA in the core, all leakage
+(``wake`` bench at ff_highv_hot, ``make crossings``, commit 134091e,
+extracted blocks). Before the window comparator's output inverters were
+widened and their feedback switches added, it drew 0.35 and 0.64 uA at
+these two crossings. The row holds 1 uA at tt only.
 
 As PD falls, the start-up pull-up's gate (about 85 fF) falls with it and
 takes its channel charge from START. A second switch holds START until a
