@@ -34,10 +34,12 @@ its extraction and the other blocks from their schematics. signoff still
 labels most rows of the reference run "on the schematic", because the kit's
 logic cells in the benches (the sampling network's phase logic and the
 buffers on ABOVE and BELOW) are simulated from the kit's SPICE netlist,
-with no layout extracted. The reference run is the CI run on a clean clone of commit 134091e (``.ci/run``
+with no layout extracted. The reference run is the CI run on a clean clone of commit ffc5691 (``.ci/run``
 with an empty HOME), which runs every configuration in signoff/ at the four
-sign-off corners. It took 97.7 sampled CPU-minutes and 19.1 minutes on
-8 cores.
+sign-off corners. It took 91.8 sampled CPU-minutes and 17.9 minutes on
+8 cores. The CI run of commit 134091e, before a clean-up of the layout
+scripts that left every extracted netlist the same, printed every figure
+equal.
 
 2. Block diagram
 ================
