@@ -557,7 +557,8 @@ netlists of every block.
    * - D1
      - The drawn window comparator's wire capacitance (25 to 48 fF on each
        gain node against 2 fF estimated) made its delay 11.33 ns at tt and
-       13.69 ns at ss_cold, and pulled the lowest lower threshold of the
+       13.69 ns at ss_cold (``window`` bench, ``signoff sim`` on the first
+       drawing), and pulled the lowest lower threshold of the
        mismatch run to 879.80 mV at ss_cold.
      - high
      - A 62 kohm resistor from each output inverter back to its gain node
@@ -574,13 +575,14 @@ netlists of every block.
      - medium
      - The rows were regrouped and the slow nodes' trunks placed first,
        which brought START to 14.5 fF, TSTART to 17.0 fF and PD_DELAY to
-       18.5 fF. The wake still takes one more 40 ns clock edge at the slow
+       18.5 fF (``signoff extract``, doc/failure_bias_start_wire.rst). The wake still takes one more 40 ns clock edge at the slow
        corners than on the schematic.
      - Rows wake_recovery, wake_ramp, wake_start_min and selftest_wake at
        every corner.
    * - D3
      - Six 20 um output gates a side took 39.9 mV of the clamp's 40 mV
-       drop at ff_cold in the high range (1.54 mA), which left nothing for
+       drop at ff_cold in the high range (1.54 mA, ``signoff run
+       signoff/out_clamp.toml`` on the first drawing), which left nothing for
        the rails and trunks that a capacitance-only extraction does not
        see.
      - medium
@@ -621,7 +623,8 @@ netlists of every block.
        draw, and the finger-by-finger extraction costs about three times
        the CPU time.
      - Open in signoff/pending (merge_nf_corners), with the crossing
-       figures in doc/crossings.rst, section 9.
+       figures in doc/crossings.rst, section 9
+       (doc/failure_merge_nf_corners.rst).
 
 The merge of P5 was checked on the drawn window comparator. The ``window``
 bench at tt without mismatch read the same thresholds, to 0.01 mV, on the

@@ -195,8 +195,10 @@ dict set boxes res $box
 
 # Routing channel east of the rows, one m3 trunk a net. The start-up and
 # delay nodes are charged by a few uA or less, so their trunks stand
-# first, nearest the rows, with 1.5 um to the next trunk.
-set nets {START TSTART PD_DELAY MIRROR VGS_REF LOOP PD_B PD DEGEN VBN VBP VBP2 VSS VDD}
+# first, nearest the rows, with 1.5 um to the next trunk. VSS and VDD
+# stand on either side of VBN, because VBP beside it kicked VBN 0.16 V
+# below VSS as VBP fell at the wake, and DEGEN keeps PD_B off PD.
+set nets {START TSTART PD_DELAY MIRROR VGS_REF LOOP PD_B DEGEN PD VSS VBN VDD VBP VBP2}
 set quiet {START TSTART PD_DELAY}
 set trunk_x [dict create]
 set cx 2.0

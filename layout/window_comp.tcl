@@ -291,8 +291,10 @@ set east_nets [lsort -unique $east_nets]
 foreach net $string_local { set east_nets [lsearch -all -inline -not -exact $east_nets $net] }
 
 # The two sides of a preamplifier and of a gain stage swing apart, and the
-# outputs switch, so their trunks stand 1.5 um from the next one.
-set quiet {ABOVE BELOW}
+# outputs switch, so their trunks stand 1.5 um from the next one. PD and
+# PD_B stand apart as well: side by side they shared 24 fF, which kicked
+# PD_B 0.2 V past the rails at each PD edge.
+set quiet {ABOVE BELOW PD PD_B}
 foreach side {HI LO} {
     foreach net {PRE1L PRE1R PRE2L PRE2R GAIN MIRROR} { lappend quiet ${side}_$net }
 }
