@@ -541,7 +541,7 @@ Cc (1.5 pF) was found to keep the DM and CM phase margins at 72.7 and
 The bias, the window comparator and the clamp were drawn on the core's
 drawing procedures, and the macro was assembled from the four leaves. Each
 leaf was extracted and simulated in the benches that it serves before it
-was listed, and the cases below were met there (D1 to D6). Figures named
+was listed, and the cases below were met there (D1 to D8). Figures named
 for the CI run come from the run named in the README, on the extracted
 netlists of every block.
 
@@ -625,6 +625,22 @@ netlists of every block.
      - Open in signoff/pending (merge_nf_corners), with the crossing
        figures in doc/crossings.rst, section 9
        (doc/failure_merge_nf_corners.rst).
+   * - D7
+     - At PD edges the drawn wires kicked window_comp's PD_B to 2.18 V and
+       -0.21 V and cgm_bias's VBN to -0.16 V at ff_cold, so 2.19 V stood
+       across a gate against VDD + 0.05 V.
+     - medium
+     - PD and PD_B trunks apart, VBN between the supply trunks. 2.10 and
+       2.07 V remain at ff_cold as PD rises (doc/failure_pd_edge_kick.rst).
+     - Open in signoff/pending (pd_edge_device_range), from hand reads of
+       every device over the ``wake`` bench.
+   * - D8
+     - PD raised during a clamp at ff_cold takes A1N to -0.39 V, 0.39 V of
+       forward bias on the drains of the clamp's switch and the core's
+       loads (``selftest_wake``).
+     - medium
+     - Not fixed.
+     - Open in signoff/pending (a1n_below_vss).
 
 The merge of P5 was checked on the drawn window comparator. The ``window``
 bench at tt without mismatch read the same thresholds, to 0.01 mV, on the

@@ -3,18 +3,19 @@
 # ---------------------------------------------------------------------------
 
 import pathlib
-import re
-import shutil
-import subprocess
+import sys
 
 import numpy
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))
+
+from stand_in import run_deck as run_with  # noqa: E402
+
 DECK = ROOT / "benches" / "clamp.sp"
 INCLUDE = ".include $ROOT/cells/out_clamp.spice"
 VDD = 1.8
-OHM_PER_UM = 1000.0
 
 # Stand-ins, so that the test needs no PDK: each poly resistor is 1 kohm per
 # um of length, the leg switch is 10 ohm with its gate high and open with it
@@ -40,15 +41,7 @@ RL VDD VSS {rl}
 def run_deck(tmp_path, rp, rn, ra=100.0, rb=100.0, rl=1.8e9, text=None):
     """Figures that the deck prints for the stand-in clamp."""
     text = DECK.read_text() if text is None else text
-    assert INCLUDE in text, "clamp.sp lost its include of the clamp"
-    text = text.replace(INCLUDE, STAND_IN.format(rp=rp, rn=rn, ra=ra, rb=rb, rl=rl))
-    path = tmp_path / "clamp.sp"
-    path.write_text(text)
-    assert shutil.which("ngspice"), "ngspice is needed to run the bench"
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120)
-    return {name: float(value) for name, value in
-            re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    return run_with(text, INCLUDE, STAND_IN.format(rp=rp, rn=rn, ra=ra, rb=rb, rl=rl), tmp_path, "clamp.sp")
 
 
 def output_drop(r_clamp, high):

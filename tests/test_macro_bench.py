@@ -3,13 +3,15 @@
 # ---------------------------------------------------------------------------
 
 import pathlib
-import re
-import shutil
-import subprocess
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))
+
+from stand_in import run_deck as run_with  # noqa: E402
+
 DECK = ROOT / "benches" / "macro.sp"
 INCLUDE = ".include $ROOT/cells/baikal_drive.spice"
 
@@ -32,15 +34,7 @@ RB BELOW VSS 1k
 
 def run_deck(tmp_path, outp, outn, text=None):
     text = DECK.read_text() if text is None else text
-    assert INCLUDE in text, "macro.sp lost its include of the macro"
-    text = text.replace(INCLUDE, STAND_IN.format(outp=outp, outn=outn))
-    path = tmp_path / "macro.sp"
-    path.write_text(text)
-    assert shutil.which("ngspice"), "ngspice is needed to run the bench"
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120)
-    return {name: float(value) for name, value in
-            re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    return run_with(text, INCLUDE, STAND_IN.format(outp=outp, outn=outn), tmp_path, "macro.sp")
 
 
 @pytest.mark.parametrize("outp, outn, error", [

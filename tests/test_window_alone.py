@@ -3,13 +3,15 @@
 # ---------------------------------------------------------------------------
 
 import pathlib
-import re
-import shutil
-import subprocess
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))
+
+from stand_in import run_deck as run_with  # noqa: E402
+
 DECK = ROOT / "benches" / "window_alone.sp"
 INCLUDE = ".include $ROOT/cells/window_comp.spice"
 
@@ -30,16 +32,9 @@ Babove ABOVE VSS V = 0
 
 def run_deck(tmp_path, threshold, sign=1):
     """Figures that the deck prints for a stand-in comparator."""
-    text = DECK.read_text()
-    assert INCLUDE in text, "window_alone.sp lost its include of the comparator"
-    text = text.replace(INCLUDE, STAND_IN.format(threshold=threshold, sign=sign))
-    path = tmp_path / "window_alone.sp"
-    path.write_text(text)
-    assert shutil.which("ngspice"), "ngspice is needed to run the bench"
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120)
-    return {name: float(value) for name, value in
-            re.findall(r"^(thr_lower_mv|thr_lower_err_mv) = (\S+)$", result.stdout, re.M)}
+    figures = run_with(DECK.read_text(), INCLUDE, STAND_IN.format(threshold=threshold, sign=sign),
+                       tmp_path, "window_alone.sp")
+    return {key: value for key, value in figures.items() if key in ("thr_lower_mv", "thr_lower_err_mv")}
 
 
 @pytest.mark.parametrize("threshold, error", [(0.8862, 1.2), (0.8838, 1.2), (0.8805, 4.5)])
