@@ -112,12 +112,8 @@ set lower_rows {
 # Tables
 # ---------------------------------------------------------------------------
 
-array set size {}
 set devs [dict create DN {VSS VSS VSS}]
-foreach {name type w l nf d g s} $mos {
-    set size($name) [list $type $w $l $nf]
-    dict set devs $name [list $d $g $s]
-}
+draw::tables $mos
 
 # Every finger that a row lists must add up to the device's table entry.
 proc check_fingers {rowsets} {

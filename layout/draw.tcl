@@ -550,6 +550,27 @@ proc draw::port {net x y layer} {
 }
 
 # ---------------------------------------------------------------------------
+# Size tables
+# ---------------------------------------------------------------------------
+
+# Fills the caller's size array (name -> type w l fingers) and devs dict
+# (name -> drain gate source) from a MOS table of rows "name type w l
+# fingers drain gate source", and its rdev array (name -> device l) from a
+# resistor table of rows "name device l".
+proc draw::tables {mos {res {}}} {
+    upvar 1 size size devs devs rdev rdev
+    array set size {}
+    if {![info exists devs]} { set devs [dict create] }
+    foreach {name type w l nf d g s} $mos {
+        set size($name) [list $type $w $l $nf]
+        dict set devs $name [list $d $g $s]
+    }
+    foreach {name device l} $res {
+        set rdev($name) [list $device $l]
+    }
+}
+
+# ---------------------------------------------------------------------------
 # Unit order and routing channel
 # ---------------------------------------------------------------------------
 

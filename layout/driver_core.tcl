@@ -61,15 +61,7 @@ set mim {
 # Tables
 # ---------------------------------------------------------------------------
 
-array set size {}
-set devs [dict create]
-foreach {name type w l nf d g s} $mos {
-    set size($name) [list $type $w $l $nf]
-    dict set devs $name [list $d $g $s]
-}
-foreach {name device l} $res {
-    set rdev($name) [list $device $l]
-}
+draw::tables $mos $res
 
 proc fingers_of {name} { lindex $::size($name) 3 }
 

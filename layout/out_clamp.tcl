@@ -38,12 +38,7 @@ set wide_trunk 2.0
 # Tables
 # ---------------------------------------------------------------------------
 
-array set size {}
-set devs [dict create]
-foreach {name type w l nf d g s} $mos {
-    set size($name) [list $type $w $l $nf]
-    dict set devs $name [list $d $g $s]
-}
+draw::tables $mos
 
 proc half_of {name} {
     lrepeat [expr {[lindex $::size($name) 3] / 2}] $name

@@ -71,15 +71,7 @@ set mim {
 # Tables
 # ---------------------------------------------------------------------------
 
-array set size {}
-set devs [dict create]
-foreach {name type w l nf d g s} $mos {
-    set size($name) [list $type $w $l $nf]
-    dict set devs $name [list $d $g $s]
-}
-foreach {name device l} $res {
-    set rdev($name) [list $device $l]
-}
+draw::tables $mos $res
 
 # A dummy in an nmos row whose devices have no source on VSS stands on its
 # own diffusion, with its gate on a VSS rail: a plain dummy there would
