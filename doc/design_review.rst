@@ -563,7 +563,7 @@ netlists of every block.
      - high
      - A 62 kohm resistor from each output inverter back to its gain node
        holds that node near the trip point, with a power-down switch and
-       wider inverters. The delay is 8.73 ns at ss_cold on the extracted
+       wider inverters. The delay is 8.74 ns at ss_cold on the extracted
        block in the CI run, for 32 uA more at tt
        (doc/failure_window_comp_layout.rst).
      - Rows review_window_delay and review_window_threshold at every

@@ -50,6 +50,6 @@ figures (the CM error within 0.01 mV at tt and on two mismatch samples). The
 thd and thd_nyq records keep 100 ps, because 200 ps moved their THD by 0.8
 to 1.1 dB at tt (-79.59 against -78.76 dBc), and the wake bench keeps 100 ps
 for its power-down current, which 200 ps moved from 0.037 to 0.039 uA at
-ss_cold. The CI runs of commits 134091e, ffc5691 and c8f2c6d took 97.7, 91.8
-and 97.1 CPU-minutes for the same figures, still past the 90 CPU-minute aim, which
+ss_cold. The CI runs of commits 134091e, ffc5691, c8f2c6d and 11bb3be took
+97.7, 91.8, 97.1 and 102.6 CPU-minutes for nearly the same figures, still past the 90 CPU-minute aim, which
 stands in signoff/pending.

@@ -1,6 +1,6 @@
-=====================================
+======================================
 Merged fingers away from the tt corner
-=====================================
+======================================
 
 1. Failure
 ==========

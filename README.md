@@ -43,24 +43,24 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean clone of commit ffc5691, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted netlists of all four blocks (each from its layout, with its wire capacitance and its parallel fingers merged) and the converter's sampling network from the bench's own include. signoff still labels most rows "met on the schematic", because the kit's logic cells in the benches (the sampling network's phase logic and the buffers on ABOVE and BELOW) are simulated from the kit's SPICE netlist, with no layout extracted. The last column gives the worst corner of the same row in the high range (GAIN high, gain -2), whose own rows are listed further below.
+The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean clone of commit 11bb3be, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted netlists of all four blocks (each from its layout, with its wire capacitance and its parallel fingers merged) and the converter's sampling network from the bench's own include. signoff prints every row as judged on the extracted netlists, except the noise stretch row, which it prints "on the schematic". The last column gives the worst corner of the same row in the high range (GAIN high, gain -2), whose own rows are listed further below.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | High range, worst | Status |
 |---|---|---|---|---|---|---|---|
-| Sampled error after a 1 V step (%) | at most 0.1 | 0.0029 | 0.0083 | 0.0042 | 0.0003 | 0.0135 (ss_cold) | met |
+| Sampled error after a 1 V step (%) | at most 0.1 | 0.0029 | 0.0083 | 0.0043 | 0.0003 | 0.0140 (ss_cold) | met |
 | Settling to 0.1 % into the sampling load (ns) | at most 40 | 15.3 | 13.7 | 25.4 | 12.7 | 32.5 (ss_cold) | met |
 | DM loop phase margin (deg) | at least 55 | 88.3 | 88.7 | 90.9 | 88.3 | 90.7 (tt) | met |
-| CM loop phase margin (deg) | at least 50 | 70.1 | 71.5 | 70.5 | 69.0 | 70.1 (ff_cold) | met |
+| CM loop phase margin (deg) | at least 50 | 70.1 | 71.4 | 70.5 | 68.9 | 70.0 (ff_cold) | met |
 | Bias start-up, 300 ns after a 1 us ramp (ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | | met |
 | Output CM error (mV) | at most 20 | 1.64 | 0.80 | 0.62 | 2.58 | 3.33 (ff_cold) | met |
 | Output CM error, worst of 30 mismatch samples at tt (mV) | at most 20 | 12.32 | | | | | met |
 | CM recovery after clamp release (ns) | at most 300 | 118.9 | 118.8 | 158.8 | 78.9 | | met |
 | CM recovery after a 1 us supply ramp (ns) | at most 300 | 19.5 | 99.5 | 139.5 | 19.5 | | met |
-| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -78.8 | -73.5 | -79.7 | -77.8 | -69.9 (ss_hot) | met |
+| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -78.8 | -73.4 | -79.7 | -77.8 | -69.9 (ss_hot) | met |
 | Power (mW) | at most 8, at tt | 7.40 | | | | 7.40 (tt) | met |
 | Self-test PASS, sequencer in d_cosim | 1 | 1 | 1 | 1 | 1 | 1 (every corner) | met |
 | Input-referred noise at 1 MHz, from .noise (nV/rtHz) | at most 8, stretch | 18.9 | | | | 12.1 (tt) | missed |
-| Model 0.1 % settling against transistors (%) | at most 15 | 22.8 | 77.9 | 9.1 | 10.0 | 14.1 (ss_hot), printed | missed at tt and ss_hot, out of reach |
+| Model 0.1 % settling against transistors (%) | at most 15 | 22.9 | 77.9 | 9.2 | 10.0 | 14.1 (ss_hot), printed | missed at tt and ss_hot, out of reach |
 | Model SNDR, 4096 samples with kT/C (dB) | at least 66, stretch | 64.8 | 63.9 | 66.2 | 65.3 | | missed |
 | Logic bench failures, 32 cases | 0 | 0 | | | | | met |
 | Unknown output bits after reset, Icarus | 0 | 0 | | | | | met |
@@ -70,7 +70,7 @@ The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean
 
 The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.004 V (ff_cold) to 1.020 V (ss_cold) in the low range and 1.000 V to 1.024 V in the high range. The settle bench takes the step's final value from an operating point at the stepped input, so a slow tail of any time constant counts against the band, and it prints the gap between the transient's late value and that operating point (at most 0.0083 % of the step, at ss_cold in the high range). Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (139.5 ns) is inside the design's own budget of 220 ns. It was 99.5 ns before the delayed hold of the bias start-up node was added, whose switch adds capacitance on that node (doc/failure_start_undershoot.rst). With the bias drawn, the wire capacitance of that node (14.5 fF) also made the ramp recovery at ss_hot 99.5 ns, against 19.5 ns on the bias schematic. Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason. The logic, reset and flow rows come from command benches with no transistor corner, and signoff lists them at tt.
 
-The stage-2 bias now mixes a constant-gm share into its threshold-referenced current, so the stage-2 NMOS keeps at least 0.42 mA at the crest of a 1 Vpp output at every corner, and THD at 5.86 MHz is -66.4 dBc (low range) and -63.4 dBc (high range) at ss_hot, the worst corner (doc/failure_thd_nyquist.rst). Power at tt rose from 6.60 to 7.31 mW with it, and to 7.40 mW with the window comparator's inverter feedback of the drawn block (doc/failure_window_comp_layout.rst). With the higher stage-2 current the transistor step no longer overshoots, and at ss_hot it settles in 13.7 ns against 30.3 ns before. The model keeps its small-signal landing, so its settling now agrees within 9.1 % at ss_cold and 10.0 % at ff_cold but misses at tt (22.8 %) and ss_hot (77.9 %), where the transistor step lands faster than the small-signal loop allows because the reset sampling capacitors meet the outputs 1.5 ns after the step. Before the change it missed at ff_cold alone (40.2 %, CI run of commit b87ae4f), for the same reason. Five model structures were tried, one record each (doc/failure_model_ff_cold_attempt_1.rst to _5.rst), and the locked limits mark the row as out of reach with those records, so signoff prints it as unmet and recorded as out of reach. It stays in `signoff/pending` (doc/failure_model_ff_cold.rst). The model's SNDR is set by the driver's sampled noise.
+The stage-2 bias now mixes a constant-gm share into its threshold-referenced current, so the stage-2 NMOS keeps at least 0.42 mA at the crest of a 1 Vpp output at every corner, and THD at 5.86 MHz is -66.4 dBc (low range) and -63.4 dBc (high range) at ss_hot, the worst corner (doc/failure_thd_nyquist.rst). Power at tt rose from 6.60 to 7.31 mW with it, and to 7.40 mW with the window comparator's inverter feedback of the drawn block (doc/failure_window_comp_layout.rst). With the higher stage-2 current the transistor step no longer overshoots, and at ss_hot it settles in 13.7 ns against 30.3 ns before. The model keeps its small-signal landing, so its settling now agrees within 9.2 % at ss_cold and 10.0 % at ff_cold but misses at tt (22.9 %) and ss_hot (77.9 %), where the transistor step lands faster than the small-signal loop allows because the reset sampling capacitors meet the outputs 1.5 ns after the step. Before the change it missed at ff_cold alone (40.2 %, CI run of commit b87ae4f), for the same reason. Five model structures were tried, one record each (doc/failure_model_ff_cold_attempt_1.rst to _5.rst), and the locked limits mark the row as out of reach with those records, so signoff prints it as unmet and recorded as out of reach. It stays in `signoff/pending` (doc/failure_model_ff_cold.rst). The model's SNDR is set by the driver's sampled noise.
 
 The project's own rows, from the same run, all met at every corner where they are held. They are listed below.
 
@@ -79,10 +79,10 @@ The project's own rows, from the same run, all met at every corner where they ar
 | Input pair tail Vsd (V) | at least 0.15 | 0.211 | ss_cold |
 | CM loop gain at 10 Hz (dB) | at least 20 | 34.8 | ss_cold |
 | Window threshold error, nominal (mV) | at most 2 | 1.38 | ss_cold |
-| Window delay on a 0.5 mV/ns ramp (ns) | at most 10 | 8.73 | ss_cold |
-| Window threshold error, 30 mismatch samples (mV) | at most 5 | 3.33 | tt |
-| Upper window threshold, highest of 30 samples (mV) | at most 920 | 917.5 | tt |
-| Lower window threshold, lowest of 30 samples (mV) | at least 880 | 881.7 | tt |
+| Window delay on a 0.5 mV/ns ramp (ns) | at most 10 | 8.74 | ss_cold |
+| Window threshold error, 30 mismatch samples (mV) | at most 5 | 3.91 | tt |
+| Upper window threshold, highest of 30 samples (mV) | at most 920 | 917.4 | tt |
+| Lower window threshold, lowest of 30 samples (mV) | at least 880 | 882.4 | tt |
 | Bottom-plate switch resistance (ohm) | at most 300 | 83 | ss_hot |
 | Charge per track start (pC) | at least 1.6 | 1.67 | ff_cold |
 | Bias block start-up (ratio) | 0.95 to 1.05 | 1.00 | every corner |
@@ -106,21 +106,21 @@ The project's own rows, from the same run, all met at every corner where they ar
 
 The rows near Nyquist are held at tt and ss_hot only, because their two records cost about 3 CPU-minutes a corner and the run stands past its 90 CPU-minute aim. `make thd-nyquist` printed -69.5 and -67.3 dBc at ss_cold and -72.6 and -69.7 dBc at ff_cold (commit 5284413, extracted core with the other blocks on their schematics), and every crossing met -60 dBc (doc/crossings.rst). The stab bench also prints the low-frequency DM loop gain (34.6 dB at ss_hot to 38.3 dB at ss_cold), the DM loop gain at 5.86 MHz (18.8 to 24.3 dB in the low range and 16.2 to 21.7 dB in the high range) and the slow-path pole (3.6 MHz at ss_hot to 5.2 MHz at ff_cold). Its track cases join the sampling capacitors to the outputs directly, because an operating point cannot charge the switches' bootstrap, which had left them off at ss_cold (doc/failure_stab_track_load.rst). The input resistance a side is 956 ohm in the low range and 453 ohm in the high range at tt (808 to 1130 and 380 to 540 ohm over the corners), and the high range's input-referred noise at 1 MHz is 12.1 nV/rtHz at tt (an estimate from `.noise`). The range-change rows are read at the clock edges during a tone, and with the converter clock stopped the common mode moved by 15.4 mV at most after a change (gain bench). The power-down current is 0.037 to 0.123 uA at the four corners and 1.28 uA at ff, 1.62 V, 125 C, all of it leakage, and the wake bench prints it for each block. The window comparator draws 0.96 uA of it at that crossing, against 0.35 uA before its output inverters were widened and their feedback switches added (CI run of commit b04a06a). The row holds 1 uA at tt only. The wake is slowest at the slow corners, where the CMFB's reference tap takes a kick as the error amplifier's tail starts and returns with a time constant near 40 ns (doc/failure_wake_overshoot.rst), and the drawn bias's start-up node adds one more clock edge there. Every planted fault was caught: the slow path off by recover_clamp (998.9 ns), the Miller capacitors a tenth of their size by pm_dm (8.1 deg at ff_cold), the swapped input pair unit and the swapped reference tap of the window comparator by LVS, the PASS that ignores the clamp check by the logic bench (4 failing cases), the start-up held off after PD falls by wake_recovery (659.5 ns, the whole record) and the leg switches on the complement of GAIN by gain_ratio (0.498 to 0.502).
 
-The run took 91.8 CPU-minutes by the sampled table that `make signoff` prints, and 17.9 minutes on 8 cores. That misses the aim of 90 CPU-minutes by 1.8 CPU-minutes, and stays well under the 240 that a 2-core machine allows in CI's 120 minutes. The aim stands in `signoff/pending`. The sampled table moves from run to run: the CI runs of commits 134091e and c8f2c6d, whose every printed figure equals this run's, read 97.7 and 97.1 CPU-minutes. With every block extracted the benches grew by about a fifth, and the first whole run of the drawn blocks (commit 2c0387c), with the shorted dummies already left out of the merged netlists, read 110.6 CPU-minutes. The cm, selftest, selftest_wake, powerup and wake_ramp benches then moved to 200 ps steps, which read the same figures as 100 ps steps at ss_cold and ss_hot (cm at tt and on two mismatch samples, within 0.01 mV). The thd and thd_nyq records keep 100 ps steps, because 200 ps moved their THD by 0.8 to 1.1 dB at tt, and the wake bench keeps them for its power-down current, which 200 ps moved by up to 7 %. The table is restated below, in CPU-minutes.
+The run took 102.6 CPU-minutes by the sampled table that `make signoff` prints, and 20.2 minutes on 8 cores, while other runs shared the machine. That misses the aim of 90 CPU-minutes, and stays well under the 240 that a 2-core machine allows in CI's 120 minutes. The aim stands in `signoff/pending`. The sampled table moves from run to run: three CI runs of the layout before its last trunk spacing (commits 134091e, ffc5691 and c8f2c6d), which printed the same figures as each other, read 97.7, 91.8 and 97.1 CPU-minutes. With every block extracted the benches grew by about a fifth, and the first whole run of the drawn blocks (commit 2c0387c), with the shorted dummies already left out of the merged netlists, read 110.6 CPU-minutes. The cm, selftest, selftest_wake, powerup and wake_ramp benches then moved to 200 ps steps, which read the same figures as 100 ps steps at ss_cold and ss_hot (cm at tt and on two mismatch samples, within 0.01 mV). The thd and thd_nyq records keep 100 ps steps, because 200 ps moved their THD by 0.8 to 1.1 dB at tt, and the wake bench keeps them for its power-down current, which 200 ps moved by up to 7 %. The table is restated below, in CPU-minutes.
 
 | Check or bench | CPU-min | Check or bench | CPU-min |
 |---|---|---|---|
-| thd | 25.01 | wake_ramp | 2.46 |
-| cm (30 mismatch samples) | 12.07 | gain | 1.98 |
-| selftest_wake | 7.12 | settle | 1.86 |
-| thd_nyq | 6.01 | stab | 1.69 |
-| wake | 4.69 | flow | 1.15 |
-| model | 4.20 | switch, op, bias, noise | 0.84 |
-| selftest | 3.92 | faults of baikal_drive | 10.68 |
-| window (30 mismatch samples) | 3.08 | baikal_drive_macro (DRC, LVS, LEF, row) | 0.80 |
-| powerup | 3.05 | the four block configurations | 1.06 |
+| thd | 26.69 | wake_ramp | 2.66 |
+| cm (30 mismatch samples) | 16.43 | settle | 2.54 |
+| selftest_wake | 7.32 | gain | 2.03 |
+| thd_nyq | 6.74 | stab | 1.92 |
+| wake | 4.95 | flow | 1.10 |
+| selftest | 4.36 | switch, op, bias, noise | 0.80 |
+| model | 4.32 | faults of baikal_drive | 11.56 |
+| powerup | 3.98 | baikal_drive_macro (DRC, LVS, LEF, row) | 0.93 |
+| window (30 mismatch samples) | 3.10 | the four block configurations | 1.10 |
 
-The records near Nyquist (thd_nyq) cost 6.01 CPU-minutes at tt and ss_hot. Each bench was also run at six crossings inside the specification's ranges with every block extracted (`make crossings`, commit 134091e), and the results are recorded in doc/crossings.rst. What is not met is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
+The records near Nyquist (thd_nyq) cost 6.74 CPU-minutes at tt and ss_hot. Each bench was also run at six crossings inside the specification's ranges with every block extracted (`make crossings`, commit 134091e), and the results are recorded in doc/crossings.rst. What is not met is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
 
 ## Layout
 
@@ -144,10 +144,10 @@ The sizes, the extraction and the block rows of that run are given below. Every 
 | Cell | Size (um) | Area (um2) | Extracted devices | After merging | Wire capacitance (fF) |
 |---|---|---|---|---|---|
 | driver_core | 251 by 244 | 61,185 | 342 pfet, 102 nfet, 56 res_high_po, 6 MIM | 24 transistors, 32 dummy fingers left out | 2,813 |
-| cgm_bias | 87 by 173 | 15,052 | 38 pfet, 47 nfet, 14 res_high_po, 2 MIM | 29 transistors, 35 dummy fingers left out | 552 |
-| window_comp | 248 by 291 | 72,129 | 65 pfet, 169 nfet, 161 res_high_po, 2 MIM | 40 transistors, 45 dummy fingers left out | 1,661 |
+| cgm_bias | 87 by 173 | 15,052 | 38 pfet, 47 nfet, 14 res_high_po, 2 MIM | 29 transistors, 35 dummy fingers left out | 554 |
+| window_comp | 252 by 291 | 73,293 | 65 pfet, 169 nfet, 161 res_high_po, 2 MIM | 40 transistors, 45 dummy fingers left out | 1,654 |
 | out_clamp | 35 by 48 | 1,675 | 28 pfet, 14 nfet | 8 transistors, 10 dummy fingers left out | 214 |
-| baikal_drive (macro) | 639 by 323 | 206,690 | the four cells, flat | not merged | |
+| baikal_drive (macro) | 643 by 323 | 207,980 | the four cells, flat | not merged | |
 
 Each block's own row is given in the following table, from its extracted netlist at tt, ss_cold and ff_cold.
 
