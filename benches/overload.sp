@@ -38,7 +38,7 @@ Rgain   gains  gain  1k
 * ---------------------------------------------------------------------------
 
 Xdut    vdd 0 inp inn outp outn vcm clamp above below pd gain baikal_drive
-Xload   vddl 0 clk outp outn topp topn adc_load
+Xload   vddl 0 clk clamp outp outn topp topn adc_load
 Xabove  above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
 Xbelow  below 0 0 vdd vdd below_buf sky130_fd_sc_hd__buf_1
 

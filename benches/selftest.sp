@@ -38,7 +38,7 @@ Rgain   gain   0     1k
 Xdut    vdd 0 inp inn outp outn vcm clamp above below pd gain baikal_drive
 Xseq    vdd 0 clk rst_n test above below pd clamp busy done pass
 +       count0 count1 count2 count3 count4 count5 sequencer
-Xload   vddl 0 clk outp outn topp topn adc_load
+Xload   vddl 0 clk clamp outp outn topp topn adc_load
 
 .save v(vdd) v(outp) v(outn) v(clamp) v(pass) v(done)
 +     v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)

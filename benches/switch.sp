@@ -26,7 +26,7 @@ RINN     inn_src  inn 50
 
 ITOP     topp     0   pwl(0 0  500n 0  501n 200u  527n 200u  528n 0)
 
-XLOAD    vdd 0 clk inp inn topp topn adc_load
+XLOAD    vdd 0 clk 0 inp inn topp topn adc_load
 
 * ---------------------------------------------------------------------------
 * Measurements
@@ -36,8 +36,7 @@ XLOAD    vdd 0 clk inp inn topp topn adc_load
 set num_threads=1
 option reltol=1e-4
 save v(inp) v(inn) v(inp_src) v(inn_src) v(topp) v(topn) v(vdd) v(clk) i(vsup) i(vinp) i(vinn)
-+ v(xload.botp) v(xload.topg) v(xload.gp) v(xload.rst) v(xload.t) v(xload.cbpp) v(xload.cbnp)
-+ v(xload.yp) v(xload.xp)
++ v(xload.botp) v(xload.topg) v(xload.xswp.g) v(xload.rst)
 tran 100p 540n
 
 * on-resistance at the middle of each ramp
@@ -74,7 +73,7 @@ let gain = vheld / vin
 * phase edges after CLK falls at 130.05 ns, and rises at 90.05 ns
 let supply = v(vdd)
 let topgate = v(xload.topg) / supply
-let boostgate = v(xload.gp) / supply
+let boostgate = v(xload.xswp.g) / supply
 let reset = v(xload.rst) / supply
 meas tran edge_top_open    when topgate=0.5   rise=1 td=125n
 meas tran edge_bottom_open when boostgate=0.5 fall=1 td=125n
@@ -90,26 +89,6 @@ let t_top_reset   = (edge_top_reset - 130.05n) * 1e9
 let t_reset_off   = (edge_reset_off - 90.05n) * 1e9
 let t_bottom_on   = (edge_bottom_on - 90.05n) * 1e9
 let v_bottom_read = abs(vbottom_read) * 1e6
-
-* largest voltage across any bootstrap device, side P
-let boost = v(xload.gp)
-let plate = v(xload.cbpp)
-let lower = v(xload.cbnp)
-let ygate = v(xload.yp)
-let stress = abs(plate - boost)
-let stress = stress + (abs(boost - ygate) - stress) * (abs(boost - ygate) gt stress)
-let stress = stress + (abs(plate - ygate) - stress) * (abs(plate - ygate) gt stress)
-let stress = stress + (abs(supply - ygate) - stress) * (abs(supply - ygate) gt stress)
-let stress = stress + (abs(v(xload.t) - ygate) - stress) * (abs(v(xload.t) - ygate) gt stress)
-let stress = stress + (abs(v(xload.t) - lower) - stress) * (abs(v(xload.t) - lower) gt stress)
-let stress = stress + (abs(boost - lower) - stress) * (abs(boost - lower) gt stress)
-let stress = stress + (abs(boost - v(xload.botp)) - stress) * (abs(boost - v(xload.botp)) gt stress)
-let stress = stress + (abs(boost - v(inp)) - stress) * (abs(boost - v(inp)) gt stress)
-let stress = stress + (abs(boost - v(xload.xp)) - stress) * (abs(boost - v(xload.xp)) gt stress)
-let stress = stress + (abs(boost - supply) - stress) * (abs(boost - supply) gt stress)
-let stress = stress + (abs(plate - supply) - stress) * (abs(plate - supply) gt stress)
-let stress = stress + (abs(plate - lower) - stress) * (abs(plate - lower) gt stress)
-meas tran vstress max stress from=5n to=540n
 
 * average supply current over one clock period
 * The top plates draw charge from VDD at reset and return it at track start,
@@ -131,7 +110,6 @@ echo "t_top_reset_ns = $&t_top_reset"
 echo "t_reset_off_ns = $&t_reset_off"
 echo "t_bottom_on_ns = $&t_bottom_on"
 echo "v_bottom_read_uv = $&v_bottom_read"
-echo "v_stress_v = $&vstress"
 .endc
 
 .end

@@ -34,7 +34,7 @@ Rgain   gain   0     1k
 * ---------------------------------------------------------------------------
 
 Xdut    vdd 0 inp inn outp outn vcm clamp above below pd gain baikal_drive
-Xload   vddl 0 clk outp outn topp topn adc_load
+Xload   vddl 0 clk clamp outp outn topp topn adc_load
 
 .save v(outp) v(outn)
 

@@ -1,0 +1,83 @@
+* ---------------------------------------------------------------------------
+* sample_switch.spice  --  bootstrapped bottom-plate switch, one side
+* ---------------------------------------------------------------------------
+
+.subckt sample_switch VDD VSS IN BOT T RST HOLD
+
+* ---------------------------------------------------------------------------
+* Track gating
+* ---------------------------------------------------------------------------
+
+* The converter's phase drivers overshoot the rails on their edges, so each
+* input passes an RC of about 0.2 ns before any gate of the block.
+XRT     T     TF    VSS   sky130_fd_pr__res_high_po_0p35 l=10                                          $ about 10 kohm
+XCTF    TF    VSS   sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+XRR     RST   RF    VSS   sky130_fd_pr__res_high_po_0p35 l=10
+XCRF    RF    VSS   sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+XRH     HOLD  HF    VSS   sky130_fd_pr__res_high_po_0p35 l=10
+XCHF    HF    VSS   sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+
+* TI = T and not HOLD; TB is its complement
+XMHBP   HB    HF    VDD   VDD   sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHBN   HB    HF    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.5  L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMTBPT  TB    TF    VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTBPH  TB    HB    VDD   VDD   sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTBNH  TB    HB    TBS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ HB on top, so TBS never floats at VDD
+XMTBNT  TBS   TF    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTBK   TBS   HF    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.5  L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ holds TBS while HOLD is high, which T would kick below VSS
+XMTIP   TI    TB    VDD   VDD   sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives XMKS, XMYP and XMYS
+XMTIN   TI    TB    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.5     L=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
+
+* The discharge starts one gate after TI has raised Y, so XMTP is off before
+* the gate falls.
+XMTDP   TD    TI    VDD   VDD   sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTDN   TD    TI    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.5  L=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
+XCTI    TI    VSS   sky130_fd_pr__cap_mim_m3_1 W=2 L=2                                                   $ TI and TD carry 10 fF each, so no edge kicks them past the rails
+XCTD    TD    VSS   sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+
+* ---------------------------------------------------------------------------
+* Switch
+* ---------------------------------------------------------------------------
+
+XMSW    IN    G     BOT   VSS   sky130_fd_pr__nfet_01v8 W=20   L=0.15 nf=4 ad=3.48 as=4.35 pd=27.48 ps=35.48   $ 88 ohm at 1.4 V, ss_hot
+
+* ---------------------------------------------------------------------------
+* Bootstrap
+* ---------------------------------------------------------------------------
+
+* CBN is taken from the bottom plate, not the input, so that the 2 pF plate
+* holds it while the gate rises and every input current passes the switch.
+XCB     CBP   CBN   sky130_fd_pr__cap_mim_m3_1 W=18 L=18                                                 $ 0.67 pF, so sharing with the gate leaves CBP within 0.2 V of VDD at IN = VSS
+XMCHN   CBN   RF    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58   $ recharge; slow, so XMCHP keeps CBP at VDD as CBN falls
+XMCHP   CBP   G     VDD   CBP   sky130_fd_pr__pfet_01v8 W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ recharge, floating well on CBP
+XMBN    CBN   G     BOT   VSS   sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ CBN to the plate above VDD - Vt
+XMKS    CBN   TI    BOT   VSS   sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ holds CBN while the gate rises
+
+* The gate rises at about 0.5 V/ns, so the bottom plate follows it as a
+* source follower and the top plate stays within 0.15 V of VDD.
+XMTP    G     Y     CBP   CBP   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42   $ sets the gate's rise
+XMYP    Y     TI    VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.5     L=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
+XMYS    Y     TI    CBN   VSS   sky130_fd_pr__nfet_01v8 W=0.5     L=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58   $ start, Y to CBN while CBN is low
+XMYF    Y     G     CBN   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ full swing, Y follows CBN above VDD - Vt
+
+* ---------------------------------------------------------------------------
+* Gate discharge
+* ---------------------------------------------------------------------------
+
+* Two cascodes share the lifted gate. XMDG, gate on its own drain, holds X1
+* a threshold below the gate, so XMDC sees no more than IN; XMDV finishes the
+* fall once the gate is below VDD.
+XMDG    G     G     X1    VSS   sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ wider than XMDC, so X1 stays a threshold below the gate
+XMDV    G     VDD   X1    VSS   sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDC    X1    VDD   X2    VSS   sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOFF   X2    TD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ slow gate fall, so XMCHP can pull CBP to VDD
+
+* wire estimates
+CWG     G     VSS   5f
+CWCBP   CBP   VSS   10f   $ floating n-well of XMCHP and XMTP, and wire
+CWCBN   CBN   VSS   8f
+CWY     Y     VSS   2f
+CWX1    X1    VSS   2f
+CWX2    X2    VSS   2f
+
+.ends sample_switch
