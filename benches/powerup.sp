@@ -10,11 +10,12 @@ powerup: 1 us supply ramp, bias start-up and CM recovery
 * Sources
 * ---------------------------------------------------------------------------
 
-* The circuit supply ramps from 0 to vdd in 1 us while the converter and
-* its clock run from their own supply.
+* The circuit and the converter ramp from 0 to vdd together in 1 us, and
+* the clock swings to the converter's supply.
 Vdd     vdd    0  pwl(0 0 1u {vdd})
-Vddl    vddl   0  {vdd}
-Vclk    clks   0  pulse(0 {vdd} 20n 100p 100p 39.9n 80n)
+Vddl    vddl   0  pwl(0 0 1u {vdd})
+Vclk    clkn   0  pulse(0 1 20n 100p 100p 39.9n 80n)
+Bclk    clks   0  v = v(vddl) * v(clkn)
 Rclk    clks   clk   50
 Vcmr    vcmr   0  0.9
 Rcm     vcmr   vcm   100
@@ -40,7 +41,15 @@ Xload   vddl 0 clk clamp outp outn topp topn adc_load
 Xabove  above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
 Xbelow  below 0 0 vdd vdd below_buf sky130_fd_sc_hd__buf_1
 
-.save v(outp) v(outn) i(vbiasm)
+* every net of the sampling switches and the top-plate switches
+.save v(outp) v(outn) i(vbiasm) v(vddl) v(clamp) v(topp) v(topn) v(xload.topg)
++ v(xload.botp) v(xload.botn) v(xload.t) v(xload.rst)
++ v(xload.xswp.g) v(xload.xswp.cbp) v(xload.xswp.cbn) v(xload.xswp.y) v(xload.xswp.x1)
++ v(xload.xswp.x2) v(xload.xswp.tb) v(xload.xswp.tbs) v(xload.xswp.ti) v(xload.xswp.td)
++ v(xload.xswp.hb) v(xload.xswp.tf) v(xload.xswp.rf) v(xload.xswp.hf)
++ v(xload.xswn.g) v(xload.xswn.cbp) v(xload.xswn.cbn) v(xload.xswn.y) v(xload.xswn.x1)
++ v(xload.xswn.x2) v(xload.xswn.tb) v(xload.xswn.tbs) v(xload.xswn.ti) v(xload.xswn.td)
++ v(xload.xswn.hb) v(xload.xswn.tf) v(xload.xswn.rf) v(xload.xswn.hf)
 
 .control
 set num_threads=1
@@ -48,6 +57,7 @@ set num_threads=1
 * 200 ps steps read the same recovery and bias ratio as 100 ps steps at
 * ss_cold and ss_hot for about 30 % less CPU time.
 tran 200p 2u
+write stress.raw
 
 * bias current over one clock period, 300 ns after the ramp and at the end
 meas tran i_early avg i(vbiasm) from=1.26u to=1.34u

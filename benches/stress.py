@@ -212,28 +212,30 @@ def measure(raw, devices, start=0.0, supply=None, above=None, substrate="0"):
 # Post-script
 # ---------------------------------------------------------------------------
 
-def main(script, cells, instances=(), raw="stress.raw",
-         names=("device_stress_v", "forward_bias_v"), **window):
-    """Print the worst stress and forward bias of a run, and write each
-    device's figures into stress.txt in the run folder."""
-    def figures(folder):
-        deck, library = (pathlib.Path(folder, name).read_text() for name in ("run.sp", "cells.spice"))
-        text = re.sub(r"(?im)^\.include\s+\"?cells\.spice\"?[ \t]*$", lambda match: library, deck)
-        devices = mos_devices(text, cells, instances)
-        rows = device_table(read_raw(pathlib.Path(folder, raw)), devices, **window)
-        stress, bias = largest(row[0] for row in rows), largest(row[1] for row in rows)
+def figures(folder, cells, instances=(), raw="stress.raw",
+            names=("device_stress_v", "forward_bias_v"), table="stress.txt", **window):
+    """The worst stress and forward bias of a run as figures, with each
+    device's figures written into a table in the run folder."""
+    deck, library = (pathlib.Path(folder, name).read_text() for name in ("run.sp", "cells.spice"))
+    text = re.sub(r"(?im)^\.include\s+\"?cells\.spice\"?[ \t]*$", lambda match: library, deck)
+    devices = mos_devices(text, cells, instances)
+    rows = device_table(read_raw(pathlib.Path(folder, raw)), devices, **window)
+    stress, bias = largest(row[0] for row in rows), largest(row[1] for row in rows)
 
-        width = max(len(device.name) for device in devices)
-        supply = window.get("supply")
-        lines = [f"samples from {window.get('start', 0.0):g} s"
-                 + (f" with v({supply}) at or above {window['above']:g} V" if supply else ""),
-                 f"worst stress        {stress.value:7.4f} V  {stress.device} {stress.part}",
-                 f"worst forward bias  {bias.value:7.4f} V  {bias.device} {bias.part}", "",
-                 f"{'device':<{width}}  type  stress_v  pair  forward_v  junction"]
-        lines += [f"{device.name:<{width}}  {device.kind}  {pair.value:8.4f}  {pair.part:<4}  "
-                  f"{junction.value:9.4f}  {junction.part}"
-                  for device, (pair, junction) in zip(devices, rows)]
-        pathlib.Path(folder, "stress.txt").write_text("\n".join(lines) + "\n")
-        return [(names[0], f"{stress.value:.4f}"), (names[1], f"{bias.value:.4f}")]
+    width = max(len(device.name) for device in devices)
+    supply = window.get("supply")
+    lines = [f"samples from {window.get('start', 0.0):g} s"
+             + (f" with v({supply}) at or above {window['above']:g} V" if supply else ""),
+             f"worst stress        {stress.value:7.4f} V  {stress.device} {stress.part}",
+             f"worst forward bias  {bias.value:7.4f} V  {bias.device} {bias.part}", "",
+             f"{'device':<{width}}  type  stress_v  pair  forward_v  junction"]
+    lines += [f"{device.name:<{width}}  {device.kind}  {pair.value:8.4f}  {pair.part:<4}  "
+              f"{junction.value:9.4f}  {junction.part}"
+              for device, (pair, junction) in zip(devices, rows)]
+    pathlib.Path(folder, table).write_text("\n".join(lines) + "\n")
+    return [(names[0], f"{stress.value:.4f}"), (names[1], f"{bias.value:.4f}")]
 
-    return report(script, figures)
+
+def main(script, cells, instances=(), **options):
+    """Print the worst stress and forward bias of a run."""
+    return report(script, lambda folder: figures(folder, cells, instances, **options))

@@ -37,18 +37,29 @@ save v(in) v(bot) i(vsup)
 tran 50p 980n
 
 * drop across the switch 1 ns before each track ends
+set tran_plot = $curplot
 let drop = v(in) - v(bot)
+let levels = vector(11) * 0
+let resistances = vector(11) * 0
 let r_max = 0
 let k = 0
 foreach level 0p4 0p5 0p6 0p7 0p8 0p9 1p0 1p1 1p2 1p3 1p4
   let t_read = (139 + 80 * k) * 1e-9
   meas tran drop_k find drop at=$&t_read
+  meas tran in_k find v(in) at=$&t_read
   let r_k = drop_k / 100u
   echo "r_on_{$level}_ohm = $&r_k"
+  let levels[k] = in_k
+  let resistances[k] = r_k
   let r_max = r_max + (r_k - r_max) * (r_k gt r_max)
   let k = k + 1
 end
 echo "r_on_max_ohm = $&r_max"
+setplot new
+let input_v = {$tran_plot}.levels
+let r_on = {$tran_plot}.resistances
+wrdata ron.txt input_v r_on
+setplot $tran_plot
 
 * supply current of the switch at 12.5 MS/s, one cycle at 0.9 V
 meas tran isup avg i(vsup) from=500n to=580n

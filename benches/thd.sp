@@ -80,6 +80,12 @@ foreach range 0 1
   wrdata $samples_file samples
   setplot $tran_plot
 
+  * largest top plate above VDD, reached at track starts
+  meas tran top_p max v(topp) from=20n
+  meas tran top_n max v(topn) from=20n
+  let top_kick = top_p + (top_n - top_p) * (top_n gt top_p) - $supply
+  echo "top_kick{$suffix}_v = $&top_kick"
+
   * supply power of the circuit over the record
   let p_supply = -i(vdd) * v(vdd)
   meas tran p_avg avg p_supply from=660n to=5.78u

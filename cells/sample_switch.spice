@@ -67,10 +67,10 @@ XMYF    Y     G     CBN   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as
 * Two cascodes share the lifted gate. XMDG, gate on its own drain, holds X1
 * a threshold below the gate, so XMDC sees no more than IN; XMDV finishes the
 * fall once the gate is below VDD.
-XMDG    G     G     X1    VSS   sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ wider than XMDC, so X1 stays a threshold below the gate
+XMDG    G     G     X1    VSS   sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ keeps X1 a threshold below the gate in track
 XMDV    G     VDD   X1    VSS   sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDC    X1    VDD   X2    VSS   sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMOFF   X2    TD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ slow gate fall, so XMCHP can pull CBP to VDD
+XMDC    X1    VDD   X2    VSS   sky130_fd_pr__nfet_01v8 W=8    L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ wide with XMOFF, so the reset of the plate kicks the gate by 30 mV at most
+XMOFF   X2    TD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire estimates
 CWG     G     VSS   5f

@@ -221,6 +221,24 @@ def thd_frequency(run, sweep, folder):
     save(figure, folder, "thd_frequency.png")
 
 
+# ---------------------------------------------------------------------------
+# Sampling switch on-resistance
+# ---------------------------------------------------------------------------
+
+def switch_on_resistance(run, folder, corners=("tt", "ss_hot", "ss_cold", "ff_cold")):
+    figure, axis = pyplot.subplots(figsize=SIZE)
+    for corner in corners:
+        data = numpy.array(read_table(os.path.join(run, "switch_ron", corner, "ron.txt"), 4, [1, 3], 11))
+        axis.plot(data[:, 0], data[:, 1], "o-", markersize=3, label=f"{corner}, extracted switch")
+    axis.axhline(100, color="grey", linestyle=":", label="limit")
+    axis.set_xlabel("IN (V)")
+    axis.set_ylabel("on-resistance, IN to BOT (ohm)")
+    axis.set_ylim(0, 110)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, folder, "switch_on_resistance.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off run")
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "baikal_drive", "spec"))
@@ -235,6 +253,7 @@ def main():
         "wake": lambda o: wake(o.run, o.out),
         "range_change": lambda o: range_change(o.run, o.out),
         "thd_frequency": lambda o: thd_frequency(o.run, o.sweep, o.out),
+        "switch_on_resistance": lambda o: switch_on_resistance(o.run, o.out),
     }
     parser.add_argument("--only", nargs="+", choices=list(plots), default=list(plots),
                         help="draw these plots alone")
