@@ -39,7 +39,7 @@ XCTD    TD    VSS   sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 * Switch
 * ---------------------------------------------------------------------------
 
-XMSW    IN    G     BOT   VSS   sky130_fd_pr__nfet_01v8 W=20   L=0.15 nf=4 ad=3.48 as=4.35 pd=27.48 ps=35.48   $ 88 ohm at 1.4 V, ss_hot
+XMSW    IN    G     BOT   VSS   sky130_fd_pr__nfet_01v8 W=20   L=0.15 nf=4 ad=3.9 as=5.35 pd=21.56 ps=32.14   $ 88 ohm at 1.4 V, ss_hot
 
 * ---------------------------------------------------------------------------
 * Bootstrap
@@ -71,13 +71,5 @@ XMDG    G     G     X1    VSS   sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16 as
 XMDV    G     VDD   X1    VSS   sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDC    X1    VDD   X2    VSS   sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMOFF   X2    TD    VSS   VSS   sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ slow gate fall, so XMCHP can pull CBP to VDD
-
-* wire estimates
-CWG     G     VSS   5f
-CWCBP   CBP   VSS   10f   $ floating n-well of XMCHP and XMTP, and wire
-CWCBN   CBN   VSS   8f
-CWY     Y     VSS   2f
-CWX1    X1    VSS   2f
-CWX2    X2    VSS   2f
 
 .ends sample_switch
