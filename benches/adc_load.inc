@@ -31,19 +31,19 @@ XINTOP   CLKD   VSS VSS VDD VDD CLKDB  sky130_fd_sc_hd__inv_1
 XNRTOP   CLKI   CLKDB  VSS VSS VDD VDD TOPOFF sky130_fd_sc_hd__nor2_1
 XBFTOP   TOPOFF VSS VSS VDD VDD TOPG   sky130_fd_sc_hd__buf_4
 
-* Track is delayed by two cells, and the switch's own input filter and
-* gating add about 0.3 ns, so the bottom switches open 0.5 to 1.5 ns after
+* Track is delayed by one cell, and the switch's own input filter and
+* gating add about 1 ns, so the bottom switches open 0.6 to 1.8 ns after
 * the top switches and the sample is set on the top plates.
-XDLYB1   CLKB   VSS VSS VDD VDD CLKBD1 sky130_fd_sc_hd__clkdlybuf4s50_1
-XDLYB2   CLKBD1 VSS VSS VDD VDD CLKBD  sky130_fd_sc_hd__clkdlybuf4s50_1
+XDLYB1   CLKB   VSS VSS VDD VDD CLKBD  sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * non-overlapping track and reset
-* The reset waits three cells after T, so the switch's gate is low first.
+* The reset waits four cells after T, so the switch's gate is low first.
 XNRTRK   CLKBD  RSTD   VSS VSS VDD VDD TRACK  sky130_fd_sc_hd__nor2_1
 XBFTRK   TRACK  VSS VSS VDD VDD T      sky130_fd_sc_hd__buf_2
 XDLYT1   T      VSS VSS VDD VDD TD1    sky130_fd_sc_hd__clkdlybuf4s50_1
 XDLYT2   TD1    VSS VSS VDD VDD TD2    sky130_fd_sc_hd__clkdlybuf4s50_1
-XDLYT3   TD2    VSS VSS VDD VDD TD     sky130_fd_sc_hd__clkdlybuf4s50_1
+XDLYT3   TD2    VSS VSS VDD VDD TD3    sky130_fd_sc_hd__clkdlybuf4s50_1
+XDLYT4   TD3    VSS VSS VDD VDD TD     sky130_fd_sc_hd__clkdlybuf4s50_1
 XNRRST   CLKI   TD     VSS VSS VDD VDD RESET  sky130_fd_sc_hd__nor2_1
 XBFRST   RESET  VSS VSS VDD VDD RST    sky130_fd_sc_hd__buf_2
 XDLYR1   RST    VSS VSS VDD VDD RD1    sky130_fd_sc_hd__clkdlybuf4s50_1

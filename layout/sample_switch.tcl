@@ -13,13 +13,13 @@ source [file join $here draw.tcl]
 set mos {
     XMHBP   pfet   1     0.15   1   HB    HF    VDD
     XMHBN   nfet   0.5   0.15   1   HB    HF    VSS
-    XMTBPT  pfet   0.42  0.15   1   TB    TF    VDD
+    XMTBPT  pfet   1     0.15   1   TB    TF    VDD
     XMTBPH  pfet   1     0.15   1   TB    HB    VDD
     XMTBNH  nfet   1     0.15   1   TB    HB    TBS
     XMTBNT  nfet   0.42  0.15   1   TBS   TF    VSS
     XMTBK   nfet   0.5   0.15   1   TBS   HF    VSS
     XMTIP   pfet   1     0.15   1   TI    TB    VDD
-    XMTIN   nfet   0.5   0.15   1   TI    TB    VSS
+    XMTIN   nfet   0.5   0.15   2   TI    TB    VSS
     XMTDP   pfet   1     0.15   1   TD    TI    VDD
     XMTDN   nfet   0.5   0.15   1   TD    TI    VSS
     XMSW    nfet   5     0.15   4   IN    G     BOT
@@ -27,13 +27,13 @@ set mos {
     XMCHP   pfet   4     0.15   1   CBP   G     VDD
     XMBN    nfet   4     0.15   1   CBN   G     BOT
     XMKS    nfet   4     0.15   1   CBN   TI    BOT
-    XMTP    pfet   0.42  0.5    1   G     Y     CBP
+    XMTP    pfet   0.42  0.3    1   G     Y     CBP
     XMYP    pfet   0.5   0.15   1   Y     TI    VDD
     XMYS    nfet   0.5   0.15   1   Y     TI    CBN
     XMYF    nfet   1     0.15   1   Y     G     CBN
     XMDG    nfet   4     0.15   1   G     G     X1
     XMDV    nfet   4     0.15   1   G     VDD   X1
-    XMDC    nfet   4     0.15   1   X1    VDD   X2
+    XMDC    nfet   4     0.15   2   X1    VDD   X2
     XMOFF   nfet   2     0.15   1   X2    TD    VSS
 }
 
@@ -52,6 +52,7 @@ set mim {
     XCHF   3   3  HF   VSS
     XCTI   2   2  TI   VSS
     XCTD   2   2  TD   VSS
+    XCHB   2   2  HB   VSS
 }
 
 # ---------------------------------------------------------------------------
@@ -69,9 +70,9 @@ set columns {
         p1   {d XMHBP XMTBPH XMTIP XMTDP d}           VDD
     }
     logic {
-        p042 {d XMTBPT d}                             VDD
+        p1t  {d XMTBPT d}                             VDD
         p05  {d XMYP d}                               VDD
-        n05  {d XMHBN XMTBK XMTIN XMTDN d}            VSS
+        n05  {d XMHBN XMTBK XMTIN XMTIN XMTDN d}      VSS
         n1   {DV XMTBNH DV}                           VSS
         n042 {d XMTBNT d}                             VSS
     }
@@ -85,7 +86,7 @@ set columns {
         chp  {DC XMCHP d}                             CBP
         tp   {d XMTP d}                               CBP
         well guard                                    VSS
-        n4   {DV XMKS XMDC XMDV XMDG XMBN DV}         VSS
+        n4   {DV XMKS XMDC XMDC XMDV XMDG XMBN DV}    VSS
     }
 }
 set switch_row {DV XMSW XMSW XMSW XMSW DV}
