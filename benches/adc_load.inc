@@ -3,7 +3,6 @@
 * ---------------------------------------------------------------------------
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/cells/sample_switch.spice
 
 .subckt adc_load VDD VSS CLK HOLD INP INN TOPP TOPN
 

@@ -47,7 +47,7 @@ Xcore   vdd 0 inp inn outp outn vcm vbp vbp2 fbp fbn gp gn vctl vctl_in a1p a1n
 +       gain driver_core
 Xwin    vdd 0 outp outn vcm vbn above below pd window_comp
 Xclamp  vdd 0 outp outn a1p a1n clamp out_clamp
-Xload   vddl 0 clk outp outn topp topn adc_load
+Xload   vddl 0 clk clamp outp outn topp topn adc_load
 Xabove  above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
 Xbelow  below 0 0 vdd vdd below_buf sky130_fd_sc_hd__buf_1
 

@@ -43,7 +43,7 @@ Xbias   vdd 0 vbp vbn vbp2 pd cgm_bias
 Xcore   vdd 0 in in op_core on_core vcm vbp vbp2 fbp fbn gp gn vctl vctl a1p a1n
 +       gain driver_core
 Xclamp  vdd 0 op_core on_core a1p a1n clamp out_clamp
-Xload   vddl 0 clk op_core on_core topp topn adc_load
+Xload   vddl 0 clk clamp op_core on_core topp topn adc_load
 Vmp     outp   op_core  0
 Vmn     outn   on_core  0
 
