@@ -233,9 +233,9 @@ def switch_on_resistance(run, folder, corners=("tt", "ss_hot", "ss_cold", "ff_co
     axis.axhline(100, color="grey", linestyle=":", label="limit")
     axis.set_xlabel("IN (V)")
     axis.set_ylabel("on-resistance, IN to BOT (ohm)")
-    axis.set_ylim(0, 110)
+    axis.set_ylim(0, 130)
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=8, ncol=3, loc="upper center")
     save(figure, folder, "switch_on_resistance.png")
 
 
