@@ -25,22 +25,22 @@ self-test sequencer clamps the outputs to VDD, releases them and counts
 clocks until the CM is back in the window.
 
 Every figure below names its run and its source. "Extracted blocks" means
-that every block (cgm_bias, driver_core, window_comp and out_clamp) is
-simulated from its layout extraction, with parallel fingers merged and
-shorted dummies left out, and the converter's sampling network from the
-benches' include (benches/adc_load.inc). "Extracted core", named by a few
+that every block (cgm_bias, driver_core, window_comp, out_clamp and the
+two sampling switches, sample_switch) is simulated from its layout
+extraction, with parallel fingers merged and shorted dummies left out, and
+the rest of the converter's sampling network from the benches' include
+(benches/adc_load.inc). "Extracted core", named by a few
 figures of earlier runs, means that driver_core alone was simulated from
 its extraction and the other blocks from their schematics. signoff still
 labels most rows of the reference run "on the schematic", because the kit's
 logic cells in the benches (the sampling network's phase logic and the
 buffers on ABOVE and BELOW) are simulated from the kit's SPICE netlist,
-with no layout extracted. The reference run is the CI run on a clean clone of commit 11bb3be (``.ci/run``
-with an empty HOME), which runs every configuration in signoff/ at the four
-sign-off corners. It took 102.6 sampled CPU-minutes and 20.2 minutes on
-8 cores. Three earlier CI runs (commits 134091e, ffc5691 and c8f2c6d),
-before the last spacing of the PD and VBN trunks, printed the same figures
-to within one unit of the last digit given here, except the window
-comparator's mismatch samples.
+with no layout extracted. The reference run is the CI run on a clean clone
+of commit fc37a68 (``.ci/run`` with an empty HOME), which runs every
+configuration in signoff/ at the four sign-off corners. It took 110.6
+sampled CPU-minutes and 20.7 minutes on 8 cores. Figures named for the CI
+run of commit 11bb3be come from the circuit before the sampling switch of
+section 13, with the converter's former switch in the benches.
 
 2. Block diagram
 ================
@@ -49,7 +49,7 @@ The signal path of one side is shown below. The other side is mirrored.
 
 ::
 
-   INP --RIN--+-- GP --|> stage 1 --A1P--|> stage 2 --+-- OUTP --> switch, 2 pF
+   INP --RIN--+-- GP --|> stage 1 --A1P--|> stage 2 --+-- OUTP --> sample_switch, 2 pF
        |      |          PMOS pair       Cc + Rz      |
        RIN2--SW (GAIN)                                |
               |                                       |
@@ -70,8 +70,10 @@ Block            Contents
 cgm_bias         constant-gm core with start-up, and the mixed stage-2 branch
 driver_core      amplifier, CMFB, feedback resistors and the high-range leg, drawn in Magic
 window_comp      two comparators on divided levels of the CM and VCM
-out_clamp        transmission gates to VDD and first-stage pull-downs
+out_clamp        PMOS gates to VDD with NMOS helpers, and first-stage pull-downs
 selftest         SystemVerilog sequencer with input synchronisers
+sample_switch    the converter's bootstrapped bottom-plate switch, one a side,
+                 placed at the sampling capacitors (section 13)
 ===============  ==========================================================
 
 3. Pins
@@ -133,14 +135,14 @@ low). The margin is taken at the worst corner.
 =======================================  ============  ========  ========  ========  ========  ==========
 Row                                      Limit         tt        ss_hot    ss_cold   ff_cold   Margin
 =======================================  ============  ========  ========  ========  ========  ==========
-Settling of a 1 V step to 0.1 % (ns)     at most 40    15.3      13.7      25.4      12.7      14.6 ns
-Sampled error after the step (%)         at most 0.1   0.0029    0.0083    0.0043    0.0003    12 x
-DM loop phase margin (deg)               at least 55   88.3      88.7      90.9      88.3      33.3 deg
+Settling of a 1 V step to 0.1 % (ns)     at most 40    21.0      28.4      31.2      14.8      8.8 ns
+Sampled error after the step (%)         at most 0.1   0.0044    0.0119    0.0144    0.0003    6.9 x
+DM loop phase margin (deg)               at least 55   88.2      88.7      90.8      88.3      33.2 deg
 CM loop phase margin (deg)               at least 50   70.1      71.4      70.5      68.9      18.9 deg
-Output CM error (mV)                     at most 20    1.64      0.80      0.62      2.58      17.4 mV
+Output CM error (mV)                     at most 20    1.69      0.25      0.07      2.92      17.1 mV
 CM recovery after the clamp (ns)         at most 300   118.9     118.8     158.8     78.9      141 ns
 CM recovery after a 1 us ramp (ns)       at most 300   19.5      99.5      139.5     19.5      160 ns
-THD, 1 Vpp at 0.977 MHz (dBc)            at most -60   -78.8     -73.4     -79.7     -77.8     13.4 dB
+THD, 1 Vpp at 0.977 MHz (dBc)            at most -60   -78.6     -73.5     -77.5     -76.8     13.5 dB
 Bias 300 ns after the ramp (ratio)       0.95 to 1.05  1.00      1.00      1.00      1.00      0.05
 Self-test PASS                           1             1         1         1         1         met
 Power at 1.8 V, 27 C (mW)                at most 8     7.40                                    0.60 mW
@@ -148,18 +150,22 @@ Noise at 1 MHz, stretch (nV/rtHz)        at most 8     18.9                     
 =======================================  ============  ========  ========  ========  ========  ==========
 
 Recovery times are read at the clock edges, so they carry a 40 ns grid.
-The settled output step is 1.004 to 1.020 V, and its final value comes
+The settled output step is 1.004 to 1.021 V, and its final value comes
 from an operating point at the stepped input, so a slow tail of any time
 constant counts against the band. The transient's late value lies within
-0.0022 % of that operating point in the low range. With the stage-2
-current of section 8 the step no longer overshoots, so at ss_hot it settles
-in 13.7 ns, against 30.3 ns before that change. The
+0.0079 % of that operating point in the low range. With the stage-2
+current of section 8 the step no longer overshoots, and at ss_hot it
+settled in 13.7 ns with the converter's former switch (CI run of commit
+11bb3be), against 30.3 ns before that change. The slow turn-on of the
+sampling switch (section 13) now puts it at 28.4 ns there. The
 noise is an estimate from ``.noise`` with the sampling network in track,
 because ngspice has no periodic noise analysis. The self-test counted 5
 clocks at every corner.
 
 The step response at tt and ss_cold, with the model's step beside it, is
-shown below.
+shown below. The dip 7 ns (tt) and 11 ns (ss_cold) after the step is the
+sampling capacitors, reset to VSS, meeting the outputs as the sampling
+switches turn on, and the driver's recovery from it sets the settling.
 
 .. image:: step_response.png
 
@@ -220,8 +226,8 @@ is read at the clock edges after PD falls.
      - at most 1, at tt
      - 0.044
      - 0.123
-     - 0.037
-     - 0.043
+     - 0.039
+     - 0.041
    * - Wake recovery, CM within 20 mV (ns)
      - at most 300
      - 179.5
@@ -242,7 +248,7 @@ is read at the clock edges after PD falls.
      - 159.5
    * - Lowest level of START after PD falls (V)
      - at least -0.3
-     - -0.030
+     - -0.031
      - -0.044
      - -0.030
      - -0.034
@@ -293,23 +299,23 @@ The current of each block in power-down is given in the following table
    * - cgm_bias (nA)
      - 10.3
      - 17.7
-     - 9.4
-     - 10.5
+     - 9.5
+     - 10.1
    * - driver_core (nA)
-     - 10.0
-     - 14.8
-     - 10.3
-     - 13.7
+     - 10.1
+     - 15.1
+     - 11.4
+     - 13.4
    * - window_comp (nA)
      - 23.8
      - 83.7
      - 17.5
      - 16.5
    * - out_clamp (nA)
-     - 0.21
-     - 6.5
      - 0.19
-     - 1.8
+     - 6.6
+     - 0.14
+     - 1.0
 
 The wake at tt and ss_cold is shown below.
 
@@ -353,10 +359,10 @@ differential).
      - 1.9926
    * - Settling of a 1 V output step to 0.1 % (ns)
      - at most 40
-     - 21.9
-     - 27.3
-     - 32.5
-     - 16.5
+     - 20.9
+     - 29.5
+     - 31.1
+     - 13.9
    * - DM loop phase margin (deg)
      - at least 55
      - 90.7
@@ -371,16 +377,16 @@ differential).
      - 70.0
    * - Output CM error (mV)
      - at most 20
-     - 2.52
-     - 1.86
-     - 2.08
-     - 3.33
+     - 2.57
+     - 1.32
+     - 1.42
+     - 3.66
    * - THD, 1 Vpp output at 0.977 MHz (dBc)
      - at most -60
-     - -75.6
-     - -69.9
-     - -75.8
-     - -74.6
+     - -75.5
+     - -70.3
+     - -74.7
+     - -74.0
    * - CM within 20 mV after GAIN rises, tone (ns)
      - at most 300
      - 39.5
@@ -418,8 +424,9 @@ differential).
      - 16.2
      - 21.7
 
-The settled output step reached 1.000 to 1.024 V in the high range and the
-tone 0.990 to 1.015 Vpp. The range-change rows are read at the clock edges during the tone,
+The settled output step reached 1.000 to 1.024 V in the high range, and
+the sampled tone 0.970 to 0.997 Vpp, of which the sampling network takes
+about 3 % (section 13). The range-change rows are read at the clock edges during the tone,
 and the CM never left its 20 mV band at the first edge after either
 change. With the clock stopped (``gain`` bench), the CM moved by at most
 15.4 mV after a change, so it never left the band. The model's settling of the high range, with the loop fitted to
@@ -537,10 +544,11 @@ the crest current stays above 0.4 mA at every corner. Power at tt rose from
 The figures near Nyquist are given in the following table. THD is read on
 the top plates, 15 cycles of 5.86 MHz in a coherent 32-sample record after
 an 8-sample lead-in, with the input set for a 1 Vpp differential output
-(0.995 to 1.010 Vpp reached). The rows hold THD at tt and ss_hot in CI,
+(0.982 to 0.986 Vpp sampled, after the sampling network's 3 %). The rows hold THD at tt and ss_hot in CI,
 where the ``thd_nyq`` bench of the reference run reads it on the extracted
 blocks, and ``make thd-nyquist`` prints it at ss_cold and ff_cold (commit
-5284413, extracted core). The stage-2 currents come from the ``op``
+5284413, extracted core, with the converter's former switch; not rerun with
+the sampling switch). The stage-2 currents come from the ``op``
 bench, a replica of the stage-2 NMOS at the operating points of the
 extracted blocks at rest and at the crest, and the loop gain at 5.86 MHz
 and the crossover from the ``stab`` bench (lowest of its four cases), both
@@ -557,14 +565,14 @@ in the reference run.
      - ff_cold
    * - THD at 5.86 MHz, low range (dBc)
      - at most -60
-     - -72.1
-     - -66.4
+     - -72.3
+     - -66.3
      - -69.5
      - -72.6
    * - THD at 5.86 MHz, high range (dBc)
      - at most -60
      - -69.1
-     - -63.4
+     - -63.5
      - -67.3
      - -69.7
    * - Stage-2 NMOS at the crest, low range (mA)
@@ -614,7 +622,7 @@ stage-2 current (section 12 and doc/crossings.rst, section 9).
 THD against frequency across the first Nyquist zone at tt and ss_hot is
 shown below. The points from 1.17 to 5.86 MHz come from ``make thd-sweep``
 (32-sample coherent records of 3 to 15 cycles, commit 134091e, extracted
-blocks), and the points at 0.977 MHz from the ``thd`` bench (64 samples) of
+blocks with the converter's former switch), and the points at 0.977 MHz from the ``thd`` bench (64 samples) of
 the reference run. At ss_hot THD rises from -73.1 dBc at 1.17 MHz to
 -66.7 dBc at 5.86 MHz in the low range, and from -69.9 to -63.6 dBc in the
 high range.
@@ -657,7 +665,7 @@ worst settling at 31.1 ns (high range, ff with high passives), the lowest
 DM phase margin at 84.3 degrees, the lowest CM phase margin at 61.4
 degrees, the lowest tail Vsd at 0.173 V and the longest wake at 219.5 ns
 (doc/crossings.rst, section 9). CI holds the crossing at ff, 1.62 V and
-125 C at every landing: CM error 3.86 mV, ramp recovery 19.5 ns, wake
+125 C at every landing: CM error 3.84 mV, ramp recovery 19.5 ns, wake
 recovery 179.5 ns and self-test PASS (reference run).
 
 10. Model
@@ -686,33 +694,37 @@ It holds these equations:
 The model's figures in the reference run are given in the following table.
 The settling times are those of the model's step and of the transistor step
 of the settle bench, simulated again by the model bench. The model agrees
-within 10.0 % at ss_cold and ff_cold and misses at tt and ss_hot, where the
-transistor step lands faster than the small-signal loop allows (section
-14). In the high range, which no row holds, it agrees within 14.1 %.
+within 14.4 % at every corner. With the converter's former switch it
+missed at tt (22.9 %) and ss_hot (77.9 %, CI run of commit 11bb3be), where
+the transistor step landed faster than the small-signal loop allows. The
+sampling switch of section 13 now meets the outputs later in the step, so
+the transistor step lands 5.6 to 14.4 % later than the model's, and the
+row is met by that change of the load, not by a better model. In the high
+range, which no row holds, the difference reaches 24.9 % at ff_cold.
 
 =======================================  ========  ========  ========  ========
 Figure                                   tt        ss_hot    ss_cold   ff_cold
 =======================================  ========  ========  ========  ========
-Transistor settling (ns)                 15.33     13.67     25.37     12.73
-Model settling (ns)                      18.83     24.32     27.71     13.99
-Difference, limit 15 % (%)               22.9      77.9      9.2       10.0
+Transistor settling (ns)                 21.01     28.42     31.20     14.83
+Model settling (ns)                      18.83     24.31     27.71     13.99
+Difference, limit 15 % (%)               10.4      14.4      11.2      5.6
 GBW (MHz)                                215       162       157       302
-Loop crossover (MHz)                     79.5      60.3      57.9      112.3
+Loop crossover (MHz)                     79.5      60.3      58.0      112.3
 Stage-1 slew, differential (V/ns)        0.176     0.164     0.104     0.198
 Stage-2 slew, differential (V/ns)        0.221     0.183     0.163     0.269
 Static gain error (%)                    1.38      1.66      1.10      1.32
 White noise, input (nV/rtHz)             16.9      21.2      16.6      13.5
 Flicker corner (kHz)                     208       141       231       275
-Slowest CM closed-loop pole (MHz)        18.6      14.3      3.8       24.5
+Slowest CM closed-loop pole (MHz)        18.6      14.3      3.8       24.6
 Share of a CM step in that pole          0.56      0.55      0.00      0.57
 SNDR, stretch 66 dB (dB)                 64.9      63.9      66.2      65.3
 SNR (dB)                                 65.0      64.2      66.4      65.6
 THD (dB)                                 -79.3     -75.1     -79.4     -77.0
-Driver noise, sampled (uV rms)           193       212       165       180
+Driver noise, sampled (uV rms)           192       212       165       180
 kT/C noise, differential (uV rms)        64.6      70.1      53.6      60.7
-High range: transistor settling (ns)     21.91     27.35     32.47     16.50
-High range: model settling (ns)          23.80     31.20     34.15     17.37
-High range: difference (%)               8.6       14.1      5.2       5.3
+High range: transistor settling (ns)     20.87     29.49     31.11     13.90
+High range: model settling (ns)          23.79     31.19     34.15     17.37
+High range: difference (%)               14.0      5.8       9.8       24.9
 High range: feedback factor              0.249     0.248     0.249     0.251
 High range: loop crossover (MHz)         56.5      42.4      41.2      80.6
 =======================================  ========  ========  ========  ========
@@ -790,7 +802,9 @@ above.
 
 The sizes are given in the following table. Each cell passes the KLayout
 and Magic DRC and matches its schematic in LVS, and the macro passes the LEF
-check (reference run, one configuration a cell).
+check, as the switch does (reference run, one configuration a cell). The
+switch is placed at the converter's capacitors, outside the macro
+(section 13).
 
 =====================  ===============  ===========  ==========================================
 Cell                   Size (um)        Area (um2)   Configuration
@@ -800,6 +814,7 @@ cgm_bias               87 by 173        15,052       signoff/cgm_bias.toml
 window_comp            252 by 291       73,293       signoff/window_comp.toml
 out_clamp              35 by 48         1,675        signoff/out_clamp.toml
 baikal_drive (macro)   643 by 323       207,980      signoff/baikal_drive_macro.toml
+sample_switch          60 by 56         3,376        signoff/sample_switch.toml
 =====================  ===============  ===========  ==========================================
 
 The macro's own row, the output CM error of its flat extraction on its own
@@ -844,7 +859,103 @@ out_clamp.
 
 .. image:: out_clamp_layout.png
 
-13. Planted faults
+13. Sampling switch
+===================
+
+The converter samples each driver output through sample_switch, one
+bootstrapped bottom-plate switch a side, placed beside its 2 pF sampling
+capacitor and not part of the macro. An NMOS switch (W = 20, four fingers)
+has its gate lifted to about 0.84 VDD above the bottom plate by a 0.67 pF MIM
+capacitor, which is recharged to VDD in hold with its lower plate on VSS and
+its upper plate, a floating n-well, pulled to VDD by a PMOS. In track the
+lower plate is joined to the bottom plate, so every input current passes
+the switch. The gate is discharged through two cascodes in parallel on the
+lifted gate: one with its gate on its own drain holds the node below it a
+threshold under the gate, so the cascode below that never sees more than
+IN, and one gated by VDD finishes the fall below VDD. Every device then
+stays within its rating with IN anywhere from VSS to VDD.
+
+The gate rises through a weak PMOS, so at track start the bottom plate
+follows it as a source follower at 0.3 (ss_cold) to 0.7 V/ns (ff_cold)
+instead of jumping to IN, and the converter's top-plate switches (120 um)
+hold the top plates within 34 mV of VDD. HOLD keeps the switch open
+whatever T does, and CLAMP drives it in the analog top during the self-test.
+T, RST and HOLD each pass a 10 kohm, 18 fF filter, because the converter's
+phase buffers overshoot the rails on their edges
+(doc/failure_switch_edge_kicks.rst).
+
+The ports are given in the following table.
+
+============  =========  =======================================================
+Port          Direction  Function
+============  =========  =======================================================
+VDD, VSS      supply     1.62 to 1.98 V, shared with the converter
+IN            input      a driver output, OUTP or OUTN
+BOT           output     bottom plate of the converter's sampling capacitor
+T             input      track phase, high while the switch conducts
+RST           input      the converter's bottom-plate reset, after the gate is
+                         low; it also recharges the bootstrap capacitor
+HOLD          input      high: the switch stays open
+============  =========  =======================================================
+
+The switch's rows are given in the following table (reference run, the
+extracted switch and the converter's phase logic from its SPICE cells). The
+stress rows count gate to source, gate to drain and drain to source of every
+device of both switches and of the top-plate switches, with IN at VSS, from
+0.4 to 1.4 V and at VDD, and HOLD low and then high, with the clock running,
+from 50 ohm sources. The junction rows count every source and drain junction
+and the floating n-wells. The top plate row is read in the whole circuit,
+over the THD record.
+
+===============================================  =============  ========  ========  ========  ========
+Row                                              Limit          tt        ss_hot    ss_cold   ff_cold
+===============================================  =============  ========  ========  ========  ========
+On-resistance, IN 0.4 to 1.4 V, largest (ohm)    at most 100    51.5      86.6      59.2      31.6
+THD, switches alone, 5.47 MHz, 16 samples (dBc)  at most -70    -95.2     -96.3     -98.4     -97.1
+Device stress (V)                                at most 1.95   1.838     1.654     1.741
+Device stress at 1.98 V (V)                      at most 2.03                                 2.024
+Junction forward bias (V)                        at most 0.3    0.182     0.141     0.205     0.209
+Junction forward bias, supply ramp from 1.2 V    at most 0.3    0.124     0.070     0.124     0.101
+Top plate above VDD, low range (V)               at most 0.15   0.028     0.028     0.023     0.027
+Top plate above VDD, high range (V)              at most 0.15   0.028     0.028     0.031     0.034
+===============================================  =============  ========  ========  ========  ========
+
+The largest stress at ff_cold stands between the gate and CBP (XMTP and
+XMCHP) as the gate falls at hold start with IN at VDD, and at tt on the
+inverter of HOLD as T's edges couple into HB. The
+largest forward bias at every corner is the floating well of XMCHP below
+VDD in track at IN = VSS, where the bootstrap capacitor shares its charge
+with the gate. During the supply ramp, before the converter's clock runs,
+that well lags the supply by up to 0.525 V at ss_cold and 0.518 V at
+ff_cold (printed, not a row). The switch draws 4.2 to 5.0 uA from VDD at
+12.5 MS/s (``switch_ron`` bench), and the whole converter load, both
+switches with the phase logic, 24 to 31 uA (``switch`` bench).
+
+The on-resistance against IN is shown below (``switch_ron`` bench, the
+switch alone with IN from an ideal source and 100 uA drawn from the plate).
+
+.. image:: switch_on_resistance.png
+
+The slow track start costs track time. The switch's gate passes VDD/2
+3.7 ns (ff_cold) to 8.8 ns (ss_cold) after CLK rises, against 1.1 to
+2.4 ns with the converter's former switch, so the driver's step now settles in 28.4 ns
+at ss_hot and 31.2 ns at ss_cold, against 40 ns (section 5). The top-plate
+switches' drains hold about 3 % of the sampling capacitance, so a sample
+is 0.969 to 0.973 of its input. The bottom switch opens 0.7 ns (ff_cold) to
+1.8 ns (ss_cold) after the top switch, and the converter's reset follows
+the switch's gate by 0.09 ns (ff_cold) to 0.56 ns (ss_cold).
+
+The switch is drawn by layout/sample_switch.tcl in four columns of rows,
+with the switch device as four 5 um fingers with dummies below the
+bootstrap capacitor, the charging and lifting PMOS in their floating n-well
+with its own n-tap ring and a p-tap ring outside, IN at the west edge and
+BOT at the east edge. It is 59.8 by 56.4 um, and signoff/sample_switch.toml
+signs it off with DRC, LVS, its LEF and the on-resistance row on the switch
+alone (86.9 ohm at ss_hot, the worst corner, against 100).
+
+.. image:: sample_switch_layout.png
+
+14. Planted faults
 ==================
 
 Each fault is a patch that signoff applies to a copy of the project. The
@@ -855,7 +966,7 @@ Fault                      Slip                                        Caught by
 =========================  ==========================================  =================================================
 slow_path_off              slow halves of the loads on VSS,            recover_clamp, 998.9 ns at tt
                            schematic and layout script
-miller_cap_small           Cc drawn 11.5 um a side instead of 36.2,    pm_dm, 8.1 to 14.6 deg, worst at ff_cold
+miller_cap_small           Cc drawn 11.5 um a side instead of 36.2,    pm_dm, 8.0 to 14.6 deg, worst at ff_cold
                            schematic and layout script
 input_pair_swap            gate of one input pair unit swapped in      LVS of the core
                            the layout script
@@ -866,6 +977,9 @@ startup_off_after_pd       hold-down of the bias start-up node on      wake_reco
 window_ref_tap_swap        gate of the upper comparator's reference    LVS of the window comparator
                            input on REF_LO, in the layout script
 gain_switch_inverted       leg switch gates on GAIN_B, schematic       gain_ratio, 0.498 to 0.502
+                           and layout script
+bootstrap_plate_vss        the sampling switch's bootstrap capacitor   switch_on_resistance, 4583 to 8517 ohm
+                           with its lower plate on VSS, schematic
                            and layout script
 =========================  ==========================================  =================================================
 
@@ -881,25 +995,13 @@ rising as PD falls kicked START high, which restarted the core. The wake
 took 139.5 ns at tt under it (``signoff sim`` on a patched copy). The
 hold-down slip is the one kept.
 
-14. Figures not met
+15. Figures not met
 ===================
 
-Three figures are not met. They stand in signoff/pending with their
-attempts.
+Two stretch figures are not met. They stand in signoff/pending with their
+attempts. The model's settling against the transistors, out of reach with
+the converter's former switch, is now met (section 10).
 
-* Model settling against transistors: 22.9 % at tt and 77.9 % at ss_hot
-  against 15 %, met at ss_cold (9.2 %) and ff_cold (10.0 %). Before the
-  stage-2 current of section 8 it missed at ff_cold alone (40.2 %, CI run of
-  commit b87ae4f). Where it misses, the transistor step lands faster than
-  the small-signal loop allows, because the sampling capacitors, reset to
-  0 V, meet the outputs 1.5 ns after the step while the outputs' common
-  mode returns from the kick. The closed loop's measured AC response gives
-  a linear step that needs about 21 ns at ss_hot (model bench, commit
-  efa29d8), against 13.7 ns for the transistors in the reference run. Five
-  model structures were tried, one record each
-  (doc/failure_model_ff_cold_attempt_1.rst to _5.rst), and the locked
-  limits mark the row as out of reach with those records, so signoff prints
-  it as unmet and recorded as out of reach (doc/failure_model_ff_cold.rst).
 * Noise at 1 MHz, stretch row: 18.9 nV/rtHz against 8. The feedback
   resistors alone give 9.8 nV/rtHz at noise gain 3, and 8 nV/rtHz needs
   them near a third of their values with about three times the stage-2

@@ -426,8 +426,8 @@ CI run named in the README holds every row named here.
        tried, the figure at each corner, the run), and the locked file was
        copied again.
      - Row model_agree in ``signoff run signoff/baikal_drive.toml``, which
-       reads the five records and prints the row as unmet and out of
-       reach.
+       reads the five records. It printed the row as unmet and out of
+       reach until the sampling switch of section 9 made it met.
    * - W2
      - START falls to -0.71 V (ss_cold) and -0.68 V (ff_cold) when PD
        falls, because the start-up pull-up's gate charge is dumped on START
@@ -649,3 +649,108 @@ rising and falling for ABOVE, 884.19 and 885.02 mV for BELOW, delay
 7.466 ns in both; ``signoff sim`` on commit 2c0387c, extracted blocks), so
 the merge of MOS fingers moves no threshold by 0.1 mV.
 
+
+9. The sampling switch
+======================
+
+The review of the plan for the sampling switch (B1 to B5) was covered as
+listed below, and the cases met while the switch was built and drawn follow
+it (E1 to E4). Figures named for the CI run come from the run named in the
+README, on the extracted netlists of every block and of the switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - One discharge cascode carries 2.02 to 2.10 V for IN = 1.4 V as the
+       gate falls.
+     - high
+     - Two cascodes share the gate. XMDG, its gate on its own drain, holds
+       X1 a threshold below the gate in track, so the cascode below it sees
+       no more than IN, and XMDV finishes the fall once the gate is below
+       VDD. The largest stress is 1.84 V at tt and 2.024 V at ff_cold in
+       the CI run.
+     - Rows switch_device_stress (tt, ss_hot, ss_cold) and
+       switch_device_stress_ff (ff_cold), on every device of both switches
+       and the top-plate switches, IN at VSS, 0.4 to 1.4 V and VDD.
+   * - B2
+     - The clamp drives IN to VDD while the converter clocks, and the gate
+       reaches 3.30 to 3.59 V.
+     - high
+     - HOLD, driven by CLAMP in every whole-circuit bench, keeps the switch
+       open whatever T does. With HOLD low and IN at VDD (an overload) the
+       two cascodes hold the stress.
+     - The same rows: the ``switch_stress`` record runs IN at VDD and VSS
+       with HOLD low and then high, with the clock running.
+   * - B3
+     - The track-start kick lifts the top plate 0.26 V above VDD and puts
+       2.05 V on the top-plate switch.
+     - high
+     - The gate rises through a weak lifting PMOS (XMTP, 0.42 by 0.3 um),
+       so the bottom plate follows it at 0.3 (ss_cold) to 0.7 V/ns
+       (ff_cold), and the top-plate switches are 120 um wide. The top plate
+       stays 23 to 34 mV above VDD in the whole circuit (CI run). The
+       kick's share of the track phase shows in the settle row: 28.4 ns at
+       ss_hot against 13.7 ns with the converter's former switch.
+     - Rows top_plate_kick and top_plate_kick_high (``thd`` bench), the
+       stress rows and switch_junction_bias, which scan the top-plate
+       switches too, and the settle rows.
+   * - B4
+     - The switch's rows add 6 to 10 CPU-minutes with a 64-sample record.
+     - medium
+     - A coherent 16-sample record, 7 cycles at 5.47 MHz. The switch's
+       benches took 4.92 CPU-minutes in the CI run, of which switch_thd
+       took 2.62, and its own configuration and fault 0.57.
+     - The CPU table that CI prints, restated in the README.
+   * - B5
+     - The floating n-well is forward-biased during a supply ramp, 0.52 V
+       for 368 ns at ss_cold.
+     - low
+     - The powerup bench ramps the converter's supply and clock with the
+       driver's. From VDD = 1.2 V on the junctions hold 0.07 to 0.12 V
+       (CI run). The ramp's peak, before the clock runs, is 0.525 V at
+       ss_cold, on the well of XMCHP.
+     - Row switch_junction_ramp, and the printed peak
+       (forward_bias_ramp_v).
+   * - E1
+     - At ff_cold edges kicked small or weakly held nodes past the rails
+       (2.199 V on the first cut): the NAND's inner node with HOLD high,
+       the gate at the plate reset, T from the converter's buffer, and TI
+       and TD.
+     - high
+     - A keeper on the NAND's inner node, a wider discharge, a 0.2 ns RC
+       filter on T, RST and HOLD, and 10 fF on TI, TD and HB
+       (doc/failure_switch_edge_kicks.rst).
+     - Rows switch_device_stress_ff and switch_junction_bias.
+   * - E2
+     - The first drawing coupled the filter outputs and the gating nodes
+       through neighbouring trunks and joins, 2.095 V at ff_cold.
+     - high
+     - Trunk order per column, 1.5 um around the weak nodes, dummies
+       between the filter resistors (doc/failure_sample_switch_layout.rst).
+     - The same rows, on the extracted switch.
+   * - E3
+     - The drawn gate net (17 fF against 5 fF estimated) slowed the gate's
+       fall, so the converter's reset rose 0.58 ns before the gate passed
+       VDD/2 at tt (``switch_stress`` bench, ``signoff sim`` on the first
+       drawing).
+     - high
+     - Wider gating devices, and a second delay cell moved from the
+       converter's track path to its reset path. The reset now follows the gate by
+       0.09 ns (ff_cold) to 0.56 ns (ss_cold) (``switch`` bench, CI run).
+     - The printed edges of the ``switch`` bench (t_bottom_open_ns,
+       t_reset_on_ns).
+   * - E4
+     - The slower track start moved the R3 row (on-resistance 7 ns into
+       the track) to 282 ohm at ss_cold with a 0.5 um long lifting PMOS
+       (``switch`` bench, ``signoff sim`` on the working circuit).
+     - medium
+     - The lifting PMOS is 0.3 um long. R3 reads 62.0 ohm at ss_cold in
+       the CI run.
+     - Rows review_switch_650, review_switch_900 and review_switch_1150.

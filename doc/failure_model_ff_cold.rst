@@ -81,6 +81,27 @@ it.
 5. Fix
 ======
 
-None. The locked limits mark the row as out of reach with these five
-records, so signoff prints it as unmet with its figure, and it stays in
-signoff/pending.
+None in the model. The locked limits mark the row as out of reach with
+these five records.
+
+6. Status
+=========
+
+The converter's sampling switch became a block of the product
+(sample_switch), whose gate rises slowly at track start. The sampling
+capacitors now meet the outputs several nanoseconds into the step, and the
+transistor step lands later than the model's instead of earlier. The row
+is then met at every corner, and it has left signoff/pending (model bench,
+CI run of commit fc37a68, extracted blocks):
+
+=========  ===============  ===============  ==========
+Corner     Transistors      Model            Difference
+=========  ===============  ===============  ==========
+tt         21.01 ns         18.83 ns         10.4 %
+ss_hot     28.42 ns         24.31 ns         14.4 %
+ss_cold    31.20 ns         27.71 ns         11.2 %
+ff_cold    14.83 ns         13.99 ns         5.6 %
+=========  ===============  ===============  ==========
+
+The agreement comes from the new load, not from a better model, and at
+ss_hot it stands 0.6 % inside the limit.

@@ -43,29 +43,43 @@ about 50 ps, the bottom-plate reset pulls the plate from IN to VSS in
 ======
 
 - A keeper on HOLD (XMTBK) holds TBS at VSS while HOLD is high.
-- The discharge path is wider (XMDC 8 um, XMOFF 4 um), so the plate reset
+- The lower cascode of the discharge is 8 um wide, so the plate reset
   moves the gate by about 30 mV, and the lower plate recharges slowly
   (XMCHN 0.5 by 0.5 um), so XMCHP keeps CBP at VDD.
 - T, RST and HOLD each pass a 10 kohm, 18 fF filter before any gate of the
   block.
 - The discharge starts from TD, one inverter after TI, so Y is up before
   the gate falls, and the bootstrap capacitor is 0.67 pF.
-- The gate rises at 0.2 to 0.6 V/ns through a weak lifting PMOS (XMTP,
-  0.42 by 0.5 um), and the converter's top-plate switches are 120 um wide,
-  so the top plate stays within 30 mV of VDD at track start.
-- TI and TD carry 10 fF each. Weaker drivers on these nodes were tried
+- The gate rises through a weak lifting PMOS (XMTP, 0.42 um wide), so the
+  bottom plate follows it at 0.3 (ss_cold) to 0.7 V/ns (ff_cold), and the
+  converter's top-plate switches are 120 um wide, so the top plate stays
+  within 35 mV of VDD at track start.
+- TI, TD and HB carry 10 fF each. Weaker drivers on TI and TD were tried
   first and read 2.035 V, because then the channel of XMKS coupled the
   rise of the bottom plate into TI.
 
-With these the bench read 2.017 V at ff_cold, and at most 1.72 V at the
-other corners, on the schematic. The extracted figures are in the
-datasheet, section 13.
+With these the schematic read 2.017 V at ff_cold and at most 1.72 V at the
+other corners. The drawing then met its own coupling
+(doc/failure_sample_switch_layout.rst).
 
 4. Reset timing
 ===============
 
-The filter and the gating added about 0.3 ns between T and the gate, so
-the converter's reset then rose only 55 ps after the gate passed VDD/2 at
-tt (``switch`` bench). One delay cell was moved from the converter's track
-path to its reset path, which keeps the reset's time after CLK falls and
-puts 0.29 ns (ff_cold) to 0.74 ns (ss_cold) between the two edges.
+The filter and the gating put about 1 ns between T and the gate. On the
+schematic the converter's reset then rose only 55 ps after the gate passed
+VDD/2 at tt (``switch`` bench), and on the first extraction, whose gate net
+carries 17 fF of wire, 0.58 ns before it, so the plate was reset while the
+switch still conducted. The gating devices were widened (XMTBPT 1 um,
+XMTIN two fingers), the lifting PMOS shortened to 0.3 um, and two delay
+cells were moved from the converter's track path to its reset path, which
+keeps the reset's time after CLK falls. A wider XMOFF (4 um) was tried and
+read 2.146 V at ff_cold, because the gate then fell faster than CBP, so
+XMOFF stays 2 um.
+
+5. Status
+=========
+
+Met. The CI run of commit fc37a68 (extracted switch) reads a largest
+stress of 2.024 V at ff_cold, between the gate and CBP as the gate falls
+with IN at VDD, 1.838 V at tt and 1.741 V at ss_cold, and the reset
+follows the gate by 0.09 ns (ff_cold) to 0.56 ns (ss_cold).

@@ -20,7 +20,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | Installs the Python packages, builds the sequencer for d_cosim, draws the four blocks and the macro, extracts the blocks and runs the whole sign-off of every configuration in `signoff/`, then prints the CPU time of each check and bench |
+| `make signoff` | Installs the Python packages, builds the sequencer for d_cosim, draws the four blocks of the macro, the macro and the sampling switch, extracts the blocks and runs the whole sign-off of every configuration in `signoff/`, then prints the CPU time of each check and bench |
 | `make test` | Runs the project's own tests (pytest) and then the whole sign-off, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
 
 CI runs `.ci/run`, which installs what it needs (Icarus Verilog from Debian where it is missing) and calls `make test`. Other targets run outside CI, as listed below.
@@ -31,7 +31,7 @@ CI runs `.ci/run`, which installs what it needs (Icarus Verilog from Debian wher
 | `make thd-sweep` | Runs THD against frequency (1.17 to 5.86 MHz, both ranges) at tt and ss_hot, for the datasheet |
 | `make overload` | Runs the recovery of the samples after a 1.6 V differential overload, both ranges, at the four sign-off corners |
 | `make thd-nyquist` | Runs THD at 5.86 MHz, both ranges, at ss_cold and ff_cold, where CI does not hold it |
-| `make layout`, `make layout-picture` | Draws the four blocks and the macro in Magic, and writes their pictures to `doc/` |
+| `make layout`, `make layout-picture` | Draws the four blocks, the macro and the sampling switch in Magic, and writes their pictures to `doc/` |
 | `make flow` | Takes the sequencer through the stock OpenROAD flow by hand, in `build/flow` |
 | `make plots` | Writes the datasheet's curves from the run folders of `make signoff` and `make thd-sweep` |
 | `make model-corners` | Copies the model's parameter files of a sign-off run into `model/corners` |
@@ -43,24 +43,24 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean clone of commit 11bb3be, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted netlists of all four blocks (each from its layout, with its wire capacitance and its parallel fingers merged) and the converter's sampling network from the bench's own include. signoff prints every row as judged on the extracted netlists, except the noise stretch row, which it prints "on the schematic". The last column gives the worst corner of the same row in the high range (GAIN high, gain -2), whose own rows are listed further below.
+The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean clone of commit fc37a68, at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Every bench simulates the extracted netlists of all four blocks and of the two sampling switches (each from its layout, with its wire capacitance and its parallel fingers merged) and the rest of the converter's sampling network from the bench's own include. signoff prints every row as judged on the extracted netlists, except the noise stretch row, which it prints "on the schematic". The last column gives the worst corner of the same row in the high range (GAIN high, gain -2), whose own rows are listed further below.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | High range, worst | Status |
 |---|---|---|---|---|---|---|---|
-| Sampled error after a 1 V step (%) | at most 0.1 | 0.0029 | 0.0083 | 0.0043 | 0.0003 | 0.0140 (ss_cold) | met |
-| Settling to 0.1 % into the sampling load (ns) | at most 40 | 15.3 | 13.7 | 25.4 | 12.7 | 32.5 (ss_cold) | met |
-| DM loop phase margin (deg) | at least 55 | 88.3 | 88.7 | 90.9 | 88.3 | 90.7 (tt) | met |
+| Sampled error after a 1 V step (%) | at most 0.1 | 0.0044 | 0.0119 | 0.0144 | 0.0003 | 0.0232 (ss_cold) | met |
+| Settling to 0.1 % into the sampling load (ns) | at most 40 | 21.0 | 28.4 | 31.2 | 14.8 | 31.1 (ss_cold) | met |
+| DM loop phase margin (deg) | at least 55 | 88.2 | 88.7 | 90.8 | 88.3 | 90.7 (tt) | met |
 | CM loop phase margin (deg) | at least 50 | 70.1 | 71.4 | 70.5 | 68.9 | 70.0 (ff_cold) | met |
 | Bias start-up, 300 ns after a 1 us ramp (ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | | met |
-| Output CM error (mV) | at most 20 | 1.64 | 0.80 | 0.62 | 2.58 | 3.33 (ff_cold) | met |
+| Output CM error (mV) | at most 20 | 1.69 | 0.25 | 0.07 | 2.92 | 3.66 (ff_cold) | met |
 | Output CM error, worst of 30 mismatch samples at tt (mV) | at most 20 | 12.32 | | | | | met |
 | CM recovery after clamp release (ns) | at most 300 | 118.9 | 118.8 | 158.8 | 78.9 | | met |
 | CM recovery after a 1 us supply ramp (ns) | at most 300 | 19.5 | 99.5 | 139.5 | 19.5 | | met |
-| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -78.8 | -73.4 | -79.7 | -77.8 | -69.9 (ss_hot) | met |
+| THD, 1 Vpp at 0.977 MHz, 64 samples (dBc) | at most -60 | -78.6 | -73.5 | -77.5 | -76.8 | -70.3 (ss_hot) | met |
 | Power (mW) | at most 8, at tt | 7.40 | | | | 7.40 (tt) | met |
 | Self-test PASS, sequencer in d_cosim | 1 | 1 | 1 | 1 | 1 | 1 (every corner) | met |
 | Input-referred noise at 1 MHz, from .noise (nV/rtHz) | at most 8, stretch | 18.9 | | | | 12.1 (tt) | missed |
-| Model 0.1 % settling against transistors (%) | at most 15 | 22.9 | 77.9 | 9.2 | 10.0 | 14.1 (ss_hot), printed | missed at tt and ss_hot, out of reach |
+| Model 0.1 % settling against transistors (%) | at most 15 | 10.4 | 14.4 | 11.2 | 5.6 | 24.9 (ff_cold), printed | met |
 | Model SNDR, 4096 samples with kT/C (dB) | at least 66, stretch | 64.8 | 63.9 | 66.2 | 65.3 | | missed |
 | Logic bench failures, 32 cases | 0 | 0 | | | | | met |
 | Unknown output bits after reset, Icarus | 0 | 0 | | | | | met |
@@ -68,9 +68,9 @@ The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean
 | Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.12 | | | | | met |
 | Violations after detailed routing | 0 | 0 | | | | | met |
 
-The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.004 V (ff_cold) to 1.020 V (ss_cold) in the low range and 1.000 V to 1.024 V in the high range. The settle bench takes the step's final value from an operating point at the stepped input, so a slow tail of any time constant counts against the band, and it prints the gap between the transient's late value and that operating point (at most 0.0083 % of the step, at ss_cold in the high range). Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (139.5 ns) is inside the design's own budget of 220 ns. It was 99.5 ns before the delayed hold of the bias start-up node was added, whose switch adds capacitance on that node (doc/failure_start_undershoot.rst). With the bias drawn, the wire capacitance of that node (14.5 fF) also made the ramp recovery at ss_hot 99.5 ns, against 19.5 ns on the bias schematic. Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason. The logic, reset and flow rows come from command benches with no transistor corner, and signoff lists them at tt.
+The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.004 V (ff_cold) to 1.021 V (ss_cold) in the low range and 1.000 V to 1.024 V in the high range. The settle bench takes the step's final value from an operating point at the stepped input, so a slow tail of any time constant counts against the band, and it prints the gap between the transient's late value and that operating point (at most 0.039 % of the step, at ss_cold in the high range). Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (139.5 ns) is inside the design's own budget of 220 ns. It was 99.5 ns before the delayed hold of the bias start-up node was added, whose switch adds capacitance on that node (doc/failure_start_undershoot.rst). With the bias drawn, the wire capacitance of that node (14.5 fF) also made the ramp recovery at ss_hot 99.5 ns, against 19.5 ns on the bias schematic. Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason. The logic, reset and flow rows come from command benches with no transistor corner, and signoff lists them at tt.
 
-The stage-2 bias now mixes a constant-gm share into its threshold-referenced current, so the stage-2 NMOS keeps at least 0.42 mA at the crest of a 1 Vpp output at every corner, and THD at 5.86 MHz is -66.4 dBc (low range) and -63.4 dBc (high range) at ss_hot, the worst corner (doc/failure_thd_nyquist.rst). Power at tt rose from 6.60 to 7.31 mW with it, and to 7.40 mW with the window comparator's inverter feedback of the drawn block (doc/failure_window_comp_layout.rst). With the higher stage-2 current the transistor step no longer overshoots, and at ss_hot it settles in 13.7 ns against 30.3 ns before. The model keeps its small-signal landing, so its settling now agrees within 9.2 % at ss_cold and 10.0 % at ff_cold but misses at tt (22.9 %) and ss_hot (77.9 %), where the transistor step lands faster than the small-signal loop allows because the reset sampling capacitors meet the outputs 1.5 ns after the step. Before the change it missed at ff_cold alone (40.2 %, CI run of commit b87ae4f), for the same reason. Five model structures were tried, one record each (doc/failure_model_ff_cold_attempt_1.rst to _5.rst), and the locked limits mark the row as out of reach with those records, so signoff prints it as unmet and recorded as out of reach. It stays in `signoff/pending` (doc/failure_model_ff_cold.rst). The model's SNDR is set by the driver's sampled noise.
+The stage-2 bias now mixes a constant-gm share into its threshold-referenced current, so the stage-2 NMOS keeps at least 0.42 mA at the crest of a 1 Vpp output at every corner, and THD at 5.86 MHz is -66.3 dBc (low range) and -63.5 dBc (high range) at ss_hot, the worst corner (doc/failure_thd_nyquist.rst). Power at tt rose from 6.60 to 7.31 mW with it, and to 7.40 mW with the window comparator's inverter feedback of the drawn block (doc/failure_window_comp_layout.rst). With the higher stage-2 current the transistor step no longer overshoots, and at ss_hot it settled in 13.7 ns against 30.3 ns before (CI run of commit 11bb3be). The sampling switch now turns on slowly at track start, so that the top plates stay within 34 mV of VDD, and the step settles in 28.4 ns at ss_hot and 31.2 ns at ss_cold (section on the sampling switch below). The model keeps its small-signal landing. With the former switch it missed at tt (22.9 %) and ss_hot (77.9 %, CI run of commit 11bb3be), where the transistor step landed faster than the small-signal loop allows because the reset sampling capacitors met the outputs 1.5 ns after the step. With the slow switch the transistor step lands later than the model's, by 5.6 % (ff_cold) to 14.4 % (ss_hot), so the row is met at every corner and has left `signoff/pending`. The agreement comes from the switch's late turn-on, not from a better model. Five model structures were tried before, one record each (doc/failure_model_ff_cold_attempt_1.rst to _5.rst), and the locked limits still name them (doc/failure_model_ff_cold.rst). In the high range, which no row holds, the model's settling differs by 24.9 % at ff_cold. The model's SNDR is set by the driver's sampled noise.
 
 The project's own rows, from the same run, all met at every corner where they are held. They are listed below.
 
@@ -83,8 +83,8 @@ The project's own rows, from the same run, all met at every corner where they ar
 | Window threshold error, 30 mismatch samples (mV) | at most 5 | 3.91 | tt |
 | Upper window threshold, highest of 30 samples (mV) | at most 920 | 917.4 | tt |
 | Lower window threshold, lowest of 30 samples (mV) | at least 880 | 882.4 | tt |
-| Bottom-plate switch resistance (ohm) | at most 300 | 83 | ss_hot |
-| Charge per track start (pC) | at least 1.6 | 1.67 | ff_cold |
+| Bottom-plate switch resistance 7 ns into the track (ohm) | at most 300 | 84.5 | ss_hot |
+| Charge per track start (pC) | at least 1.6 | 1.71 | ff_cold |
 | Bias block start-up (ratio) | 0.95 to 1.05 | 1.00 | every corner |
 | Output CM error at ff, 1.62 V, 125 C (mV) | at most 20 | 3.86 | ff_cold crossing |
 | Ramp recovery at ff, 1.62 V, 125 C (ns) | at most 300 | 19.5 | ff_cold crossing |
@@ -99,28 +99,37 @@ The project's own rows, from the same run, all met at every corner where they ar
 | Gain ratio, high over low range, at 1 MHz | 1.94 to 2.06 | 1.9926 to 2.0066 | ff_cold, ss_cold |
 | High range: output CM within 20 mV after GAIN rises, during a tone (ns) | at most 300 | 39.5 | every corner |
 | High range: output CM within 20 mV after GAIN falls, during a tone (ns) | at most 300 | 39.5 | every corner |
-| THD at 5.86 MHz, 1 Vpp, 32 samples, low range (dBc) | at most -60, at tt and ss_hot | -66.4 | ss_hot |
-| THD at 5.86 MHz, 1 Vpp, 32 samples, high range (dBc) | at most -60, at tt and ss_hot | -63.4 | ss_hot |
+| THD at 5.86 MHz, 1 Vpp, 32 samples, low range (dBc) | at most -60, at tt and ss_hot | -66.3 | ss_hot |
+| THD at 5.86 MHz, 1 Vpp, 32 samples, high range (dBc) | at most -60, at tt and ss_hot | -63.5 | ss_hot |
 | Stage-2 NMOS current at the +0.25 V crest, low range (mA) | at least 0.3 | 0.446 | ss_cold |
 | Stage-2 NMOS current at the +0.25 V crest, high range (mA) | at least 0.3 | 0.423 | ss_cold |
+| Sampling switch on-resistance, IN 0.4 to 1.4 V, largest (ohm) | at most 100 | 86.6 | ss_hot |
+| THD of the sampling switches alone, 5.47 MHz, 16 samples (dBc) | at most -70 | -95.2 | tt |
+| Switch device stress (V) | at most 1.95, at tt, ss_hot, ss_cold | 1.838 | tt |
+| Switch device stress at 1.98 V (V) | at most 2.03, at ff_cold | 2.024 | ff_cold |
+| Switch junction forward bias (V) | at most 0.3 | 0.209 | ff_cold |
+| Switch junction forward bias over the supply ramp, from 1.2 V (V) | at most 0.3 | 0.124 | ss_cold |
+| Top plate above VDD, whole circuit, low range (V) | at most 0.15 | 0.028 | ss_hot |
+| Top plate above VDD, whole circuit, high range (V) | at most 0.15 | 0.034 | ff_cold |
 
-The rows near Nyquist are held at tt and ss_hot only, because their two records cost about 3 CPU-minutes a corner and the run stands past its 90 CPU-minute aim. `make thd-nyquist` printed -69.5 and -67.3 dBc at ss_cold and -72.6 and -69.7 dBc at ff_cold (commit 5284413, extracted core with the other blocks on their schematics), and every crossing met -60 dBc (doc/crossings.rst). The stab bench also prints the low-frequency DM loop gain (34.6 dB at ss_hot to 38.3 dB at ss_cold), the DM loop gain at 5.86 MHz (18.8 to 24.3 dB in the low range and 16.2 to 21.7 dB in the high range) and the slow-path pole (3.6 MHz at ss_hot to 5.2 MHz at ff_cold). Its track cases join the sampling capacitors to the outputs directly, because an operating point cannot charge the switches' bootstrap, which had left them off at ss_cold (doc/failure_stab_track_load.rst). The input resistance a side is 956 ohm in the low range and 453 ohm in the high range at tt (808 to 1130 and 380 to 540 ohm over the corners), and the high range's input-referred noise at 1 MHz is 12.1 nV/rtHz at tt (an estimate from `.noise`). The range-change rows are read at the clock edges during a tone, and with the converter clock stopped the common mode moved by 15.4 mV at most after a change (gain bench). The power-down current is 0.037 to 0.123 uA at the four corners and 1.28 uA at ff, 1.62 V, 125 C, all of it leakage, and the wake bench prints it for each block. The window comparator draws 0.96 uA of it at that crossing, against 0.35 uA before its output inverters were widened and their feedback switches added (CI run of commit b04a06a). The row holds 1 uA at tt only. The wake is slowest at the slow corners, where the CMFB's reference tap takes a kick as the error amplifier's tail starts and returns with a time constant near 40 ns (doc/failure_wake_overshoot.rst), and the drawn bias's start-up node adds one more clock edge there. Every planted fault was caught: the slow path off by recover_clamp (998.9 ns), the Miller capacitors a tenth of their size by pm_dm (8.1 deg at ff_cold), the swapped input pair unit and the swapped reference tap of the window comparator by LVS, the PASS that ignores the clamp check by the logic bench (4 failing cases), the start-up held off after PD falls by wake_recovery (659.5 ns, the whole record) and the leg switches on the complement of GAIN by gain_ratio (0.498 to 0.502).
+The rows near Nyquist are held at tt and ss_hot only, because their two records cost about 3 CPU-minutes a corner and the run stands past its 90 CPU-minute aim. `make thd-nyquist` printed -69.5 and -67.3 dBc at ss_cold and -72.6 and -69.7 dBc at ff_cold (commit 5284413, extracted core with the other blocks on their schematics), and every crossing met -60 dBc (doc/crossings.rst). The stab bench also prints the low-frequency DM loop gain (34.6 dB at ss_hot to 38.3 dB at ss_cold), the DM loop gain at 5.86 MHz (18.8 to 24.3 dB in the low range and 16.2 to 21.7 dB in the high range) and the slow-path pole (3.6 MHz at ss_hot to 5.2 MHz at ff_cold). Its track cases join the sampling capacitors to the outputs directly, because an operating point cannot charge the switches' bootstrap, which had left them off at ss_cold (doc/failure_stab_track_load.rst). The input resistance a side is 956 ohm in the low range and 453 ohm in the high range at tt (808 to 1130 and 380 to 540 ohm over the corners), and the high range's input-referred noise at 1 MHz is 12.1 nV/rtHz at tt (an estimate from `.noise`). The range-change rows are read at the clock edges during a tone, and with the converter clock stopped the common mode moved by 15.4 mV at most after a change (gain bench). The power-down current is 0.039 to 0.123 uA at the four corners and 1.28 uA at ff, 1.62 V, 125 C, all of it leakage, and the wake bench prints it for each block. The window comparator draws 0.96 uA of it at that crossing, against 0.35 uA before its output inverters were widened and their feedback switches added (CI run of commit b04a06a). The row holds 1 uA at tt only. The wake is slowest at the slow corners, where the CMFB's reference tap takes a kick as the error amplifier's tail starts and returns with a time constant near 40 ns (doc/failure_wake_overshoot.rst), and the drawn bias's start-up node adds one more clock edge there. Every planted fault was caught: the slow path off by recover_clamp (998.9 ns), the Miller capacitors a tenth of their size by pm_dm (8.0 deg at ff_cold), the swapped input pair unit and the swapped reference tap of the window comparator by LVS, the PASS that ignores the clamp check by the logic bench (4 failing cases), the start-up held off after PD falls by wake_recovery (659.5 ns, the whole record), the leg switches on the complement of GAIN by gain_ratio (0.498 to 0.502) and the bootstrap capacitor's lower plate on VSS by switch_on_resistance (4583 to 8517 ohm).
 
-The run took 102.6 CPU-minutes by the sampled table that `make signoff` prints, and 20.2 minutes on 8 cores, while other runs shared the machine. That misses the aim of 90 CPU-minutes, and stays well under the 240 that a 2-core machine allows in CI's 120 minutes. The aim stands in `signoff/pending`. The sampled table moves from run to run: three CI runs of the layout before its last trunk spacing (commits 134091e, ffc5691 and c8f2c6d), which printed the same figures as each other, read 97.7, 91.8 and 97.1 CPU-minutes. With every block extracted the benches grew by about a fifth, and the first whole run of the drawn blocks (commit 2c0387c), with the shorted dummies already left out of the merged netlists, read 110.6 CPU-minutes. The cm, selftest, selftest_wake, powerup and wake_ramp benches then moved to 200 ps steps, which read the same figures as 100 ps steps at ss_cold and ss_hot (cm at tt and on two mismatch samples, within 0.01 mV). The thd and thd_nyq records keep 100 ps steps, because 200 ps moved their THD by 0.8 to 1.1 dB at tt, and the wake bench keeps them for its power-down current, which 200 ps moved by up to 7 %. The table is restated below, in CPU-minutes.
+The run took 110.6 CPU-minutes by the sampled table that `make signoff` prints, and 20.7 minutes on 8 cores. That misses the aim of 90 CPU-minutes, and stays well under the 240 that a 2-core machine allows in CI's 120 minutes. The aim stands in `signoff/pending`. The sampled table moves from run to run: the CI run of commit 161236e, which printed the same figures, read 108.2 CPU-minutes, and before the sampling switch the CI runs of commits 11bb3be, 134091e, ffc5691 and c8f2c6d read 102.6, 97.7, 91.8 and 97.1. The cm, selftest, selftest_wake, powerup and wake_ramp benches take 200 ps steps, which read the same figures as 100 ps steps at ss_cold and ss_hot (cm at tt and on two mismatch samples, within 0.01 mV). The thd and thd_nyq records keep 100 ps steps, because 200 ps moved their THD by 0.8 to 1.1 dB at tt, and the wake bench keeps them for its power-down current, which 200 ps moved by up to 7 %. The table is restated below, in CPU-minutes.
 
 | Check or bench | CPU-min | Check or bench | CPU-min |
 |---|---|---|---|
-| thd | 26.69 | wake_ramp | 2.66 |
-| cm (30 mismatch samples) | 16.43 | settle | 2.54 |
-| selftest_wake | 7.32 | gain | 2.03 |
-| thd_nyq | 6.74 | stab | 1.92 |
-| wake | 4.95 | flow | 1.10 |
-| selftest | 4.36 | switch, op, bias, noise | 0.80 |
-| model | 4.32 | faults of baikal_drive | 11.56 |
-| powerup | 3.98 | baikal_drive_macro (DRC, LVS, LEF, row) | 0.93 |
-| window (30 mismatch samples) | 3.10 | the four block configurations | 1.10 |
+| thd | 29.13 | switch_thd | 2.62 |
+| cm (30 mismatch samples) | 14.66 | settle | 2.54 |
+| selftest_wake | 8.01 | stab | 2.32 |
+| thd_nyq | 6.81 | gain | 2.07 |
+| model | 5.84 | switch_stress | 1.53 |
+| wake | 5.53 | flow | 1.04 |
+| selftest | 4.86 | switch, op, switch_ron, bias, noise | 1.13 |
+| powerup | 3.23 | faults of baikal_drive | 11.60 |
+| window (30 mismatch samples) | 2.93 | baikal_drive_macro (DRC, LVS, LEF, row) | 0.64 |
+| wake_ramp | 2.89 | the five block configurations | 1.13 |
 
-The records near Nyquist (thd_nyq) cost 6.74 CPU-minutes at tt and ss_hot. Each bench was also run at six crossings inside the specification's ranges with every block extracted (`make crossings`, commit 134091e), and the results are recorded in doc/crossings.rst. What is not met is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
+The records near Nyquist (thd_nyq) cost 6.81 CPU-minutes at tt and ss_hot. Each bench was also run at six crossings inside the specification's ranges with every block extracted (`make crossings`, commit 134091e), and the results are recorded in doc/crossings.rst. Every configuration, baikal_drive included, ends in SIGNOFF PASS. The two stretch rows that are missed (noise and model SNDR) and the project's own open items are listed in `signoff/pending`. The sampling switch has not been run at the crossings, and the overload and THD-near-Nyquist runs outside CI were not repeated with it.
 
 ## Layout
 
@@ -148,6 +157,7 @@ The sizes, the extraction and the block rows of that run are given below. Every 
 | window_comp | 252 by 291 | 73,293 | 65 pfet, 169 nfet, 161 res_high_po, 2 MIM | 40 transistors, 45 dummy fingers left out | 1,654 |
 | out_clamp | 35 by 48 | 1,675 | 28 pfet, 14 nfet | 8 transistors, 10 dummy fingers left out | 214 |
 | baikal_drive (macro) | 643 by 323 | 207,980 | the four cells, flat | not merged | |
+| sample_switch | 60 by 56 | 3,376 | 18 pfet, 39 nfet, 7 res_high_po, 7 MIM | 24 transistors, 28 dummy fingers left out | 245 |
 
 Each block's own row is given in the following table, from its extracted netlist at tt, ss_cold and ff_cold.
 
@@ -158,24 +168,33 @@ Each block's own row is given in the following table, from its extracted netlist
 | `signoff/window_comp.toml` | Lower threshold error, block alone on a diode bias (mV) | at most 2 | 0.81 | 0.68 | 1.09 |
 | `signoff/out_clamp.toml` | Output below VDD with the clamp on, at the feedback current (mV) | at most 40 | 28.8 | 29.3 | 29.9 |
 | `signoff/baikal_drive_macro.toml` | Output CM error of the flat macro on its own bias (mV) | at most 20 | 1.92 | 1.56 | 2.65 |
+| `signoff/sample_switch.toml` | On-resistance of the switch alone, IN 0.4 to 1.4 V, largest (ohm) | at most 100 | 51.5 | 59.5 | 31.5 |
 
 The clamp's drop is read on a capacitance-only extraction. The rails, vias and trunks of its output path add an estimated 5 to 10 mV at 1.5 mA, which the eight output gates a side leave room for. Each planted fault of the blocks was caught: the swapped input pair unit of the core and the swapped reference tap of the window comparator by LVS. The start-up fault of cgm_bias is planted in its schematic and layout script alike, and the sign-off configuration catches it (above).
 
 The pictures are `doc/*_layout.png` (`make layout-picture`).
 
+## Sampling switch
+
+The converter samples each driver output through `cells/sample_switch.spice`, one bootstrapped bottom-plate switch a side, which `benches/adc_load.inc` places twice beside the converter's sampling capacitors, top-plate switches and phase logic. Its ports are VDD, VSS, IN (a driver output), BOT (the bottom plate), T (track), RST (the bottom-plate reset) and HOLD, which keeps the switch open and is driven by CLAMP in every whole-circuit bench. Two cascodes share the lifted gate, so every device stays within its rating with IN anywhere from VSS to VDD. The gate rises through a weak PMOS, so the bottom plate follows it at 0.3 to 0.7 V/ns at track start, and the converter's 120 um top-plate switches hold the top plates within 34 mV of VDD. It is drawn by `layout/sample_switch.tcl` (60 by 56 um, IN at the west edge, BOT at the east edge, the floating n-well of the charging and lifting PMOS in its own guard ring), and `signoff/sample_switch.toml` signs it off with DRC, LVS, its LEF and the on-resistance row on the switch alone. It is not a part of the macro. Its rows are in the table of project rows above, and the datasheet (section 13) gives its stress table and its on-resistance against IN.
+
+The device stress and the junction forward bias are read by `benches/stress.py` from an ngspice raw file and the run's netlist: every gate-source, gate-drain and drain-source voltage of every MOS of both switches and of the top-plate switches, and every source, drain and n-well junction. The largest stress is 2.024 V at ff_cold (against VDD + 0.05 V) and 1.838 V at tt, and the largest forward bias 0.209 V, on the floating well at IN = VSS. The switch's slow start costs the driver's step some of its track phase: it settles in 28.4 ns at ss_hot and 31.2 ns at ss_cold, against 13.7 and 25.4 ns with the converter's former switch (CI run of commit 11bb3be). The ramp's peak junction bias, before the converter's clock runs, is 0.525 V at ss_cold, and from VDD = 1.2 V on it is 0.124 V at most. The switch draws 4.2 to 5.0 uA at 12.5 MS/s.
+
+The switch's benches took 4.92 CPU-minutes of the CI run (switch_thd 2.62, switch_stress 1.53, switch 0.61 and switch_ron 0.16), and its own configuration and planted fault 0.57.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `cells/` | SPICE subcircuits, one block a file: cgm_bias, driver_core (with its ota and cmfb), window_comp, out_clamp and the analog top baikal_drive |
-| `layout/` | the Magic scripts of the four blocks and of the macro, their drawing procedures, their make rules and the script of their pictures |
+| `cells/` | SPICE subcircuits, one block a file: cgm_bias, driver_core (with its ota and cmfb), window_comp, out_clamp, the analog top baikal_drive and the converter's sampling switch sample_switch |
+| `layout/` | the Magic scripts of the four blocks, of the macro and of the sampling switch, their drawing procedures, their make rules and the script of their pictures |
 | `tools/` | the merge of parallel fingers in the extracted blocks, and the CPU time of the sign-off runs |
 | `model/` | the Python model of the driver and its parameter files by corner; the fits that make them are in `benches/model_fit.py` |
 | `flow/` | the OpenROAD flow set-up, constraints and script of the sequencer |
 | `crossings/` | the configuration of the crossings |
 | `characterization/` | the configuration of the runs outside CI for the datasheet: THD against frequency, overload recovery and THD near Nyquist at the cold corners |
 | `rtl/` | the self-test sequencer and its d_cosim wrapper |
-| `benches/` | ngspice decks of every row, the converter's sampling network, the scripts that compute figures from the decks' records, the model's parameter decks and its bench, and the sequencer's SystemVerilog benches |
+| `benches/` | ngspice decks of every row, the converter's sampling network, the scripts that compute figures from the decks' records (the device stress and junction bias of the switches in `benches/stress.py`), the model's parameter decks and its bench, and the sequencer's SystemVerilog benches |
 | `signoff/` | the configurations, the copy of the locked limits and the pending list |
 | `tests/` | tests of the project's measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet and its plots (`doc/plots/plots.py`), design review table, crossing results, design notes, design failure notes and the layout picture |
