@@ -26,7 +26,7 @@ XMTBNH  TB    HB    TBS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as
 XMTBNT  TBS   TF    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum; TB falls slowly at track start
 XMTBK   TBS   HF    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.5  L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ holds TBS while HOLD is high, which T would kick below VSS
 XMTIP   TI    TB    VDD   VDD   sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives XMKS, XMYP, XMYS and 10 fF
-XMTIN   TI    TB    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=2 ad=0.15 as=0.29 pd=1.58 ps=2.58   $ two fingers, so TI falls within 0.3 ns at ss_cold
+XMTIN   TI    TB    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=2 ad=0.15 as=0.29 pd=1.58 ps=2.58   $ two fingers, so TI falls in about 0.3 ns at ss_cold
 
 * The discharge starts one gate after TI has raised Y, so XMTP is off before
 * the gate falls.
@@ -48,7 +48,7 @@ XMSW    IN    G     BOT   VSS   sky130_fd_pr__nfet_01v8 W=20   L=0.15 nf=4 ad=3.
 
 * CBN is taken from the bottom plate, not the input, so that the 2 pF plate
 * holds it while the gate rises and every input current passes the switch.
-XCB     CBP   CBN   sky130_fd_pr__cap_mim_m3_1 W=18 L=18                                                 $ 0.67 pF, so sharing with the gate leaves CBP within 0.2 V of VDD at IN = VSS
+XCB     CBP   CBN   sky130_fd_pr__cap_mim_m3_1 W=18 L=18                                                 $ 0.67 pF, so sharing with the gate leaves CBP about 0.2 V below VDD at IN = VSS
 XMCHN   CBN   RF    VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.5  L=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58   $ recharge; slow, so XMCHP keeps CBP at VDD as CBN falls
 XMCHP   CBP   G     VDD   CBP   sky130_fd_pr__pfet_01v8 W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ recharges CBP to VDD while the gate is low; floating well on CBP
 XMBN    CBN   G     BOT   VSS   sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ CBN to the plate above VDD - Vt
@@ -56,7 +56,7 @@ XMKS    CBN   TI    BOT   VSS   sky130_fd_pr__nfet_01v8 W=4    L=0.15 ad=1.16 as
 
 * The bottom plate follows the slowly rising gate as a source follower, so
 * the top plate stays within 40 mV of VDD at track start.
-XMTP    G     Y     CBP   CBP   sky130_fd_pr__pfet_01v8 W=0.42 L=0.3  ad=0.12 as=0.12 pd=1.42 ps=1.42   $ weak and long: the plate rises at 0.3 (ss_cold) to 0.7 V/ns (ff_cold)
+XMTP    G     Y     CBP   CBP   sky130_fd_pr__pfet_01v8 W=0.42 L=0.3  ad=0.12 as=0.12 pd=1.42 ps=1.42   $ weak: the plate follows the gate at 0.3 (ss_cold) to 0.7 V/ns (ff_cold)
 XMYP    Y     TI    VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.5     L=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58   $ minimum; Y at VDD holds XMTP off in hold
 XMYS    Y     TI    CBN   VSS   sky130_fd_pr__nfet_01v8 W=0.5     L=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58   $ start, Y to CBN while CBN is low
 XMYF    Y     G     CBN   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ full swing, Y follows CBN above VDD - Vt
