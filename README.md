@@ -114,7 +114,7 @@ The project's own rows, from the same run, all met at every corner where they ar
 
 The rows near Nyquist are held at tt and ss_hot only, because their two records cost about 3 CPU-minutes a corner and the run stands past its 90 CPU-minute aim. `make thd-nyquist` printed -69.5 and -67.3 dBc at ss_cold and -72.6 and -69.7 dBc at ff_cold (commit 5284413, extracted core with the other blocks on their schematics, and the converter's former switch), and every crossing met -60 dBc (doc/crossings.rst). The stab bench also prints the low-frequency DM loop gain (34.6 dB at ss_hot to 38.3 dB at ss_cold), the DM loop gain at 5.86 MHz (18.8 to 24.3 dB in the low range and 16.2 to 21.7 dB in the high range) and the slow-path pole (3.6 MHz at ss_hot to 5.2 MHz at ff_cold). Its track cases join the sampling capacitors to the outputs directly, because an operating point cannot charge the switches' bootstrap, which had left them off at ss_cold (doc/failure_stab_track_load.rst). The input resistance a side is 956 ohm in the low range and 453 ohm in the high range at tt (808 to 1130 and 380 to 540 ohm over the corners), and the high range's input-referred noise at 1 MHz is 12.1 nV/rtHz at tt (an estimate from `.noise`). The range-change rows are read at the clock edges during a tone, and with the converter clock stopped the common mode moved by 15.4 mV at most after a change (gain bench). The power-down current is 0.039 to 0.123 uA at the four corners and 1.28 uA at ff, 1.62 V, 125 C, all of it leakage, and the wake bench prints it for each block. The window comparator draws 0.96 uA of it at that crossing, against 0.35 uA before its output inverters were widened and their feedback switches added (CI run of commit b04a06a). The row holds 1 uA at tt only. The wake is slowest at the slow corners, where the CMFB's reference tap takes a kick as the error amplifier's tail starts and returns with a time constant near 40 ns (doc/failure_wake_overshoot.rst), and the drawn bias's start-up node adds one more clock edge there. Every planted fault was caught: the slow path off by recover_clamp (998.9 ns), the Miller capacitors a tenth of their size by pm_dm (8.0 deg at ff_cold), the swapped input pair unit and the swapped reference tap of the window comparator by LVS, the PASS that ignores the clamp check by the logic bench (4 failing cases), the start-up held off after PD falls by wake_recovery (659.5 ns, the whole record), the leg switches on the complement of GAIN by gain_ratio (0.498 to 0.502) and the bootstrap capacitor's lower plate on VSS by switch_on_resistance (4583 to 8517 ohm).
 
-The run took 110.6 CPU-minutes by the sampled table that `make signoff` prints, and 20.7 minutes on 8 cores. That misses the aim of 90 CPU-minutes, and stays well under the 240 that a 2-core machine allows in CI's 120 minutes. The aim stands in `signoff/pending`. The sampled table moves from run to run: the CI run of commit 161236e, which printed the same figures, read 108.2 CPU-minutes, and before the sampling switch the CI runs of commits 11bb3be, 134091e, ffc5691 and c8f2c6d read 102.6, 97.7, 91.8 and 97.1. The cm, selftest, selftest_wake, powerup and wake_ramp benches take 200 ps steps, which read the same figures as 100 ps steps at ss_cold and ss_hot (cm at tt and on two mismatch samples, within 0.01 mV). The thd and thd_nyq records keep 100 ps steps, because 200 ps moved their THD by 0.8 to 1.1 dB at tt, and the wake bench keeps them for its power-down current, which 200 ps moved by up to 7 %. The table is restated below, in CPU-minutes.
+The run took 110.6 CPU-minutes by the sampled table that `make signoff` prints, and 20.7 minutes on 8 cores. That misses the aim of 90 CPU-minutes, and stays well under the 240 that a 2-core machine allows in CI's 120 minutes. The aim stands in `signoff/pending`. The sampled table moves from run to run: the CI runs of commits 161236e and ce6171c, which printed the same figures, read 108.2 and 99.5 CPU-minutes, and before the sampling switch the CI runs of commits 11bb3be, 134091e, ffc5691 and c8f2c6d read 102.6, 97.7, 91.8 and 97.1. The cm, selftest, selftest_wake, powerup and wake_ramp benches take 200 ps steps, which read the same figures as 100 ps steps at ss_cold and ss_hot (cm at tt and on two mismatch samples, within 0.01 mV). The thd and thd_nyq records keep 100 ps steps, because 200 ps moved their THD by 0.8 to 1.1 dB at tt, and the wake bench keeps them for its power-down current, which 200 ps moved by up to 7 %. The table is restated below, in CPU-minutes.
 
 | Check or bench | CPU-min | Check or bench | CPU-min |
 |---|---|---|---|
