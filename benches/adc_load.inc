@@ -7,8 +7,9 @@
 .subckt adc_load VDD VSS CLK HOLD INP INN TOPP TOPN
 
 * The held value must be read 5 ns after CLK falls, as -(v(TOPP) - v(TOPN)).
-* The bottom plates are at VSS from 4 ns at ss_cold, and the top plates are
-* reset to VDD from 10 ns at ff_cold, so the window is open at every corner.
+* The bottom plates are within 0.12 mV of VSS at 5 ns at ss_cold, and the top
+* plates are reset to VDD from 10 ns at ff_cold, so the window is open at
+* every corner.
 
 * ---------------------------------------------------------------------------
 * Phase generation
@@ -31,7 +32,7 @@ XNRTOP   CLKI   CLKDB  VSS VSS VDD VDD TOPOFF sky130_fd_sc_hd__nor2_1
 XBFTOP   TOPOFF VSS VSS VDD VDD TOPG   sky130_fd_sc_hd__buf_4
 
 * Track is delayed by one cell, and the switch's own input filter and
-* gating add about 1 ns, so the bottom switches open 0.6 to 1.8 ns after
+* gating add about 1 ns, so the bottom switches open 0.7 to 1.8 ns after
 * the top switches and the sample is set on the top plates.
 XDLYB1   CLKB   VSS VSS VDD VDD CLKBD  sky130_fd_sc_hd__clkdlybuf4s50_1
 

@@ -927,7 +927,14 @@ largest forward bias at every corner is the floating well of XMCHP below
 VDD in track at IN = VSS, where the bootstrap capacitor shares its charge
 with the gate. During the supply ramp, before the converter's clock runs,
 that well lags the supply by up to 0.525 V at ss_cold and 0.518 V at
-ff_cold (printed, not a row). The switch draws 4.2 to 5.0 uA from VDD at
+ff_cold (printed, not a row), beyond the kit's 0.3 V, which stands in
+signoff/pending. A read of every device of both switches and of the
+top-plate switches over the ``selftest``, ``selftest_wake`` and ``wake``
+benches at ff_cold and ss_cold, through the clamp's HOLD edges with IN near
+VDD and through power-down and wake (hand runs of the CI run folders of
+commit ce6171c with the switches' nets saved, extracted switch), gives at
+most 2.024 V of stress and 0.269 V of forward bias, the latter on a
+top-plate switch's drain as the outputs wake at ss_cold. The switch draws 4.2 to 5.0 uA from VDD at
 12.5 MS/s (``switch_ron`` bench), and the whole converter load, both
 switches with the phase logic, 24 to 31 uA (``switch`` bench).
 

@@ -178,7 +178,7 @@ The pictures are `doc/*_layout.png` (`make layout-picture`).
 
 The converter samples each driver output through `cells/sample_switch.spice`, one bootstrapped bottom-plate switch a side, which `benches/adc_load.inc` places twice beside the converter's sampling capacitors, top-plate switches and phase logic. Its ports are VDD, VSS, IN (a driver output), BOT (the bottom plate), T (track), RST (the bottom-plate reset) and HOLD, which keeps the switch open and is driven by CLAMP in every whole-circuit bench. Two cascodes share the lifted gate, so every device stays within its rating with IN anywhere from VSS to VDD. The gate rises through a weak PMOS, so the bottom plate follows it at 0.3 to 0.7 V/ns at track start, and the converter's 120 um top-plate switches hold the top plates within 34 mV of VDD. It is drawn by `layout/sample_switch.tcl` (60 by 56 um, IN at the west edge, BOT at the east edge, the floating n-well of the charging and lifting PMOS in its own guard ring), and `signoff/sample_switch.toml` signs it off with DRC, LVS, its LEF and the on-resistance row on the switch alone. It is not a part of the macro. Its rows are in the table of project rows above, and the datasheet (section 13) gives its stress table and its on-resistance against IN.
 
-The device stress and the junction forward bias are read by `benches/stress.py` from an ngspice raw file and the run's netlist: every gate-source, gate-drain and drain-source voltage of every MOS of both switches and of the top-plate switches, and every source, drain and n-well junction. The largest stress is 2.024 V at ff_cold (against VDD + 0.05 V) and 1.838 V at tt, and the largest forward bias 0.209 V, on the floating well at IN = VSS. The switch's slow start costs the driver's step some of its track phase: it settles in 28.4 ns at ss_hot and 31.2 ns at ss_cold, against 13.7 and 25.4 ns with the converter's former switch (CI run of commit 11bb3be). The ramp's peak junction bias, before the converter's clock runs, is 0.525 V at ss_cold, and from VDD = 1.2 V on it is 0.124 V at most. The switch draws 4.2 to 5.0 uA at 12.5 MS/s.
+The device stress and the junction forward bias are read by `benches/stress.py` from an ngspice raw file and the run's netlist: every gate-source, gate-drain and drain-source voltage of every MOS of both switches and of the top-plate switches, and every source, drain and n-well junction. In the CI run of commit fc37a68 (extracted switch) the largest stress is 2.024 V at ff_cold (against VDD + 0.05 V) and 1.838 V at tt, and the largest forward bias 0.209 V, on the floating well at IN = VSS. The switch's slow start costs the driver's step some of its track phase: it settles in 28.4 ns at ss_hot and 31.2 ns at ss_cold, against 13.7 and 25.4 ns with the converter's former switch (CI run of commit 11bb3be). The ramp's peak junction bias, before the converter's clock runs, is 0.525 V at ss_cold, and from VDD = 1.2 V on it is 0.124 V at most. The switch draws 4.2 to 5.0 uA at 12.5 MS/s.
 
 The switch's benches took 4.92 CPU-minutes of the CI run (switch_thd 2.62, switch_stress 1.53, switch 0.61 and switch_ron 0.16), and its own configuration and planted fault 0.57.
 
