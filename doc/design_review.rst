@@ -687,7 +687,10 @@ README, on the extracted netlists of every block and of the switch.
        open whatever T does. With HOLD low and IN at VDD (an overload) the
        two cascodes hold the stress.
      - The same rows: the ``switch_stress`` record runs IN at VDD and VSS
-       with HOLD low and then high, with the clock running.
+       with HOLD low and then high, with the clock running. Hand reads of
+       the ``selftest``, ``selftest_wake`` and ``wake`` run folders of the
+       CI run of commit ce6171c, with the switches' nets saved, give at
+       most 2.024 V and 0.269 V at ff_cold and ss_cold.
    * - B3
      - The track-start kick lifts the top plate 0.26 V above VDD and puts
        2.05 V on the top-plate switch.
@@ -717,7 +720,8 @@ README, on the extracted netlists of every block and of the switch.
        (CI run). The ramp's peak, before the clock runs, is 0.525 V at
        ss_cold, on the well of XMCHP.
      - Row switch_junction_ramp, and the printed peak
-       (forward_bias_ramp_v).
+       (forward_bias_ramp_v), which stands beyond 0.3 V in signoff/pending
+       (switch_ramp_well_bias).
    * - E1
      - At ff_cold edges kicked small or weakly held nodes past the rails
        (2.199 V on the first cut): the NAND's inner node with HOLD high,
