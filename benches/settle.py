@@ -12,7 +12,7 @@ from records import read_table, report
 
 # bench timing, seconds
 STEP = 260e-9          # input step at a track start
-TRACK_END = 300e-9     # top plates open
+TRACK_END = 300e-9     # CLK falls, top plates open after it
 NEXT_TRACK = 340e-9
 PERIOD = 80e-9
 READ_DELAY = 5e-9      # sample read after CLK falls
@@ -58,7 +58,7 @@ def settle_figures(times, differential, sampled, final):
     if not band > 0:
         raise ValueError("no output step")
 
-    # after the top plates open the output counts only if it was not settled
+    # after CLK falls the output counts only if it was not settled
     if value_at(times, error, TRACK_END - 0.5e-9) < band:
         exit_time = last_exit(times, error, STEP, TRACK_END - 0.5e-9, band)
     else:

@@ -97,7 +97,8 @@ PD            input      high: power-down of the analog top and the sequencer
 GAIN          input      high: gain of -2, low: gain of -1
 CLK           input      converter clock, 12.5 MHz
 RST_N         input      reset, active low, asserted at once, released on CLK
-TEST          input      a rising edge starts a self-test
+TEST          input      a rising edge starts a self-test, and so does a high
+                         level when the clear is released
 BUSY          output     test in progress
 DONE          output     test finished, held until the next test
 PASS          output     test passed, valid with DONE
@@ -152,15 +153,17 @@ Noise at 1 MHz, stretch (nV/rtHz)        at most 8     18.9                     
 Recovery times are read at the clock edges, so they carry a 40 ns grid.
 The settled output step is 1.004 to 1.021 V, and its final value comes
 from an operating point at the stepped input, so a slow tail of any time
-constant counts against the band. The transient's late value lies within
-0.0079 % of that operating point in the low range. With the stage-2
-current of section 8 the step no longer overshoots, and at ss_hot it
-settled in 13.7 ns with the converter's former switch (CI run of commit
-11bb3be), against 30.3 ns before that change. The slow turn-on of the
-sampling switch (section 13) now puts it at 28.4 ns there. The
-noise is an estimate from ``.noise`` with the sampling network in track,
-because ngspice has no periodic noise analysis. The self-test counted 5
-clocks at every corner.
+constant counts against the band. The output is compared with it up to
+0.5 ns before CLK falls, because the opening of the top-plate switches
+moves the outputs in every cycle, which no operating point does. The
+transient's late value lies within 0.0079 % of that operating point in the
+low range. With the stage-2 current of section 8 the step no longer
+overshoots, and at ss_hot it settled in 13.7 ns with the converter's
+former switch (CI run of commit 11bb3be), against 30.3 ns before that
+change. The slow turn-on of the sampling switch (section 13) now puts it
+at 28.4 ns there. The noise is an estimate from ``.noise`` with the
+sampling network in track, because ngspice has no periodic noise analysis.
+The self-test counted 5 clocks at every corner.
 
 The step response at tt and ss_cold, with the model's step beside it, is
 shown below. The dip 7 ns (tt) and 11 ns (ss_cold) after the step is the
@@ -199,8 +202,9 @@ outputs near VSS, and VCTL at 0.3 to 0.5 V, where the VCTL diode sinks the
 error pair's leakage. The converter may keep clocking.
 
 PD clears the sequencer at once, as RST_N does, without a clock edge. The
-clear is released on the second rising CLK edge after PD falls, and a test
-then starts from idle on the next rising TEST.
+clear is released on the second rising CLK edge after PD falls. A test then
+starts on the next rising TEST or, if TEST is already high, as if it rose
+at the release.
 
 The wake starts from the same pull-up as a supply ramp. The output CM comes
 within 20 mV of VCM once the stage-2 bias is up and the reference tap of
@@ -748,13 +752,15 @@ their rest voltage, where the pair nears triode at full steering.
 11. Self-test
 =============
 
-A rising TEST starts a test. CLAMP is asserted for four clocks, then
-released, and the clocks are counted until ABOVE and BELOW, each through a
-two-flop synchroniser, show the CM inside the window for two clocks in a
-row. PASS is set only if ABOVE was seen in the third or fourth clamp clock
-and the count is at most 7, which is 300 ns from the release plus the
-synchroniser and the confirmation. A part that never recovers ends at
-COUNT 63 with PASS low. The timing is given in the following table.
+A rising TEST starts a test, and so does a TEST held high through RST_N
+low or PD high, once the clear is released. CLAMP is asserted for four
+clocks, then released, and the clocks are counted until ABOVE and BELOW,
+each through a two-flop synchroniser, show the CM inside the window for
+two clocks in a row. PASS is set only if ABOVE was seen in the third or
+fourth clamp clock and the count is at most 7, which is 300 ns from the
+release plus the synchroniser and the confirmation. A part that never
+recovers ends at COUNT 63 with PASS low. The timing is given in the
+following table.
 
 ==========================================  ==============================
 Event                                       Clocks (80 ns)

@@ -68,7 +68,7 @@ The figures below come from the CI run (`.ci/run` with an empty HOME) on a clean
 | Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.12 | | | | | met |
 | Violations after detailed routing | 0 | 0 | | | | | met |
 
-The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.004 V (ff_cold) to 1.021 V (ss_cold) in the low range and 1.000 V to 1.024 V in the high range. The settle bench takes the step's final value from an operating point at the stepped input, so a slow tail of any time constant counts against the band, and it prints the gap between the transient's late value and that operating point (at most 0.039 % of the step, at ss_cold in the high range). Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (139.5 ns) is inside the design's own budget of 220 ns. It was 99.5 ns before the delayed hold of the bias start-up node was added, whose switch adds capacitance on that node (doc/failure_start_undershoot.rst). With the bias drawn, the wire capacitance of that node (14.5 fF) also made the ramp recovery at ss_hot 99.5 ns, against 19.5 ns on the bias schematic. Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason. The logic, reset and flow rows come from command benches with no transistor corner, and signoff lists them at tt.
+The self-test counted 5 cycles at every corner, against a passing count of at most 7. The settled output step was 1.004 V (ff_cold) to 1.021 V (ss_cold) in the low range and 1.000 V to 1.024 V in the high range. The settle bench takes the step's final value from an operating point at the stepped input, so a slow tail of any time constant counts against the band. It compares the output with that value up to 0.5 ns before CLK falls, because the opening of the top-plate switches moves the outputs in every cycle, which no operating point does. It also prints the gap between the transient's late value and that operating point (at most 0.039 % of the step, at ss_cold in the high range). Recovery times are read at the clock edges, so they carry a 40 ns grid. The ramp recovery at ss_cold (139.5 ns) is inside the design's own budget of 220 ns. It was 99.5 ns before the delayed hold of the bias start-up node was added, whose switch adds capacitance on that node (doc/failure_start_undershoot.rst). With the bias drawn, the wire capacitance of that node (14.5 fF) also made the ramp recovery at ss_hot 99.5 ns, against 19.5 ns on the bias schematic. Noise is an estimate from `.noise` with the sampling network in track, because ngspice has no periodic noise analysis. It misses the stretch row, and signoff/pending gives the reason. The logic, reset and flow rows come from command benches with no transistor corner, and signoff lists them at tt.
 
 The stage-2 bias now mixes a constant-gm share into its threshold-referenced current, so the stage-2 NMOS keeps at least 0.42 mA at the crest of a 1 Vpp output at every corner, and THD at 5.86 MHz is -66.3 dBc (low range) and -63.5 dBc (high range) at ss_hot, the worst corner (doc/failure_thd_nyquist.rst). Power at tt rose from 6.60 to 7.31 mW with it, and to 7.40 mW with the window comparator's inverter feedback of the drawn block (doc/failure_window_comp_layout.rst). With the higher stage-2 current the transistor step no longer overshoots, and at ss_hot it settled in 13.7 ns against 30.3 ns before (CI run of commit 11bb3be). The sampling switch now turns on slowly at track start, so that the top plates stay within 34 mV of VDD, and the step settles in 28.4 ns at ss_hot and 31.2 ns at ss_cold (section on the sampling switch below). The model keeps its small-signal landing. With the former switch it missed at tt (22.9 %) and ss_hot (77.9 %, CI run of commit 11bb3be), where the transistor step landed faster than the small-signal loop allows because the reset sampling capacitors met the outputs 1.5 ns after the step. With the slow switch the transistor step lands later than the model's, by 5.6 % (ff_cold) to 14.4 % (ss_hot), so the row is met at every corner and has left `signoff/pending`. The agreement comes from the switch's late turn-on, not from a better model. Five model structures were tried before, one record each (doc/failure_model_ff_cold_attempt_1.rst to _5.rst), and the locked limits still name them (doc/failure_model_ff_cold.rst). In the high range, which no row holds, the model's settling differs by 24.9 % at ff_cold. The model's SNDR is set by the driver's sampled noise.
 
