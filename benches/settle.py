@@ -58,7 +58,9 @@ def settle_figures(times, differential, sampled, final):
     if not band > 0:
         raise ValueError("no output step")
 
-    # after CLK falls the output counts only if it was not settled
+    # The top plates open just after CLK falls and move the outputs in
+    # every cycle, so the output is read only up to 0.5 ns before that
+    # edge, unless it has not settled by then.
     if value_at(times, error, TRACK_END - 0.5e-9) < band:
         exit_time = last_exit(times, error, STEP, TRACK_END - 0.5e-9, band)
     else:
